@@ -1,0 +1,73 @@
+# Orvane: logic-style cells on IHP SG13G2.
+# Pipeline (one folder per stage):
+#   cells/ (xschem) -> gen/ (Magic slice generator) -> signoff/ (DRC, LVS,
+#   extraction) -> bench/ (ngspice) -> views/ (LEF, Liberty, Verilog,
+#   datasheets) -> block/ (OpenROAD)
+# `make` builds the library and its reports; `make test` re-verifies all of
+# it and proves each check with planted faults.  Everything built lands in
+# build/ (git-ignored); only reports/ and dist/ are committed.
+
+SHELL      := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+PYTHON     ?= /opt/eda/bin/python
+B          := build
+R          := $(B)/results
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+JOBS       ?= $(shell getconf _NPROCESSORS_ONLN)
+
+SCH    := $(sort $(wildcard cells/*/orv_*.sch))
+CELLS  := $(notdir $(SCH:.sch=))
+# orv_<function>_<style>_<min|le>  ->  cells/<function>_<style>/
+style   = $(patsubst orv_%,%,$(patsubst %_min,%,$(patsubst %_le,%,$(1))))
+sizing  = $(lastword $(subst _, ,$(1)))
+schof   = $(filter %/$(1).sch,$(SCH))
+GENSRC := gen/orv.tcl gen/draw.tcl tech/slice.tcl
+
+.DELETE_ON_ERROR:
+.SECONDARY:
+.SECONDEXPANSION:
+.PHONY: all test clean tools cells signoff
+.DEFAULT_GOAL := all
+
+all: tools signoff
+
+tools:
+	@tclsh tests/tools.tcl magic netgen klayout xschem ngspice tclsh $(PYTHON)
+	@test -d $(PDK_ROOT)/$(PDK) || { echo "orvane: no process kit at $(PDK_ROOT)/$(PDK)"; exit 1; }
+
+# --- schematics -> netlists ---------------------------------------------------
+$(B)/netlist/%.spice: $$(call schof,$$*) gen/netlist.tcl
+	@test -n "$<" || { echo "orvane: no schematic cells/*/$*.sch for cell $*"; exit 1; }
+	@mkdir -p $(@D) && tclsh gen/netlist.tcl $* $< $(@D)
+
+# --- generator -> layout --------------------------------------------------------
+$(B)/layout/%.gds: $(B)/netlist/%.spice cells/$$(call style,$$*)/recipe.tcl $(GENSRC)
+	@mkdir -p $(@D) && echo "set argv {$* $< cells/$(call style,$*)/recipe.tcl $(call sizing,$*) $(@D)}; source gen/draw.tcl" \
+	  | $(MAGIC) > $(@D)/$*.log 2>&1 || { grep '^orvane' $(@D)/$*.log; exit 1; }
+	@grep '^orvane' $(@D)/$*.log
+
+cells: $(CELLS:%=$(B)/layout/%.gds)
+
+# --- sign-off: LVS per slice, one DRC run over all slices and the array ----------
+$(B)/lvs/%.spice: $(B)/layout/%.gds signoff/extract.tcl
+	@mkdir -p $(@D) && echo "set argv {$* $(B)/layout lvs $@}; source signoff/extract.tcl" | $(MAGIC) > $@.log 2>&1 \
+	  || { grep '^orvane' $@.log; exit 1; }
+
+$(R)/lvs/%.res: $(B)/lvs/%.spice $(B)/netlist/%.spice signoff/lvs.tcl
+	@tclsh tests/run.tcl $(R) lvs $* -- tclsh signoff/lvs.tcl $* $(B)/lvs/$*.spice $(B)/netlist/$*.spice $(B)/lvs/$*.rpt
+
+$(R)/drc/abutment.res: $(CELLS:%=$(B)/layout/%.gds) signoff/drc.py
+	@echo "orvane: kit DRC (run_drc.py --no_density) over $(words $(CELLS)) slices and the abutment array"
+	@$(PYTHON) signoff/drc.py --out $(B)/drc --name library --results $(R) --abut $(CELLS:%=$(B)/layout/%.gds)
+
+reports/signoff.md: $(R)/drc/abutment.res $(CELLS:%=$(R)/lvs/%.res) signoff/report.tcl
+	@tclsh signoff/report.tcl $(B) $(CELLS) > $@.tmp && mv $@.tmp $@
+	@echo "orvane: wrote $@"
+
+signoff: reports/signoff.md
+
+clean:
+	rm -rf $(B)

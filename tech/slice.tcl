@@ -1,0 +1,69 @@
+# Orvane slice template: the one source of truth for slice geometry.
+# Read by the Magic generator (gen/orv.tcl), the LEF writer and the
+# docs generator (docs/slice-template.md is written from this file).
+# All lengths in um. Rule names refer to the kit's KLayout DRC deck.
+
+namespace eval orv {
+    variable T    [dict create]
+    variable Tdoc [list]
+    proc param {key value why} {
+        variable T
+        variable Tdoc
+        dict set T $key $value
+        lappend Tdoc [list $key $value $why]
+    }
+}
+
+# --- frame: shared with sg13g2_stdcell rows ------------------------------
+orv::param grid        0.005 "manufacturing grid; every coordinate is a multiple"
+orv::param height      3.78  "9 tracks of 0.42, equal to the kit's CoreSite height so slices share rows"
+orv::param site_w      0.48  "CoreSite width; slice widths are multiples of it"
+orv::param site        CoreSite "LEF SITE name of the kit's platform"
+orv::param rail_w      0.44  "Metal1 VDD/VSS rail width, centred on y=0 and y=height like kit rows"
+orv::param tap_h       0.30  "ptap/ntap Activ strip height, centred on the cell edge, full slice width"
+orv::param tap_pitch   0.48  "tie contact pitch along the rails (one per site, so abutted ties stay regular)"
+orv::param tap_x0      0.24  "x of the first tie contact (site centre)"
+orv::param nwell_y     1.75  "NWell lower edge: equal to kit rows, so a slice and a kit cell form one straight well edge"
+orv::param nwell_ovx   0.24  "NWell overhang past the left/right slice edge (NW.e enclosure of the ntap strip)"
+orv::param nwell_ovy   0.39  "NWell overhang past the top edge (ntap strip 0.15 + NW.e 0.24)"
+orv::param psd_y0      2.28  "pSD stripe lower edge: PMOS band 2.58 - pSD.i 0.30"
+orv::param psd_y1      3.60  "pSD stripe upper edge: ntap Activ 3.63 - pSD.d1 0.03"
+
+# --- device bands ---------------------------------------------------------
+orv::param n_top       1.20  "top of every NMOS channel (NMOS grow downwards from here)"
+orv::param p_bot       2.58  "bottom of every PMOS channel (PMOS grow upwards from here)"
+orv::param w_max       0.72  "widest single finger: NMOS to 0.48 (pSD.j 0.30 from the ptap pSD), PMOS to 3.30 (pSD.i)"
+orv::param w_min       0.15  "Act.a"
+orv::param l_gate      0.13  "drawn gate length of sg13_lv_nmos/pmos"
+orv::param poly_end    0.18  "Gat.c gate end cap"
+orv::param pc_pad      0.30  "poly pad around a gate contact (Cnt.a 0.16 + Cnt.d 2x0.07)"
+orv::param cont        0.16  "Cnt.a"
+orv::param act_cont    0.15  "half width of Activ around a diffusion contact (Cnt.c 0.07); a gate's Activ runs from the centre of one neighbour column to the other"
+
+# --- routing grid -----------------------------------------------------------
+orv::param col_pitch   0.365 "column pitch: even columns diffusion, odd columns gates; a Via1 pad (0.21) beside a Metal1 wire (0.16) on the next column keeps M1.b 0.18, so any column can take a via"
+orv::param margin      0.30  "least distance from the slice edge to the first/last column (half spacings of Activ, M1, M2)"
+orv::param row_y0      0.63  "y of routing row 0; rows are the Metal2 tracks and the contact positions"
+orv::param row_pitch   0.42  "row pitch (M2 0.20 + M2.b 0.21, rounded to the track)"
+orv::param rows        7     "rows 0..6 at 0.63 .. 3.15; row 0/6 via pads keep M1.e 0.22 from the rails"
+orv::param n_rows      {0 1} "rows that can hold NMOS diffusion contacts"
+orv::param p_rows      {5 6} "rows that can hold PMOS diffusion contacts"
+orv::param g_shared    {2 3 4} "gate-contact rows for a poly line shared by an NMOS and a PMOS gate"
+orv::param g_nonly     {2 3} "gate-contact rows for an NMOS gate with no PMOS gate in its column"
+orv::param g_ponly     {3 4} "gate-contact rows for a PMOS gate with no NMOS gate in its column"
+orv::param g_nsplit    {2}   "gate-contact row of an NMOS gate whose column also has another PMOS gate"
+orv::param g_psplit    {4}   "gate-contact row of a PMOS gate whose column also has another NMOS gate"
+orv::param carry_row   3     "Metal2 row reserved for the carry: full adders carry-in at the left edge, carry-out at the right; other slices leave it free to pass over"
+orv::param bus_layer   Metal3 "no slice draws Metal3: its tracks over the slice (y = the row positions) are free for buses"
+orv::param pin_cols    3     "a signal pin is a Metal2 run over at least 3 columns (0.97 um), so a 0.42-pitch Metal2 track always crosses it"
+
+# --- metal shapes -----------------------------------------------------------
+orv::param m1_w        0.16  "M1.a"
+orv::param m1_end      0.08  "M1 wire end beyond a plain grid node"
+orv::param m1_cend     0.13  "M1 end beyond a contact centre (0.08 + M1.c1 end cap 0.05)"
+orv::param via         0.20  "Via1 as drawn in Magic (0.19 cut + 0.005 border of the kit's cifoutput)"
+orv::param pad_w       0.21  "M1 pad under Via1 across the wire (0.19 + 2 x V1.c 0.01)"
+orv::param pad_h       0.29  "M1 pad under Via1 along the wire (0.19 + 2 x V1.c1 0.05)"
+orv::param m2_w        0.20  "M2.a"
+orv::param m2_end      0.145 "M2 end beyond a via centre (0.095 + M2.c1 0.05)"
+orv::param m2_end_short 0.19 "M2 end of a one-column run, so it meets M2.d 0.144 um2"
