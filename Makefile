@@ -17,6 +17,7 @@ B          := build
 R          := $(B)/results
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS       ?= $(shell getconf _NPROCESSORS_ONLN)
+MAKEFLAGS  += -j$(JOBS) --output-sync=line
 
 SCH    := $(sort $(wildcard cells/*/orv_*.sch))
 CELLS  := $(notdir $(SCH:.sch=))
@@ -29,10 +30,10 @@ GENSRC := gen/orv.tcl gen/draw.tcl tech/slice.tcl
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
-.PHONY: all test clean tools cells signoff
+.PHONY: all test gate clean tools cells signoff update
 .DEFAULT_GOAL := all
 
-all: tools signoff
+all: tools signoff $(B)/docs/slice-template.md
 
 tools:
 	@tclsh tests/tools.tcl magic netgen klayout xschem ngspice tclsh $(PYTHON)
@@ -68,6 +69,32 @@ reports/signoff.md: $(R)/drc/abutment.res $(CELLS:%=$(R)/lvs/%.res) signoff/repo
 	@echo "orvane: wrote $@"
 
 signoff: reports/signoff.md
+
+# --- committed views: regenerated into build/, compared with the committed copy ---
+# (`make update` copies them over after an intended change)
+$(B)/docs/slice-template.md: tech/slice.tcl docs/template.tcl
+	@mkdir -p $(@D) && tclsh docs/template.tcl > $@.tmp && mv $@.tmp $@
+
+$(R)/views/slice-template.res: $(B)/docs/slice-template.md docs/slice-template.md
+	@tclsh tests/run.tcl $(R) views slice-template -- tclsh tests/same.tcl docs/slice-template.md $<
+
+update: $(B)/docs/slice-template.md
+	cp $(B)/docs/slice-template.md docs/slice-template.md
+
+# --- planted faults (tests/cases/faults.txt) --------------------------------------
+$(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
+	@mkdir -p $(@D) && tclsh tests/faults.tcl $< > $@.tmp && mv $@.tmp $@
+-include $(B)/faults.mk
+
+# --- the gate: everything `make` builds, every check, every planted fault ---------
+CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment views/slice-template $(FAULT_ITEMS)
+# -k: one broken step must not hide the others; the summary counts a check
+# without a result as failed and sets the exit status
+test:
+	@$(MAKE) --no-print-directory -k gate || true
+	@tclsh tests/summary.tcl $(R) $(CHECKS)
+
+gate: all $(FAULT_RESULTS) $(R)/views/slice-template.res
 
 clean:
 	rm -rf $(B)

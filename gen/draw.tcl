@@ -6,6 +6,8 @@
 source [file join [file dirname [file normalize [info script]]] orv.tcl]
 lassign $argv cell netlist recipe sizing outdir
 set tmp [file join $outdir .tmp.$cell]
+# parallel jobs read the same .mag: Magic's file locks would make copies read-only
+locking disable
 if {[catch {
     set t0 [::tcl::clock::milliseconds]
     set geo [orv::build $cell $netlist $recipe $sizing]

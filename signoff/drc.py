@@ -70,7 +70,7 @@ def main():
     ap.add_argument("--abut", action="store_true")
     ap.add_argument("--expect-errors", action="store_true")
     ap.add_argument("--mp", default="", help="run_drc.py --mp (per-table processes; slower for small layouts)")
-    ap.add_argument("gds", nargs="+")
+    ap.add_argument("gds", nargs="+", help="CELL.gds, or CELL.gds=RULE with --expect-errors: a marker of RULE must be among the slice's markers")
     a = ap.parse_args()
     t0 = time.time()
     os.makedirs(a.out, exist_ok=True)
@@ -78,7 +78,11 @@ def main():
     lay = db.Layout()
     lay.dbu = 0.001
     names = []
+    expect = {}
     for g in a.gds:
+        g, _, rule = g.partition("=")
+        if rule:
+            expect[os.path.splitext(os.path.basename(g))[0]] = rule
         if not os.path.exists(g):
             sys.exit("orvane: no layout %s" % g)
         name = os.path.splitext(os.path.basename(g))[0]
@@ -154,9 +158,18 @@ def main():
         r.load(os.path.join(run, f))
         for it in r.each_item():
             rule = r.category_by_id(it.category_id()).name()
+            # deep-mode markers sit in the cell where they were found, in
+            # that cell's coordinates: a slice's own error belongs to it
+            cname = r.cell_by_id(it.cell_id()).name()
+            if cname in counts:
+                counts[cname][rule] = counts[cname].get(rule, 0) + 1
+                continue
+            if cname != top.name:
+                counts.setdefault("abutment", {})
+                counts["abutment"][rule] = counts["abutment"].get(rule, 0) + 1
+                continue
             where = None
             for v in it.each_value():
-                s = v.to_string()
                 if v.is_edge_pair():
                     where = v.edge_pair().bbox()
                 elif v.is_box():
@@ -186,7 +199,13 @@ def main():
     for item, rules in counts.items():
         n = sum(rules.values())
         detail = "%d markers" % n + (" (%s)" % ", ".join("%s x%d" % kv for kv in sorted(rules.items())) if n else "")
-        ok = (n > 0) if a.expect_errors else (n == 0)
+        if a.expect_errors:
+            want = expect.get(item)
+            ok = n > 0 and (want is None or any(k == want for k in rules))
+            if want and not ok:
+                detail += "; no %s marker" % want
+        else:
+            ok = n == 0
         result(a.results, a.check, item, ok, per, detail)
     if stray and not a.expect_errors:
         result(a.results, a.check, "outside", False, per, "markers outside every slice: %s" % stray)

@@ -6,6 +6,8 @@
 # Extraction runs in a fresh directory so a stale .ext is never reused.
 lassign $argv cell magdir mode out
 set work [file normalize $out.ext.d]
+# parallel jobs read the same .mag: Magic's file locks would make copies read-only
+locking disable
 if {[catch {
     if {$mode ni {lvs pex}} { error "orvane: extraction mode '$mode' is not lvs or pex" }
     if {![file exists [file join $magdir $cell.mag]]} { error "orvane: no layout $magdir/$cell.mag (draw it first)" }

@@ -1,0 +1,30 @@
+# tclsh tests/faults.tcl tests/cases/faults.txt > build/faults.mk
+# Turns the fault table into make rules: plant each fault on a copy in
+# build/faults/, then run the check meant for it, expecting it to fail.
+set fh [open [lindex $argv 0]]; set lines [split [read $fh] \n]; close $fh
+set drc {}; set lvs {}
+puts "# generated from [lindex $argv 0] by tests/faults.tcl"
+foreach line $lines {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs}} {
+        puts stderr "orvane: bad fault line: $line"; exit 1
+    }
+    set name ${cell}__[join [concat $kind $args] _]
+    puts "\$(B)/faults/$name.gds: \$(B)/layout/$cell.gds signoff/fault.tcl"
+    puts "\t@mkdir -p \$(@D) && echo \"set argv {$cell \$(B)/layout $kind {$args} \$(@D)}; source signoff/fault.tcl\" | \$(MAGIC) > \$@.log 2>&1 || { grep '^orvane' \$@.log; exit 1; }"
+    puts "\t@grep '^orvane' \$@.log"
+    if {$check eq "drc"} {
+        lappend drc "\$(B)/faults/$name.gds=$rule"
+    } else {
+        puts "\$(R)/fault-lvs/$name.res: \$(B)/faults/$name.gds \$(B)/netlist/$cell.spice signoff/extract.tcl signoff/lvs.tcl"
+        puts "\t@echo \"set argv {$name \$(B)/faults lvs \$(B)/faults/$name.spice}; source signoff/extract.tcl\" | \$(MAGIC) > \$(B)/faults/$name.ext.log 2>&1 || { grep '^orvane' \$(B)/faults/$name.ext.log; exit 1; }"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-lvs $name --expect-fail -- tclsh signoff/lvs.tcl $cell \$(B)/faults/$name.spice \$(B)/netlist/$cell.spice \$(B)/faults/$name.rpt $name"
+        lappend lvs "\$(R)/fault-lvs/$name.res"
+    }
+}
+set gds [lmap d $drc {lindex [split $d =] 0}]
+puts "\$(R)/fault-drc/stamp: [join $gds] signoff/drc.py"
+puts "\t@\$(PYTHON) signoff/drc.py --out \$(B)/faults --name faults --results \$(R) --check fault-drc --expect-errors [join $drc] && touch \$@"
+puts "FAULT_RESULTS := \$(R)/fault-drc/stamp [join $lvs]"
+puts "FAULT_ITEMS := [join [concat [lmap d $drc {string cat fault-drc/ [file rootname [file tail [lindex [split $d =] 0]]]}] [lmap l $lvs {string cat fault-lvs/ [file rootname [file tail $l]]}]]]"

@@ -6,11 +6,11 @@ LVS: Magic extraction against the xschem netlist with netgen (`ihp-sg13g2_setup.
 
 | cell | size (um) | area (um^2) | transistors | DRC markers | LVS | time (s) |
 |---|---|---|---|---|---|---|
-| orv_xor2_cmos_le | 5.76 x 3.78 | 21.77 | 12 | 0 | match | 3.6 |
-| orv_xor2_cmos_min | 5.76 x 3.78 | 21.77 | 12 | 0 | match | 3.6 |
-| orv_xor2_cpl_le | 5.76 x 3.78 | 21.77 | 10 | 0 | match | 3.7 |
-| orv_xor2_cpl_min | 5.76 x 3.78 | 21.77 | 10 | 0 | match | 3.7 |
-| abutment array (all pairs, flipped rows, mirrored, beside sg13g2_inv_1) | | | | 0 | | 3.6 |
+| orv_xor2_cmos_le | 5.76 x 3.78 | 21.77 | 12 | 0 | match | 2.4 |
+| orv_xor2_cmos_min | 5.76 x 3.78 | 21.77 | 12 | 0 | match | 2.4 |
+| orv_xor2_cpl_le | 5.76 x 3.78 | 21.77 | 10 | 0 | match | 2.5 |
+| orv_xor2_cpl_min | 5.76 x 3.78 | 21.77 | 10 | 0 | match | 2.4 |
+| abutment array (all pairs, flipped rows, mirrored, beside sg13g2_inv_1) | | | | 0 | | 2.4 |
 
 4 of 4 slices clean in DRC and LVS.
 
