@@ -25,7 +25,7 @@ CELLS  := $(notdir $(SCH:.sch=))
 style   = $(patsubst orv_%,%,$(patsubst %_min,%,$(patsubst %_le,%,$(1))))
 sizing  = $(lastword $(subst _, ,$(1)))
 schof   = $(filter %/$(1).sch,$(SCH))
-GENSRC := gen/orv.tcl gen/draw.tcl tech/slice.tcl
+GENSRC := $(wildcard gen/*.tcl) tech/slice.tcl
 
 .DELETE_ON_ERROR:
 .SECONDARY:

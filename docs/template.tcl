@@ -24,7 +24,8 @@ for {set r 0} {$r < [orv::t rows]} {incr r} {
     if {$r in [orv::t n_rows]} { append what ", NMOS diffusion contacts" }
     if {$r in [orv::t p_rows]} { append what ", PMOS diffusion contacts" }
     if {$r in [orv::t g_shared]} { append what ", gate contacts" }
-    if {$r == [orv::t carry_row]} { append what "; **reserved for the carry** (full adders: carry-in from the left edge, carry-out to the right edge)" }
+    if {$r == [orv::t carry_row]} { append what "; **reserved for the carry**: Metal2 the carry (carry-in from the left edge, carry-out to the right edge), Metal3 the complement carry of dual-rail adders" }
+    if {$r in [orv::t bus_rows]} { append what "; **Metal3 kept for buses** (no slice draws there but a dual-rail adder's complement carry)" }
     lappend items [list [orv::rowy $r] $what]
 }
 foreach it [lsort -real -index 0 $items] { puts "| [format %.3f [lindex $it 0]] | [lindex $it 1] |" }
@@ -42,7 +43,8 @@ puts "- Nothing but the rails, ties, NWell, pSD stripe and the carry row comes n
 puts "  a spacing rule to the left or right edge."
 puts "- Pins are Metal2 runs over at least [orv::t pin_cols] columns on the rows above; a vertical"
 puts "  Metal2 track of the kit's OpenROAD platform (0.42 pitch) always crosses them."
-puts "- [orv::t bus_layer] is never drawn in a slice: its tracks at the row positions are free for buses.\n"
+puts "- Metal3 is the slices' third routing layer, never on the bus rows ([orv::t bus_rows]) and never over a pin,"
+puts "  so the block's router reaches every pin from above.\n"
 puts "## Every template value\n"
 puts "| key | value | why |"
 puts "|---|---|---|"

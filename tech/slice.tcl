@@ -53,8 +53,8 @@ orv::param g_nonly     {2 3} "gate-contact rows for an NMOS gate with no PMOS ga
 orv::param g_ponly     {3 4} "gate-contact rows for a PMOS gate with no NMOS gate in its column"
 orv::param g_nsplit    {2}   "gate-contact row of an NMOS gate whose column also has another PMOS gate"
 orv::param g_psplit    {4}   "gate-contact row of a PMOS gate whose column also has another NMOS gate"
-orv::param carry_row   3     "Metal2 row reserved for the carry: full adders carry-in at the left edge, carry-out at the right; other slices leave it free to pass over"
-orv::param bus_layer   Metal3 "no slice draws Metal3: its tracks over the slice (y = the row positions) are free for buses"
+orv::param carry_row   3     "row reserved for the carry: on Metal2 the carry (full adders: carry-in from the left edge, carry-out to the right), on Metal3 the complement carry of dual-rail adders; other slices leave both free to pass over"
+orv::param bus_rows    {3}   "Metal3 rows kept for buses: no slice draws there but a dual-rail adder's complement carry, so a bus passes over every other slice (Metal3 elsewhere is the slices' third routing layer)"
 orv::param pin_cols    3     "a signal pin is a Metal2 run over at least 3 columns (0.97 um), so a 0.42-pitch Metal2 track always crosses it"
 
 # --- metal shapes -----------------------------------------------------------

@@ -15,7 +15,7 @@ all read the same numbers. Units are um; rule names are the kit's KLayout DRC de
 | 1.200 | top of every NMOS channel |
 | 1.470 | routing row 2: Metal2 track, gate contacts |
 | 1.750 | NWell lower edge (extends 0.24 past both sides and 0.39 past the top) |
-| 1.890 | routing row 3: Metal2 track, gate contacts; **reserved for the carry** (full adders: carry-in from the left edge, carry-out to the right edge) |
+| 1.890 | routing row 3: Metal2 track, gate contacts; **reserved for the carry**: Metal2 the carry (carry-in from the left edge, carry-out to the right edge), Metal3 the complement carry of dual-rail adders; **Metal3 kept for buses** (no slice draws there but a dual-rail adder's complement carry) |
 | 2.280 | pSD stripe, full slice width, up to 3.60 |
 | 2.310 | routing row 4: Metal2 track, gate contacts |
 | 2.580 | bottom of every PMOS channel |
@@ -41,7 +41,8 @@ their contact on a row of the gap between the diffusions.
   a spacing rule to the left or right edge.
 - Pins are Metal2 runs over at least 3 columns on the rows above; a vertical
   Metal2 track of the kit's OpenROAD platform (0.42 pitch) always crosses them.
-- Metal3 is never drawn in a slice: its tracks at the row positions are free for buses.
+- Metal3 is the slices' third routing layer, never on the bus rows (3) and never over a pin,
+  so the block's router reaches every pin from above.
 
 ## Every template value
 
@@ -81,8 +82,8 @@ their contact on a row of the gap between the diffusions.
 | `g_ponly` | 3 4 | gate-contact rows for a PMOS gate with no NMOS gate in its column |
 | `g_nsplit` | 2 | gate-contact row of an NMOS gate whose column also has another PMOS gate |
 | `g_psplit` | 4 | gate-contact row of a PMOS gate whose column also has another NMOS gate |
-| `carry_row` | 3 | Metal2 row reserved for the carry: full adders carry-in at the left edge, carry-out at the right; other slices leave it free to pass over |
-| `bus_layer` | Metal3 | no slice draws Metal3: its tracks over the slice (y = the row positions) are free for buses |
+| `carry_row` | 3 | row reserved for the carry: on Metal2 the carry (full adders: carry-in from the left edge, carry-out to the right), on Metal3 the complement carry of dual-rail adders; other slices leave both free to pass over |
+| `bus_rows` | 3 | Metal3 rows kept for buses: no slice draws there but a dual-rail adder's complement carry, so a bus passes over every other slice (Metal3 elsewhere is the slices' third routing layer) |
 | `pin_cols` | 3 | a signal pin is a Metal2 run over at least 3 columns (0.97 um), so a 0.42-pitch Metal2 track always crosses it |
 | `m1_w` | 0.16 | M1.a |
 | `m1_end` | 0.08 | M1 wire end beyond a plain grid node |
