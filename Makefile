@@ -30,10 +30,10 @@ GENSRC := $(wildcard gen/*.tcl) tech/slice.tcl
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
-.PHONY: all test gate clean tools cells signoff update
+.PHONY: all test gate clean tools cells signoff update study
 .DEFAULT_GOAL := all
 
-all: tools signoff $(B)/docs/slice-template.md
+all: tools signoff study $(B)/docs/slice-template.md
 
 tools:
 	@tclsh tests/tools.tcl magic netgen klayout xschem ngspice tclsh $(PYTHON)
@@ -70,6 +70,54 @@ reports/signoff.md: $(R)/drc/abutment.res $(CELLS:%=$(R)/lvs/%.res) signoff/repo
 
 signoff: reports/signoff.md
 
+# --- extraction for the benches (all parasitic capacitances) ---------------------
+KIT_GDS    := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+KITCELLS   := sg13g2_xor2_1 sg13g2_mux2_1
+BENCHCELLS := $(CELLS) $(KITCELLS)
+GATES      := $(filter orv_xor2_% orv_mux2%,$(CELLS))
+
+$(B)/pex/orv_%.spice: $(B)/layout/orv_%.gds signoff/extract.tcl
+	@mkdir -p $(@D) && echo "set argv {orv_$* $(B)/layout pex $@}; source signoff/extract.tcl" | $(MAGIC) > $@.log 2>&1 \
+	  || { grep '^orvane' $@.log; exit 1; }
+
+# the kit's cells, extracted by the same flow from the kit's GDS (measurement only)
+$(B)/pex/sg13g2_%.spice: signoff/extract.tcl
+	@mkdir -p $(@D) && echo "set argv {sg13g2_$* {} pex $@ $(KIT_GDS)}; source signoff/extract.tcl" | $(MAGIC) > $@.log 2>&1 \
+	  || { grep '^orvane' $@.log; exit 1; }
+
+# --- benches: chain arrangement, every vector pair, tt/ss at 1.20 V +-10 % ----------
+STUDY  := tt_1.20 tt_1.08 tt_1.32 ss_1.20 ss_1.08 ss_1.32
+CHECK  := tt_1.20 ss_1.08
+BENCHSRC := bench/bench.tcl bench/lib.tcl cells/functions.tcl $(B)/bench/wire.tcl
+
+$(B)/bench/wire.tcl: $(GATES:%=$(B)/layout/%.gds) bench/wire.tcl
+	@mkdir -p $(@D) && echo "set argv {$@ $(GATES:%=$(B)/layout/%.geo)}; source bench/wire.tcl" | $(MAGIC) > $@.log 2>&1 \
+	  || { grep '^orvane' $@.log; exit 1; }
+	@grep '^orvane' $@.log
+
+# build/bench/CELL/CORNER_VDD.res
+$(B)/bench/%.res: $$(B)/pex/$$(firstword $$(subst /, ,$$*)).spice $(BENCHSRC)
+	@mkdir -p $(@D) && tclsh bench/bench.tcl $(firstword $(subst /, ,$*)) $(subst _, ,$(notdir $*)) $(B) $@
+
+$(B)/reports/points.tsv reports/logic-styles.md: $(foreach c,$(BENCHCELLS),$(STUDY:%=$(B)/bench/$(c)/%.res)) bench/report.tcl
+	@tclsh bench/report.tcl $(B) "$(CELLS)" "$(KITCELLS)" > reports/logic-styles.md.tmp && mv reports/logic-styles.md.tmp reports/logic-styles.md
+	@echo "orvane: wrote reports/logic-styles.md"
+
+$(B)/venv/ok: bench/requirements.txt
+	@python3 -m venv $(B)/venv && $(B)/venv/bin/pip install -q -r $< && touch $@
+
+$(B)/reports/energy-delay.png: $(B)/reports/points.tsv bench/plot.py $(B)/venv/ok
+	@$(B)/venv/bin/python bench/plot.py $< $@ && echo "orvane: wrote $@"
+
+study: reports/logic-styles.md $(B)/reports/energy-delay.png
+
+# --- exhaustive check: extracted netlist at tt and ss against the Verilog model ----
+$(B)/views/orvane.v: $(CELLS:%=$(B)/netlist/%.spice) views/verilog.tcl cells/functions.tcl
+	@mkdir -p $(@D) && tclsh views/verilog.tcl $(B) $@ $(CELLS)
+
+$(R)/truth/%.res: $(CHECK:%=$(B)/bench/$$*/%.res) $(B)/views/orvane.v tests/truth.tcl
+	@tclsh tests/run.tcl $(R) truth $* -- tclsh tests/truth.tcl $* $(B)/views/orvane.v $(B)/truth/$* $(CHECK:%=$(B)/bench/$*/%.res)
+
 # --- committed views: regenerated into build/, compared with the committed copy ---
 # (`make update` copies them over after an intended change)
 $(B)/docs/slice-template.md: tech/slice.tcl docs/template.tcl
@@ -87,14 +135,14 @@ $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
 -include $(B)/faults.mk
 
 # --- the gate: everything `make` builds, every check, every planted fault ---------
-CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment views/slice-template $(FAULT_ITEMS)
+CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment $(CELLS:%=truth/%) views/slice-template $(FAULT_ITEMS)
 # -k: one broken step must not hide the others; the summary counts a check
 # without a result as failed and sets the exit status
 test:
 	@$(MAKE) --no-print-directory -k gate || true
 	@tclsh tests/summary.tcl $(R) $(CHECKS)
 
-gate: all $(FAULT_RESULTS) $(R)/views/slice-template.res
+gate: cells signoff $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res
 
 clean:
 	rm -rf $(B)

@@ -34,5 +34,14 @@ dict for {d dv} [dict get $nl devs] {
         }
     }
 }
+# SPICE folds case: nets that differ only in case would be one net in a simulator
+set nets {}
+dict for {d dv} [dict get $nl devs] { foreach t {d g s} { lappend nets [dict get $dv $t] } }
+set seen [dict create]
+foreach n [lsort -unique [concat $nets [dict get $nl ports]]] {
+    set k [string tolower $n]
+    if {[dict exists $seen $k] && [dict get $seen $k] ne $n} { fail "$cell: nets '[dict get $seen $k]' and '$n' differ only in case ($sch); SPICE would join them" }
+    dict set seen $k $n
+}
 file rename -force $sp [file join $outdir $cell.spice]
 file delete -force $tmp

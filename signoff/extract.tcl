@@ -1,20 +1,31 @@
 # Magic entry: extract one slice.
-#   set argv {CELL MAGDIR MODE OUT}; source signoff/extract.tcl
+#   set argv {CELL MAGDIR MODE OUT [GDS]}; source signoff/extract.tcl
 # MODE lvs: devices and connectivity only (for netgen).
 # MODE pex: devices plus every parasitic capacitance (cthresh 0, coupling
-#           and to substrate) for the benches.
+#           and to substrate) for the benches; the devices get pre_layout=0
+#           (the kit models' own overlap estimate would count them twice).
+# With GDS the cell is read from that library (the kit's cells, measured
+# by the same flow) instead of MAGDIR.
 # Extraction runs in a fresh directory so a stale .ext is never reused.
-lassign $argv cell magdir mode out
+lassign $argv cell magdir mode out gds
 set work [file normalize $out.ext.d]
 # parallel jobs read the same .mag: Magic's file locks would make copies read-only
 locking disable
 if {[catch {
     if {$mode ni {lvs pex}} { error "orvane: extraction mode '$mode' is not lvs or pex" }
-    if {![file exists [file join $magdir $cell.mag]]} { error "orvane: no layout $magdir/$cell.mag (draw it first)" }
     file delete -force $work
     file mkdir $work
-    addpath $magdir
-    load $cell -silent
+    if {$gds ne ""} {
+        if {![file exists $gds]} { error "orvane: no GDS library $gds" }
+        gds readonly true
+        gds read $gds
+        if {[lsearch -exact [cellname list allcells] $cell] < 0} { error "orvane: $gds has no cell $cell" }
+        load $cell
+    } else {
+        if {![file exists [file join $magdir $cell.mag]]} { error "orvane: no layout $magdir/$cell.mag (draw it first)" }
+        addpath $magdir
+        load $cell -silent
+    }
     select top cell
     extract path $work
     if {$mode eq "pex"} { extract do capacitance; extract do coupling } 
@@ -30,6 +41,15 @@ if {[catch {
     ext2spice subcircuit top on
     ext2spice -p $work -o $out.tmp
     if {![file exists $out.tmp]} { error "orvane: $cell: ext2spice wrote nothing" }
+    if {$mode eq "pex"} {
+        set fh [open $out.tmp]; set lines [split [read $fh] \n]; close $fh
+        set fh [open $out.tmp w]
+        foreach l $lines {
+            if {[regexp {^X\S+ .* sg13_lv_[np]mos } $l]} { append l " pre_layout=0" }
+            puts $fh $l
+        }
+        close $fh
+    }
     file rename -force $out.tmp $out
     file delete -force $work
 } err]} {

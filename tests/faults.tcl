@@ -7,15 +7,26 @@ puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
     set name ${cell}__[join [concat $kind $args] _]
-    puts "\$(B)/faults/$name.gds: \$(B)/layout/$cell.gds signoff/fault.tcl"
-    puts "\t@mkdir -p \$(@D) && echo \"set argv {$cell \$(B)/layout $kind {$args} \$(@D)}; source signoff/fault.tcl\" | \$(MAGIC) > \$@.log 2>&1 || { grep '^orvane' \$@.log; exit 1; }"
-    puts "\t@grep '^orvane' \$@.log"
+    # one damaged copy may serve several checks
+    if {![info exists planted($name)]} {
+        set planted($name) 1
+        puts "\$(B)/faults/$name.gds: \$(B)/layout/$cell.gds signoff/fault.tcl"
+        puts "\t@mkdir -p \$(@D) && echo \"set argv {$cell \$(B)/layout $kind {$args} \$(@D)}; source signoff/fault.tcl\" | \$(MAGIC) > \$@.log 2>&1 || { grep '^orvane' \$@.log; exit 1; }"
+        puts "\t@grep '^orvane' \$@.log"
+    }
     if {$check eq "drc"} {
         lappend drc "\$(B)/faults/$name.gds=$rule"
+    } elseif {$check eq "truth"} {
+        # re-extracted with parasitics and benched at tt 1.20 V like the cell
+        puts "\$(R)/fault-truth/$name.res: \$(B)/faults/$name.gds \$(B)/views/orvane.v \$(BENCHSRC) tests/truth.tcl"
+        puts "\t@echo \"set argv {$name \$(B)/faults pex \$(B)/faults/$name.pex.spice}; source signoff/extract.tcl\" | \$(MAGIC) > \$(B)/faults/$name.pex.log 2>&1 || { grep '^orvane' \$(B)/faults/$name.pex.log; exit 1; }"
+        puts "\t@tclsh bench/bench.tcl $name tt 1.20 \$(B) \$(B)/faults/$name.tt_1.20.res"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-truth $name --expect-fail -- tclsh tests/truth.tcl $name \$(B)/views/orvane.v \$(B)/faults/$name.truth \$(B)/faults/$name.tt_1.20.res"
+        lappend lvs "\$(R)/fault-truth/$name.res"
     } else {
         puts "\$(R)/fault-lvs/$name.res: \$(B)/faults/$name.gds \$(B)/netlist/$cell.spice signoff/extract.tcl signoff/lvs.tcl"
         puts "\t@echo \"set argv {$name \$(B)/faults lvs \$(B)/faults/$name.spice}; source signoff/extract.tcl\" | \$(MAGIC) > \$(B)/faults/$name.ext.log 2>&1 || { grep '^orvane' \$(B)/faults/$name.ext.log; exit 1; }"
@@ -27,4 +38,4 @@ set gds [lmap d $drc {lindex [split $d =] 0}]
 puts "\$(R)/fault-drc/stamp: [join $gds] signoff/drc.py"
 puts "\t@\$(PYTHON) signoff/drc.py --out \$(B)/faults --name faults --results \$(R) --check fault-drc --expect-errors [join $drc] && touch \$@"
 puts "FAULT_RESULTS := \$(R)/fault-drc/stamp [join $lvs]"
-puts "FAULT_ITEMS := [join [concat [lmap d $drc {string cat fault-drc/ [file rootname [file tail [lindex [split $d =] 0]]]}] [lmap l $lvs {string cat fault-lvs/ [file rootname [file tail $l]]}]]]"
+puts "FAULT_ITEMS := [join [concat [lmap d $drc {string cat fault-drc/ [file rootname [file tail [lindex [split $d =] 0]]]}] [lmap l $lvs {string cat [file tail [file dirname $l]] / [file rootname [file tail $l]]}]]]"

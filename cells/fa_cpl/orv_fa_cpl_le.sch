@@ -47,53 +47,53 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MN5 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l25 sig_type=std_logic lab=sm}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l26 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l27 sig_type=std_logic lab=pn}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 160 0 0 {name=MN6 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 130 0 0 {name=l29 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 220 130 0 0 {name=l29 sig_type=std_logic lab=sm}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l30 sig_type=std_logic lab=Cn}
 C {devices/lab_pin.sym} 220 190 0 0 {name=l31 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 220 160 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 160 0 0 {name=MN7 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 130 0 0 {name=l33 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l33 sig_type=std_logic lab=smn}
 C {devices/lab_pin.sym} 380 160 0 0 {name=l34 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 420 190 0 0 {name=l35 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 160 0 0 {name=MN8 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l37 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l37 sig_type=std_logic lab=smn}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l38 sig_type=std_logic lab=Cn}
 C {devices/lab_pin.sym} 620 190 0 0 {name=l39 sig_type=std_logic lab=pn}
 C {devices/lab_pin.sym} 620 160 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=MP3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 190 0 0 {name=l41 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 780 160 0 0 {name=l42 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 820 190 0 0 {name=l41 sig_type=std_logic lab=sm}
+C {devices/lab_pin.sym} 780 160 0 0 {name=l42 sig_type=std_logic lab=smn}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 160 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 160 0 0 {name=MP4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 190 0 0 {name=l45 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 980 160 0 0 {name=l46 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 1020 190 0 0 {name=l45 sig_type=std_logic lab=smn}
+C {devices/lab_pin.sym} 980 160 0 0 {name=l46 sig_type=std_logic lab=sm}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 160 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MN9 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l49 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} -20 320 0 0 {name=l50 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l50 sig_type=std_logic lab=smn}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 0 {name=MP9 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 350 0 0 {name=l53 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 180 320 0 0 {name=l54 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 180 320 0 0 {name=l54 sig_type=std_logic lab=smn}
 C {devices/lab_pin.sym} 220 290 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 320 0 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MN10 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l57 sig_type=std_logic lab=Sn}
-C {devices/lab_pin.sym} 380 320 0 0 {name=l58 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 380 320 0 0 {name=l58 sig_type=std_logic lab=sm}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 320 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=MP10 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l61 sig_type=std_logic lab=Sn}
-C {devices/lab_pin.sym} 580 320 0 0 {name=l62 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l62 sig_type=std_logic lab=sm}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 320 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MN11 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -127,58 +127,58 @@ C {devices/lab_pin.sym} 580 480 0 0 {name=l86 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l88 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 480 0 0 {name=MN15 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l89 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l89 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 780 480 0 0 {name=l90 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 820 510 0 0 {name=l91 sig_type=std_logic lab=C}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l92 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 480 0 0 {name=MN16 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 450 0 0 {name=l93 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l93 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 980 480 0 0 {name=l94 sig_type=std_logic lab=pn}
 C {devices/lab_pin.sym} 1020 510 0 0 {name=l95 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1020 480 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=MN17 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l97 sig_type=std_logic lab=con}
+C {devices/lab_pin.sym} 20 610 0 0 {name=l97 sig_type=std_logic lab=cmn}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l98 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l99 sig_type=std_logic lab=Cn}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 640 0 0 {name=MN18 l=0.13u w=0.48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 610 0 0 {name=l101 sig_type=std_logic lab=con}
+C {devices/lab_pin.sym} 220 610 0 0 {name=l101 sig_type=std_logic lab=cmn}
 C {devices/lab_pin.sym} 180 640 0 0 {name=l102 sig_type=std_logic lab=pn}
 C {devices/lab_pin.sym} 220 670 0 0 {name=l103 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 220 640 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 640 0 0 {name=MP7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 670 0 0 {name=l105 sig_type=std_logic lab=co}
-C {devices/lab_pin.sym} 380 640 0 0 {name=l106 sig_type=std_logic lab=con}
+C {devices/lab_pin.sym} 420 670 0 0 {name=l105 sig_type=std_logic lab=cm}
+C {devices/lab_pin.sym} 380 640 0 0 {name=l106 sig_type=std_logic lab=cmn}
 C {devices/lab_pin.sym} 420 610 0 0 {name=l107 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 640 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 640 0 0 {name=MP8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 670 0 0 {name=l109 sig_type=std_logic lab=con}
-C {devices/lab_pin.sym} 580 640 0 0 {name=l110 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 620 670 0 0 {name=l109 sig_type=std_logic lab=cmn}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l110 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 620 610 0 0 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l112 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=MN19 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 610 0 0 {name=l113 sig_type=std_logic lab=Co}
-C {devices/lab_pin.sym} 780 640 0 0 {name=l114 sig_type=std_logic lab=con}
+C {devices/lab_pin.sym} 780 640 0 0 {name=l114 sig_type=std_logic lab=cmn}
 C {devices/lab_pin.sym} 820 670 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l116 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 640 0 0 {name=MP19 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 670 0 0 {name=l117 sig_type=std_logic lab=Co}
-C {devices/lab_pin.sym} 980 640 0 0 {name=l118 sig_type=std_logic lab=con}
+C {devices/lab_pin.sym} 980 640 0 0 {name=l118 sig_type=std_logic lab=cmn}
 C {devices/lab_pin.sym} 1020 610 0 0 {name=l119 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l120 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MN20 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l121 sig_type=std_logic lab=Con}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l122 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l122 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=MP20 l=0.13u w=0.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 830 0 0 {name=l125 sig_type=std_logic lab=Con}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l126 sig_type=std_logic lab=co}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l126 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l127 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l128 sig_type=std_logic lab=VDD}
 T {orv_fa_cpl_le: full adder in complementary pass-transistor logic (CPL), 32 transistors, dual rail (the count of Zimmermann & Fichtner Table II, CPL).
 Built from the basic CPL gate of Zimmermann and Fichtner (NMOS pass network, cross-coupled restoring PMOS, output inverters):
-sum: p/pn = A xor/xnor B (pass, restored), s/sn = p xor C (pass, restored), S = not sn, Sn = not s (16);
-carry: g/gn = A and/nand B (pass, restored), co = p ? C : g, con = p ? Cn : gn (pass, restored), Co = not con, Con = not co (16).
+sum: p/pn = A xor/xnor B (pass, restored), sm/smn = p xor C (pass, restored), S = not smn, Sn = not sm (16);
+carry: g/gn = A and/nand B (pass, restored), cm = p ? C : g, cmn = p ? Cn : gn (pass, restored), Co = not cmn, Con = not cm (16).
 C/Cn are the carry-in (left edge: C on the Metal2, Cn on the Metal3 carry row), Co/Con the carry-out (right edge).
 Sizing logical effort: reference inverter Wn 0.24 / Wp 0.36 um; pass NMOS as a two-high stack with their driver (0.48); restoring PMOS kept minimum (ratioed).} -220 1000 0 0 0.3 0.3 {}

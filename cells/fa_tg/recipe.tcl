@@ -5,3 +5,5 @@
 p {An A VDD B Bn . Cn C VDD h hn . An Bn h B A . Cn hn cx h An . C hn sx h Cn . S sx VDD cx Co}
 n {An A VSS B Bn . Cn C VSS h hn . A Bn h B An . An hn cx h Cn . Cn hn sx h C . S sx VSS cx Co}
 edge {C left Co right}
+# nodes driven to a full rail (restored or through transmission gates)
+swing {h hn sx cx}

@@ -4,3 +4,5 @@
 # data inputs cross over in metal instead.
 p {Sn S VDD m Y . A1 Sn m S A0}
 n {Sn S VSS m Y . A0 Sn m S A1}
+# nodes driven to a full rail (restored or through transmission gates)
+swing {m}
