@@ -99,7 +99,7 @@ $(B)/bench/wire.tcl: $(GATES:%=$(B)/layout/%.gds) bench/wire.tcl
 $(B)/bench/%.res: $$(B)/pex/$$(firstword $$(subst /, ,$$*)).spice $(BENCHSRC)
 	@mkdir -p $(@D) && tclsh bench/bench.tcl $(firstword $(subst /, ,$*)) $(subst _, ,$(notdir $*)) $(B) $@
 
-$(B)/reports/points.tsv reports/logic-styles.md: $(foreach c,$(BENCHCELLS),$(STUDY:%=$(B)/bench/$(c)/%.res)) bench/report.tcl
+$(B)/reports/points.tsv reports/logic-styles.md &: $(foreach c,$(BENCHCELLS),$(STUDY:%=$(B)/bench/$(c)/%.res)) bench/report.tcl
 	@tclsh bench/report.tcl $(B) "$(CELLS)" "$(KITCELLS)" > reports/logic-styles.md.tmp && mv reports/logic-styles.md.tmp reports/logic-styles.md
 	@echo "orvane: wrote reports/logic-styles.md"
 

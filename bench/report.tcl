@@ -18,7 +18,7 @@ proc res {build cell corner vdd} {
 }
 proc ps {x} { expr {$x eq "fail" ? "fail" : [format %.0f [expr {$x * 1e12}]]} }
 proc fj {x} { format %.2f [expr {$x * 1e15}] }
-proc edp {x} { format %.2f [expr {$x * 1e27}] }
+proc edp {x} { format %.2f [expr {$x * 1e24}] }
 
 # area and transistors: our slices from their plan, kit cells from the kit
 set kitsize [dict create]

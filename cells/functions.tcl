@@ -38,7 +38,11 @@ proc orv::function_of {cell} {
 # Pin of the cell for a logical pin (kit cells rename them).
 proc orv::pin_of {cell pin} {
     variable KIT
-    if {[dict exists $KIT $cell]} { return [dict get $KIT $cell pins $pin] }
+    if {[dict exists $KIT $cell]} {
+        # kit cells are single-rail: a complement pin maps to none
+        if {[dict exists $KIT $cell pins $pin]} { return [dict get $KIT $cell pins $pin] }
+        return ""
+    }
     return $pin
 }
 # Evaluate an expression for a vector {pin value ...}.
