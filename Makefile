@@ -17,7 +17,7 @@ B          := build
 R          := $(B)/results
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS       ?= $(shell getconf _NPROCESSORS_ONLN)
-MAKEFLAGS  += -j$(JOBS) --output-sync=line
+MAKEFLAGS  += -j$(JOBS)
 
 SCH    := $(sort $(wildcard cells/*/orv_*.sch))
 CELLS  := $(notdir $(SCH:.sch=))
@@ -30,10 +30,10 @@ GENSRC := $(wildcard gen/*.tcl) tech/slice.tcl
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
-.PHONY: all test gate clean tools cells signoff update study
+.PHONY: all test gate clean tools cells signoff update study views
 .DEFAULT_GOAL := all
 
-all: tools signoff study $(B)/docs/slice-template.md
+all: tools signoff study views $(B)/docs/slice-template.md
 
 tools:
 	@tclsh tests/tools.tcl magic netgen klayout xschem ngspice tclsh $(PYTHON)
@@ -118,6 +118,60 @@ $(B)/views/orvane.v: $(CELLS:%=$(B)/netlist/%.spice) views/verilog.tcl cells/fun
 $(R)/truth/%.res: $(CHECK:%=$(B)/bench/$$*/%.res) $(B)/views/orvane.v tests/truth.tcl
 	@tclsh tests/run.tcl $(R) truth $* -- tclsh tests/truth.tcl $* $(B)/views/orvane.v $(B)/truth/$* $(CHECK:%=$(B)/bench/$*/%.res)
 
+# --- views: Liberty from our own characterization, LEF, Verilog, datasheets ------
+CORNERS := tt ss ff
+LIBNAME_tt := typ_1p20V_25C
+LIBNAME_ss := slow_1p08V_125C
+LIBNAME_ff := fast_1p32V_m40C
+LIBS    := $(foreach c,$(CORNERS),orvane_$(LIBNAME_$(c)).lib)
+CHARSRC := views/char.tcl views/charlib.tcl bench/lib.tcl cells/functions.tcl
+
+# build/char/CELL/CORNER.char
+$(B)/char/%.char: $$(B)/pex/$$(firstword $$(subst /, ,$$*)).spice $(CHARSRC)
+	@mkdir -p $(@D) && tclsh views/char.tcl $(firstword $(subst /, ,$*)) $(notdir $*) $(B) $@
+
+$(B)/views/orvane_%.lib: $$(foreach c,$$(CELLS),$$(B)/char/$$(c)/$$(CORNER_$$*).char) views/liberty.tcl
+	@tclsh views/liberty.tcl $(B) $(CORNER_$*) $@ $(CELLS)
+CORNER_$(LIBNAME_tt) := tt
+CORNER_$(LIBNAME_ss) := ss
+CORNER_$(LIBNAME_ff) := ff
+
+$(B)/views/orvane.lef: $(CELLS:%=$(B)/layout/%.gds) $(CELLS:%=$(B)/pex/%.spice) views/lef.tcl
+	@tclsh views/lef.tcl $(B) $@ $(CELLS)
+
+dist/datasheets/%.md: $(foreach c,$(CORNERS),$(B)/char/%/$(c).char) $(B)/bench/%/tt_1.20.res views/datasheet.tcl
+	@tclsh views/datasheet.tcl $(B) $* $@
+
+VIEWS := $(LIBS:%=$(B)/views/%) $(B)/views/orvane.lef $(B)/views/orvane.v
+views: $(VIEWS) $(CELLS:%=dist/datasheets/%.md)
+
+# the committed copies (dist/) must be what make regenerates
+$(R)/views/same-%.lib.res: $(B)/views/%.lib dist/lib/%.lib
+	@tclsh tests/run.tcl $(R) views same-$*.lib -- tclsh tests/same.tcl dist/lib/$*.lib $<
+$(R)/views/same-%.lef.res: $(B)/views/%.lef dist/lef/%.lef
+	@tclsh tests/run.tcl $(R) views same-$*.lef -- tclsh tests/same.tcl dist/lef/$*.lef $<
+$(R)/views/same-%.v.res: $(B)/views/%.v dist/verilog/%.v
+	@tclsh tests/run.tcl $(R) views same-$*.v -- tclsh tests/same.tcl dist/verilog/$*.v $<
+
+$(R)/views/lefcheck.res: $(B)/views/orvane.lef views/lefcheck.py
+	@tclsh tests/run.tcl $(R) views lefcheck -- $(PYTHON) views/lefcheck.py $< $(B)/layout $(CELLS)
+
+$(B)/tests/allcells.v: $(CELLS:%=$(B)/netlist/%.spice) tests/allcells.tcl
+	@mkdir -p $(@D) && tclsh tests/allcells.tcl $(B) $@ $(CELLS)
+
+$(R)/views/sta.res: $(LIBS:%=$(B)/views/%) $(B)/tests/allcells.v tests/sta.tcl
+	@ORV_LIBS="$(LIBS:%=$(B)/views/%)" ORV_NETLIST=$(B)/tests/allcells.v \
+	  tclsh tests/run.tcl $(R) views sta -- sta -no_splash -exit tests/sta.tcl
+
+$(R)/views/yosys.res: $(LIBS:%=$(B)/views/%) tests/yosys.tcl
+	@tclsh tests/run.tcl $(R) views yosys -- tclsh tests/yosys.tcl "$(CELLS)" $(LIBS:%=$(B)/views/%)
+
+# one arc per cell re-simulated at an inner table point, within 10 % (typ)
+$(R)/resim/%.res: $(B)/views/orvane_$(LIBNAME_tt).lib $(B)/pex/%.spice tests/resim.tcl
+	@tclsh tests/run.tcl $(R) resim $* -- tclsh tests/resim.tcl $* tt $(B) $<
+
+VIEWCHECKS := $(LIBS:%=views/same-%) views/same-orvane.lef views/same-orvane.v views/lefcheck views/sta views/yosys $(CELLS:%=resim/%)
+
 # --- committed views: regenerated into build/, compared with the committed copy ---
 # (`make update` copies them over after an intended change)
 $(B)/docs/slice-template.md: tech/slice.tcl docs/template.tcl
@@ -126,8 +180,12 @@ $(B)/docs/slice-template.md: tech/slice.tcl docs/template.tcl
 $(R)/views/slice-template.res: $(B)/docs/slice-template.md docs/slice-template.md
 	@tclsh tests/run.tcl $(R) views slice-template -- tclsh tests/same.tcl docs/slice-template.md $<
 
-update: $(B)/docs/slice-template.md
+update: $(B)/docs/slice-template.md $(VIEWS)
 	cp $(B)/docs/slice-template.md docs/slice-template.md
+	@mkdir -p dist/lib dist/lef dist/verilog
+	cp $(LIBS:%=$(B)/views/%) dist/lib/
+	cp $(B)/views/orvane.lef dist/lef/
+	cp $(B)/views/orvane.v dist/verilog/
 
 # --- planted faults (tests/cases/faults.txt) --------------------------------------
 $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
@@ -135,14 +193,14 @@ $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
 -include $(B)/faults.mk
 
 # --- the gate: everything `make` builds, every check, every planted fault ---------
-CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment $(CELLS:%=truth/%) views/slice-template $(FAULT_ITEMS)
+CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment $(CELLS:%=truth/%) views/slice-template $(VIEWCHECKS) $(FAULT_ITEMS)
 # -k: one broken step must not hide the others; the summary counts a check
 # without a result as failed and sets the exit status
 test:
 	@$(MAKE) --no-print-directory -k gate || true
 	@tclsh tests/summary.tcl $(R) $(CHECKS)
 
-gate: cells signoff $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res
+gate: cells signoff $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res $(VIEWCHECKS:%=$(R)/%.res)
 
 clean:
 	rm -rf $(B)

@@ -7,8 +7,34 @@ puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck sta yosys}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
+    }
+    # damaged copies of views (Liberty, LEF, the template page)
+    if {$kind in {libhalve libdrop lefmove docedit}} {
+        set src [dict get {libhalve $(B)/views/orvane_$(LIBNAME_tt).lib libdrop $(B)/views/orvane_$(LIBNAME_tt).lib \
+                           lefmove $(B)/views/orvane.lef docedit $(B)/docs/slice-template.md} $kind]
+        set name ${cell}__$kind
+        set dmg "\$(B)/faults/$name[file extension $src]"
+        if {![info exists planted($name)]} {
+            set planted($name) 1
+            puts "$dmg: $src tests/damage.tcl"
+            puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@"
+        }
+        set res "\$(R)/fault-$check/$name.res"
+        puts "$res: $dmg"
+        set run "tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail --"
+        switch -- $check {
+            resim    { puts "\t@$run tclsh tests/resim.tcl $cell tt \$(B) $dmg" }
+            same     { puts "\t@$run tclsh tests/same.tcl $dmg $src" }
+            lefcheck { puts "\t@$run \$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS)" }
+            sta      { puts "\t@ORV_LIBS=\"$dmg\" ORV_NETLIST=\$(B)/tests/allcells.v $run sta -no_splash -exit tests/sta.tcl" }
+            yosys    { puts "\t@$run tclsh tests/yosys.tcl \"\$(CELLS)\" $dmg" }
+            default  { puts stderr "orvane: check $check does not take a view fault"; exit 1 }
+        }
+        if {$check eq "sta"} { puts "$res: \$(B)/tests/allcells.v" }
+        lappend lvs $res
+        continue
     }
     set name ${cell}__[join [concat $kind $args] _]
     # one damaged copy may serve several checks

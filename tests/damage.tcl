@@ -1,0 +1,44 @@
+# tclsh tests/damage.tcl KIND CELL SRC OUT
+# A damaged copy of a committed view (never the committed file itself):
+#   libhalve  the delay at the re-simulated point (cell_rise, row 4,
+#             column 4) of CELL's first timing group halved
+#   libdrop   CELL renamed away (a Liberty without that cell)
+#   lefmove   CELL's first pin rectangle moved 1 um up (off its shape)
+#   docedit   the first number of the page changed
+lassign $argv kind cell src out
+set fh [open $src]; set t [read $fh]; close $fh
+switch -- $kind {
+    libhalve {
+        set at [string first "cell ($cell)" $t]
+        set g [string first "cell_rise (" $t [string first "timing ()" $t $at]]
+        set rows [regexp -all -inline -indices {"[^"]*"} [string range $t $g [string first ");" $t $g]]]
+        lassign [lindex $rows 3] r0 r1
+        set r0 [expr {$g + $r0}]; set r1 [expr {$g + $r1}]
+        set vals [split [string trim [string range $t $r0 $r1] {"}] ,]
+        set v [string trim [lindex $vals 3]]
+        lset vals 3 " [format %.5f [expr {$v / 2.0}]]"
+        set t [string replace $t $r0 $r1 "\"[string trimleft [join $vals ,]]\""]
+        set what "cell_rise of $cell at row 4, column 4: $v -> [format %.5f [expr {$v / 2.0}]]"
+    }
+    libdrop {
+        set t [string map [list "cell ($cell)" "cell (${cell}_gone)"] $t]
+        set what "$cell renamed ${cell}_gone"
+    }
+    lefmove {
+        set at [string first "MACRO $cell\n" $t]
+        set r [string first "RECT " $t [string first "  PIN " $t $at]]
+        set e [string first ";" $t $r]
+        lassign [string range $t [expr {$r + 5}] [expr {$e - 1}]] x1 y1 x2 y2
+        set t [string replace $t $r $e "RECT $x1 [format %.3f [expr {$y1 + 1}]] $x2 [format %.3f [expr {$y2 + 1}]] ;"]
+        set what "$cell first pin rect moved 1 um up"
+    }
+    docedit {
+        regexp -indices {\d+\.\d+} $t idx
+        set t [string replace $t [lindex $idx 0] [lindex $idx 1] 9.999]
+        set what "first number of the page changed to 9.999"
+    }
+    default { puts stderr "orvane: unknown damage '$kind'"; exit 1 }
+}
+file mkdir [file dirname $out]
+set fh [open $out w]; puts -nonewline $fh $t; close $fh
+puts "orvane: planted [file tail $out]: $what"

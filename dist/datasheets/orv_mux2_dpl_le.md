@@ -1,0 +1,41 @@
+# orv_mux2_dpl_le
+
+2-input multiplexer in **dpl** style, **logical-effort** sizing, dual rail (every input and output with its complement).
+Topology: MUX2 in double pass-transistor logic (DPL), 12 transistors (Zimmermann & Fichtner, Table III):
+
+| | |
+|---|---|
+| function | `Y = ((S&A1)|((!S)&A0))`, `Yn = !Y` |
+| transistors | 12 (sg13_lv_nmos/pmos, L 0.13 um) |
+| size | 6.72 x 3.78 um = 25.40 um^2 (14 CoreSites) |
+| pins | A0, A0n, A1, A1n, S, Sn, Y, Yn; power VDD, VSS (Metal1 rails) |
+
+| S | A1 | A0 | Y |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 1 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 0 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+
+Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leakage and pin capacitance:
+
+| corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | S->Y negative | 0.293 / 0.252 | 3.29 / 36.38 | 0.029 | 8.28 |
+|  | S->Y positive | 0.294 / 0.253 | 3.24 / 36.44 |  |  |
+|  | A1->Y positive | 0.292 / 0.247 | 3.60 / 36.25 |  |  |
+|  | A0->Y positive | 0.288 / 0.244 | 3.20 / 36.29 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.450 / 0.404 | 2.72 / 29.52 | 0.475 | 8.36 |
+|  | S->Y positive | 0.452 / 0.406 | 2.68 / 29.57 |  |  |
+|  | A1->Y positive | 0.444 / 0.395 | 3.01 / 29.43 |  |  |
+|  | A0->Y positive | 0.438 / 0.389 | 2.66 / 29.46 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.197 / 0.173 | 3.99 / 44.02 | 0.033 | 8.26 |
+|  | S->Y positive | 0.198 / 0.174 | 3.92 / 44.09 |  |  |
+|  | A1->Y positive | 0.195 / 0.173 | 4.24 / 43.75 |  |  |
+|  | A0->Y positive | 0.193 / 0.171 | 3.78 / 43.84 |  |  |
+
+Extracted bench (chain arrangement, tt 1.20 V): 17.70 fJ per transition, worst delay 292 ps; rank 7 of 7 by energy, 7 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.
