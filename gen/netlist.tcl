@@ -1,9 +1,11 @@
-# tclsh gen/netlist.tcl CELL SCHEMATIC OUTDIR
+# tclsh gen/netlist.tcl CELL SCHEMATIC OUTDIR [cdl]
 # Netlists one xschem schematic in batch (the schematic is the only source)
 # and refuses what the generator could not draw: no subcircuit, no devices,
-# unnamed nets (a pin left unconnected), missing supplies.
+# unnamed nets (a pin left unconnected), missing supplies, nets differing
+# only in case.  With cdl: the M-device form the kit's KLayout LVS reads
+# (OUTDIR/CELL.cdl), after the same checks.
 source [file join [file dirname [file normalize [info script]]] orv.tcl]
-lassign $argv cell sch outdir
+lassign $argv cell sch outdir form
 set tmp [file join $outdir .tmp.$cell]
 proc fail {msg} {
     global tmp
@@ -17,6 +19,10 @@ set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
 file delete -force $tmp
 file mkdir $tmp
 set ::env(PDK) ihp-sg13g2
+# xschem creates ~/.xschem on start; parallel first runs race on it (a
+# clean CI machine): each run gets a home of its own
+set ::env(HOME) [file normalize [file join $tmp home]]
+file mkdir $::env(HOME)
 if {[catch {exec xschem -n -s -q -x --rcfile $rc -o $tmp -N $cell.spice \
         --tcl {set top_is_subckt 1} $sch 2>@1} out]} {
     fail "$cell: xschem failed on $sch: $out"
@@ -43,5 +49,13 @@ foreach n [lsort -unique [concat $nets [dict get $nl ports]]] {
     if {[dict exists $seen $k] && [dict get $seen $k] ne $n} { fail "$cell: nets '[dict get $seen $k]' and '$n' differ only in case ($sch); SPICE would join them" }
     dict set seen $k $n
 }
-file rename -force $sp [file join $outdir $cell.spice]
+if {$form eq "cdl"} {
+    if {[catch {exec xschem -n -s -q -x --rcfile $rc -o $tmp -N $cell.cdl \
+            --tcl {set top_is_subckt 1; set lvs_netlist 1} $sch 2>@1} out]} {
+        fail "$cell: xschem failed on $sch: $out"
+    }
+    file rename -force [file join $tmp $cell.cdl] [file join $outdir $cell.cdl]
+} else {
+    file rename -force $sp [file join $outdir $cell.spice]
+}
 file delete -force $tmp
