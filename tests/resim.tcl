@@ -54,9 +54,11 @@ set head [list "* orvane re-simulation: $cell $corner" ".lib cornerMOSlv.lib [di
 set tsense $sense
 if {$opin ne $base} { set tsense [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}] }
 set c [lindex $LOADS $LI]
-lassign [orv::char_column $dut $head $run resim $rel $base $tsense $cond $c [expr {[lindex $SLEWS end]/0.6*1e-9 + 4e-9}] $vdd] tab
-set got_r [lindex [dict get $tab $opin,delay_rise] $SI]
-set got_f [lindex [dict get $tab $opin,delay_fall] $SI]
+# a fixed 1 ps step, finer than the characterization's, so the check does
+# not share its time-step choice
+lassign [orv::char_deck $dut $head $run resim $rel $cond [list [list $base $tsense]] [list $SI] $c [expr {[lindex $SLEWS $SI]/0.6*1e-9 + 4e-9}] $vdd 1e-12] tab
+set got_r [lindex [dict get $tab $opin,delay_rise] 0]
+set got_f [lindex [dict get $tab $opin,delay_fall] 0]
 set er [expr {abs($got_r - $want_r) / $want_r}]
 set ef [expr {abs($got_f - $want_f) / $want_f}]
 set msg [format "%s->%s %s at slew %s ns, load %s pF: rise %.4f vs table %.4f ns (%.1f %%), fall %.4f vs %.4f ns (%.1f %%)" \

@@ -1,8 +1,9 @@
-# tclsh tests/truth.tcl CELL VERILOG WORKDIR BENCHRESULT...
+# tclsh tests/truth.tcl CELL VERILOG WORKDIR RESULT...
 # The exhaustive check: the Verilog model, simulated in Icarus over every
 # input vector, against the settled outputs of the extracted netlist in
-# each bench result (ngspice; every vector, several times).  Outputs and
-# the cell's stated-swing nodes must also be within 10 % of a rail.
+# each truth-table run (bench/truth.tcl) or chain bench (bench/bench.tcl)
+# result.  Outputs and the cell's stated-swing nodes must also be within
+# 10 % of a rail.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen orv.tcl]
 source [file join $root cells functions.tcl]

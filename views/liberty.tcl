@@ -16,7 +16,15 @@ set cells [lrange $argv 3 end]
 set cn [orv::corner $corner]
 set lib orvane_[dict get $cn liberty]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-proc num {x} { format %.5f $x }
+# Simulated values keep n significant digits: ngspice's own tolerances
+# (reltol 1e-3) make further digits noise, and the last digits of a
+# converged solution differ between CPUs (the committed file must be what
+# any machine regenerates).  Geometry (area) is exact: fixed decimals.
+proc sig {x {n 4}} {
+    if {$x == 0} { return 0.0 }
+    format %.[expr {max(0, $n - 1 - int(floor(log10(abs($x)))))}]f $x
+}
+proc num {x} { sig $x 4 }
 proc lt {x} { format %.4f $x }
 # Liberty boolean of a condition list {pin v ...}; several joined by |
 proc cond_expr {conds} {
@@ -82,10 +90,10 @@ foreach cell $cells {
     set lk [dict get $ch leakage]
     set sum 0.0
     dict for {v p} $lk { set sum [expr {$sum + $p}] }
-    lappend L "    cell_leakage_power : [lt [expr {$sum / [dict size $lk]}]];"
+    lappend L "    cell_leakage_power : [sig [expr {$sum / [dict size $lk]}] 3];"
     dict for {v p} $lk {
         set vec [orv::vec [dict get $fd inputs] $v]
-        lappend L "    leakage_power () {" "      when : \"[cond_expr [list $vec]]\";" "      value : [lt $p];" "    }"
+        lappend L "    leakage_power () {" "      when : \"[cond_expr [list $vec]]\";" "      value : [sig $p 3];" "    }"
     }
     lappend L "    pg_pin (VDD) {" "      pg_type : primary_power;" "      voltage_name : VDD;" "    }"
     lappend L "    pg_pin (VSS) {" "      pg_type : primary_ground;" "      voltage_name : VSS;" "    }"
@@ -151,10 +159,12 @@ foreach cell $cells {
                         lappend L "      }"
                     }
                 }
-                # internal power: the true rail carries the cell's energy
+                # internal power: the true rail of the first output switching
+                # carries the cell's energy
                 if {$op eq $o} {
                     foreach g $gl {
                         lassign $g sense conds tab
+                        if {![dict exists $tab $op,energy_rise]} continue
                         lappend L "      internal_power () {" "        related_pin : \"$x\";"
                         if {[llength $gl] > 1} { lappend L "        when : \"[cond_expr $conds]\";" }
                         foreach {grp k} {rise_power energy_rise fall_power energy_fall} {

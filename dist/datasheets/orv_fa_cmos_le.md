@@ -26,32 +26,32 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->S positive | 0.719 / 0.449 | 21.58 / 23.37 | 0.317 | 13.26 |
-|  | A->S negative | 0.452 / 0.250 | 29.31 / 53.56 |  |  |
-|  | B->S positive | 0.710 / 0.448 | 17.08 / 24.72 |  |  |
-|  | B->S negative | 0.549 / 0.288 | 29.89 / 58.53 |  |  |
-|  | C->S positive | 0.712 / 0.443 | 11.46 / 30.78 |  |  |
-|  | C->S negative | 0.620 / 0.289 | 39.68 / 49.97 |  |  |
-|  | A->Co positive | 0.479 / 0.452 | 19.86 / 62.99 |  |  |
-|  | B->Co positive | 0.492 / 0.435 | 24.80 / 63.57 |  |  |
-|  | C->Co positive | 0.469 / 0.416 | 16.27 / 73.36 |  |  |
-| slow_1p08V_125C | A->S positive | 1.136 / 0.708 | 17.66 / 18.83 | 1.5 | 13.03 |
-|  | A->S negative | 0.701 / 0.396 | 23.95 / 43.75 |  |  |
-|  | B->S positive | 1.122 / 0.714 | 14.14 / 20.00 |  |  |
-|  | B->S negative | 0.852 / 0.455 | 24.39 / 47.61 |  |  |
-|  | C->S positive | 1.110 / 0.709 | 9.40 / 24.86 |  |  |
-|  | C->S negative | 0.968 / 0.454 | 32.11 / 40.72 |  |  |
-|  | A->Co positive | 0.753 / 0.718 | 16.45 / 51.22 |  |  |
-|  | B->Co positive | 0.776 / 0.697 | 20.32 / 51.66 |  |  |
-|  | C->Co positive | 0.732 / 0.658 | 13.44 / 59.38 |  |  |
-| fast_1p32V_m40C | A->S positive | 0.461 / 0.312 | 25.98 / 28.97 | 0.721 | 13.48 |
-|  | A->S negative | 0.289 / 0.177 | 35.72 / 64.23 |  |  |
-|  | B->S positive | 0.457 / 0.311 | 20.44 / 30.24 |  |  |
-|  | B->S negative | 0.347 / 0.202 | 36.34 / 70.68 |  |  |
-|  | C->S positive | 0.456 / 0.308 | 14.09 / 37.73 |  |  |
-|  | C->S negative | 0.390 / 0.206 | 48.48 / 60.68 |  |  |
-|  | A->Co positive | 0.315 / 0.310 | 23.46 / 76.49 |  |  |
-|  | B->Co positive | 0.325 / 0.298 | 29.87 / 77.10 |  |  |
-|  | C->Co positive | 0.311 / 0.286 | 19.90 / 89.24 |  |  |
+| typ_1p20V_25C | A->S positive | 0.718 / 0.450 | 21.60 / 23.38 | 0.317 | 13.27 |
+|  | A->S negative | 0.452 / 0.250 | 29.28 / 53.57 |  |  |
+|  | B->S positive | 0.708 / 0.448 | 17.13 / 24.66 |  |  |
+|  | B->S negative | 0.546 / 0.284 | 29.82 / 58.56 |  |  |
+|  | C->S positive | 0.705 / 0.443 | 11.50 / 30.68 |  |  |
+|  | C->S negative | 0.616 / 0.283 | 39.59 / 50.02 |  |  |
+|  | A->Co positive | 0.478 / 0.453 | 19.87 / 62.95 |  |  |
+|  | B->Co positive | 0.492 / 0.436 | 24.83 / 63.50 |  |  |
+|  | C->Co positive | 0.469 / 0.416 | 16.29 / 73.26 |  |  |
+| slow_1p08V_125C | A->S positive | 1.135 / 0.706 | 17.66 / 18.82 | 1.5 | 13.02 |
+|  | A->S negative | 0.700 / 0.396 | 23.91 / 43.76 |  |  |
+|  | B->S positive | 1.121 / 0.710 | 14.19 / 19.97 |  |  |
+|  | B->S negative | 0.850 / 0.454 | 24.35 / 47.61 |  |  |
+|  | C->S positive | 1.110 / 0.705 | 9.44 / 24.81 |  |  |
+|  | C->S negative | 0.966 / 0.455 | 32.06 / 40.79 |  |  |
+|  | A->Co positive | 0.750 / 0.718 | 16.47 / 51.18 |  |  |
+|  | B->Co positive | 0.773 / 0.696 | 20.33 / 51.62 |  |  |
+|  | C->Co positive | 0.732 / 0.656 | 13.48 / 59.32 |  |  |
+| fast_1p32V_m40C | A->S positive | 0.460 / 0.310 | 26.09 / 28.93 | 0.721 | 13.38 |
+|  | A->S negative | 0.289 / 0.176 | 35.59 / 64.22 |  |  |
+|  | B->S positive | 0.456 / 0.307 | 20.58 / 30.19 |  |  |
+|  | B->S negative | 0.345 / 0.199 | 36.26 / 70.66 |  |  |
+|  | C->S positive | 0.454 / 0.304 | 14.21 / 37.62 |  |  |
+|  | C->S negative | 0.387 / 0.199 | 48.35 / 60.63 |  |  |
+|  | A->Co positive | 0.314 / 0.308 | 23.44 / 76.35 |  |  |
+|  | B->Co positive | 0.323 / 0.294 | 29.89 / 77.01 |  |  |
+|  | C->Co positive | 0.310 / 0.285 | 19.85 / 89.10 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 40.51 fJ per transition, worst delay 772 ps; rank 6 of 8 by energy, 5 of 8 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 40.51 fJ per transition, worst delay 772 ps; rank 4 of 4 by energy, 3 of 4 by EDP among the FA cells (kit included), see reports/logic-styles.md.

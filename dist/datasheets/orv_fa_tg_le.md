@@ -26,32 +26,32 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->S positive | 0.341 / 0.336 | 6.51 / 24.51 | 0.191 | 16.18 |
-|  | A->S negative | 0.494 / 0.372 | 33.26 / 35.55 |  |  |
-|  | B->S positive | 0.500 / 0.427 | 22.90 / 27.04 |  |  |
-|  | B->S negative | 0.589 / 0.573 | 33.14 / 51.64 |  |  |
-|  | C->S positive | 0.426 / 0.429 | 4.90 / 15.78 |  |  |
-|  | C->S negative | 0.285 / 0.243 | 19.81 / 38.60 |  |  |
-|  | A->Co positive | 0.385 / 0.464 | 1.85 / 66.95 |  |  |
-|  | B->Co positive | 0.546 / 0.448 | 17.94 / 66.83 |  |  |
-|  | C->Co positive | 0.444 / 0.455 | 4.93 / 53.51 |  |  |
-| slow_1p08V_125C | A->S positive | 0.529 / 0.543 | 5.62 / 20.19 | 1.412 | 16.1 |
-|  | A->S negative | 0.790 / 0.632 | 27.31 / 29.19 |  |  |
-|  | B->S positive | 0.799 / 0.680 | 18.97 / 21.96 |  |  |
-|  | B->S negative | 0.930 / 0.969 | 26.93 / 42.11 |  |  |
-|  | C->S positive | 0.690 / 0.700 | 4.18 / 12.99 |  |  |
-|  | C->S negative | 0.437 / 0.389 | 16.40 / 31.64 |  |  |
-|  | A->Co positive | 0.605 / 0.752 | 1.88 / 54.61 |  |  |
-|  | B->Co positive | 0.872 / 0.713 | 14.81 / 54.22 |  |  |
-|  | C->Co positive | 0.729 / 0.743 | 4.35 / 43.69 |  |  |
-| fast_1p32V_m40C | A->S positive | 0.225 / 0.226 | 7.97 / 29.81 | 0.258 | 16.32 |
-|  | A->S negative | 0.327 / 0.255 | 40.00 / 42.53 |  |  |
-|  | B->S positive | 0.323 / 0.287 | 28.72 / 33.13 |  |  |
-|  | B->S negative | 0.388 / 0.380 | 40.62 / 63.21 |  |  |
-|  | C->S positive | 0.284 / 0.283 | 5.80 / 18.98 |  |  |
-|  | C->S negative | 0.192 / 0.169 | 23.68 / 46.42 |  |  |
-|  | A->Co positive | 0.251 / 0.303 | 1.73 / 80.77 |  |  |
-|  | B->Co positive | 0.350 / 0.298 | 22.44 / 81.40 |  |  |
-|  | C->Co positive | 0.295 / 0.297 | 5.65 / 64.45 |  |  |
+| typ_1p20V_25C | A->S positive | 0.344 / 0.338 | 6.67 / 24.48 | 0.191 | 16.27 |
+|  | A->S negative | 0.495 / 0.382 | 33.18 / 35.60 |  |  |
+|  | B->S positive | 0.502 / 0.419 | 23.72 / 27.22 |  |  |
+|  | B->S negative | 0.578 / 0.576 | 33.34 / 52.29 |  |  |
+|  | C->S positive | 0.427 / 0.431 | 4.99 / 15.72 |  |  |
+|  | C->S negative | 0.289 / 0.247 | 19.76 / 38.70 |  |  |
+|  | A->Co positive | 0.384 / 0.463 | 1.91 / 66.88 |  |  |
+|  | B->Co positive | 0.542 / 0.442 | 18.59 / 67.03 |  |  |
+|  | C->Co positive | 0.447 / 0.454 | 5.01 / 53.46 |  |  |
+| slow_1p08V_125C | A->S positive | 0.532 / 0.546 | 5.68 / 20.09 | 1.412 | 16.17 |
+|  | A->S negative | 0.791 / 0.623 | 27.23 / 29.18 |  |  |
+|  | B->S positive | 0.800 / 0.678 | 19.15 / 21.92 |  |  |
+|  | B->S negative | 0.922 / 0.953 | 26.89 / 42.32 |  |  |
+|  | C->S positive | 0.687 / 0.699 | 4.22 / 12.94 |  |  |
+|  | C->S negative | 0.443 / 0.395 | 16.38 / 31.65 |  |  |
+|  | A->Co positive | 0.607 / 0.754 | 1.88 / 54.53 |  |  |
+|  | B->Co positive | 0.873 / 0.714 | 15.03 / 54.19 |  |  |
+|  | C->Co positive | 0.725 / 0.740 | 4.36 / 43.67 |  |  |
+| fast_1p32V_m40C | A->S positive | 0.228 / 0.228 | 8.11 / 29.78 | 0.258 | 16.43 |
+|  | A->S negative | 0.326 / 0.254 | 40.01 / 42.64 |  |  |
+|  | B->S positive | 0.323 / 0.278 | 29.26 / 33.64 |  |  |
+|  | B->S negative | 0.377 / 0.370 | 41.06 / 63.53 |  |  |
+|  | C->S positive | 0.282 / 0.281 | 5.85 / 18.89 |  |  |
+|  | C->S negative | 0.193 / 0.171 | 23.58 / 46.42 |  |  |
+|  | A->Co positive | 0.253 / 0.300 | 1.87 / 80.78 |  |  |
+|  | B->Co positive | 0.350 / 0.292 | 22.76 / 81.83 |  |  |
+|  | C->Co positive | 0.294 / 0.295 | 5.65 / 64.36 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 37.35 fJ per transition, worst delay 709 ps; rank 5 of 8 by energy, 4 of 8 by EDP among the FA cells (kit included), see reports/logic-styles.md.

@@ -26,32 +26,32 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->S positive | 0.508 / 0.401 | 6.90 / 17.64 | 0.033 | 11.48 |
-|  | A->S negative | 0.646 / 0.464 | 24.79 / 36.42 |  |  |
-|  | B->S positive | 0.657 / 0.517 | 15.25 / 19.40 |  |  |
-|  | B->S negative | 0.749 / 0.645 | 23.96 / 46.69 |  |  |
-|  | C->S positive | 0.529 / 0.492 | 3.13 / 12.46 |  |  |
-|  | C->S negative | 0.418 / 0.292 | 15.00 / 37.98 |  |  |
-|  | A->Co positive | 0.532 / 0.571 | 2.73 / 58.48 |  |  |
-|  | B->Co positive | 0.698 / 0.547 | 13.01 / 57.65 |  |  |
-|  | C->Co positive | 0.554 / 0.535 | 4.30 / 48.70 |  |  |
-| slow_1p08V_125C | A->S positive | 0.912 / 0.691 | 6.18 / 14.54 | 0.31 | 11.5 |
-|  | A->S negative | 1.156 / 0.808 | 20.33 / 29.78 |  |  |
-|  | B->S positive | 1.193 / 0.907 | 12.51 / 15.80 |  |  |
-|  | B->S negative | 1.375 / 1.173 | 19.47 / 38.01 |  |  |
-|  | C->S positive | 0.926 / 0.864 | 2.68 / 10.25 |  |  |
-|  | C->S negative | 0.742 / 0.485 | 12.49 / 31.05 |  |  |
-|  | A->Co positive | 0.954 / 1.014 | 2.49 / 47.62 |  |  |
-|  | B->Co positive | 1.277 / 0.966 | 10.72 / 46.76 |  |  |
-|  | C->Co positive | 0.982 / 0.945 | 3.77 / 39.79 |  |  |
-| fast_1p32V_m40C | A->S positive | 0.345 / 0.273 | 8.54 / 21.40 | 0.034 | 11.48 |
-|  | A->S negative | 0.440 / 0.309 | 29.95 / 43.88 |  |  |
-|  | B->S positive | 0.434 / 0.342 | 19.77 / 23.77 |  |  |
-|  | B->S negative | 0.523 / 0.422 | 29.29 / 57.13 |  |  |
-|  | C->S positive | 0.371 / 0.330 | 3.66 / 15.00 |  |  |
-|  | C->S negative | 0.297 / 0.199 | 17.88 / 45.73 |  |  |
-|  | A->Co positive | 0.364 / 0.371 | 3.12 / 70.72 |  |  |
-|  | B->Co positive | 0.458 / 0.362 | 16.37 / 70.06 |  |  |
-|  | C->Co positive | 0.391 / 0.352 | 4.96 / 58.66 |  |  |
+| typ_1p20V_25C | A->S positive | 0.506 / 0.404 | 7.09 / 17.60 | 0.033 | 11.53 |
+|  | A->S negative | 0.644 / 0.465 | 24.73 / 36.44 |  |  |
+|  | B->S positive | 0.653 / 0.516 | 15.71 / 19.45 |  |  |
+|  | B->S negative | 0.753 / 0.647 | 23.98 / 46.98 |  |  |
+|  | C->S positive | 0.527 / 0.493 | 3.17 / 12.41 |  |  |
+|  | C->S negative | 0.423 / 0.297 | 14.98 / 38.05 |  |  |
+|  | A->Co positive | 0.531 / 0.569 | 2.75 / 58.43 |  |  |
+|  | B->Co positive | 0.694 / 0.546 | 13.28 / 57.67 |  |  |
+|  | C->Co positive | 0.557 / 0.533 | 4.35 / 48.68 |  |  |
+| slow_1p08V_125C | A->S positive | 0.910 / 0.686 | 6.16 / 14.47 | 0.31 | 11.56 |
+|  | A->S negative | 1.156 / 0.808 | 20.29 / 29.77 |  |  |
+|  | B->S positive | 1.191 / 0.899 | 12.64 / 15.77 |  |  |
+|  | B->S negative | 1.361 / 1.156 | 19.45 / 38.11 |  |  |
+|  | C->S positive | 0.925 / 0.865 | 2.71 / 10.22 |  |  |
+|  | C->S negative | 0.744 / 0.489 | 12.48 / 31.06 |  |  |
+|  | A->Co positive | 0.950 / 1.008 | 2.49 / 47.58 |  |  |
+|  | B->Co positive | 1.269 / 0.956 | 10.81 / 46.74 |  |  |
+|  | C->Co positive | 0.979 / 0.945 | 3.78 / 39.77 |  |  |
+| fast_1p32V_m40C | A->S positive | 0.348 / 0.272 | 8.70 / 21.39 | 0.034 | 11.56 |
+|  | A->S negative | 0.443 / 0.304 | 29.87 / 43.96 |  |  |
+|  | B->S positive | 0.433 / 0.342 | 19.78 / 23.97 |  |  |
+|  | B->S negative | 0.514 / 0.409 | 29.46 / 57.09 |  |  |
+|  | C->S positive | 0.368 / 0.327 | 3.72 / 14.95 |  |  |
+|  | C->S negative | 0.299 / 0.202 | 17.86 / 45.74 |  |  |
+|  | A->Co positive | 0.364 / 0.373 | 3.19 / 70.65 |  |  |
+|  | B->Co positive | 0.456 / 0.360 | 16.31 / 70.24 |  |  |
+|  | C->Co positive | 0.386 / 0.352 | 4.97 / 58.64 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 28.48 fJ per transition, worst delay 773 ps; rank 4 of 8 by energy, 3 of 8 by EDP among the FA cells (kit included), see reports/logic-styles.md.

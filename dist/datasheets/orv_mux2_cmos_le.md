@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y negative | 0.396 / 0.354 | 12.30 / 7.41 | 0.088 | 5.37 |
-|  | S->Y positive | 0.298 / 0.266 | 2.16 / 9.78 |  |  |
-|  | A1->Y positive | 0.324 / 0.303 | 2.67 / 8.59 |  |  |
-|  | A0->Y positive | 0.330 / 0.298 | 4.21 / 7.06 |  |  |
-| slow_1p08V_125C | S->Y negative | 0.616 / 0.575 | 10.04 / 6.12 | 0.539 | 5.25 |
-|  | S->Y positive | 0.468 / 0.430 | 2.06 / 7.95 |  |  |
-|  | A1->Y positive | 0.503 / 0.485 | 2.32 / 6.93 |  |  |
-|  | A0->Y positive | 0.513 / 0.477 | 3.52 / 5.72 |  |  |
-| fast_1p32V_m40C | S->Y negative | 0.261 / 0.237 | 15.06 / 8.75 | 0.13 | 5.48 |
-|  | S->Y positive | 0.200 / 0.181 | 2.63 / 12.04 |  |  |
-|  | A1->Y positive | 0.211 / 0.197 | 3.09 / 10.66 |  |  |
-|  | A0->Y positive | 0.213 / 0.196 | 5.02 / 8.71 |  |  |
+| typ_1p20V_25C | S->Y negative | 0.393 / 0.354 | 12.37 / 7.36 | 0.088 | 5.41 |
+|  | S->Y positive | 0.301 / 0.268 | 2.19 / 9.72 |  |  |
+|  | A1->Y positive | 0.319 / 0.297 | 2.64 / 8.56 |  |  |
+|  | A0->Y positive | 0.323 / 0.293 | 4.19 / 7.02 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.614 / 0.573 | 10.11 / 6.16 | 0.539 | 5.29 |
+|  | S->Y positive | 0.467 / 0.429 | 2.05 / 7.94 |  |  |
+|  | A1->Y positive | 0.499 / 0.481 | 2.32 / 6.91 |  |  |
+|  | A0->Y positive | 0.508 / 0.473 | 3.52 / 5.70 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.260 / 0.236 | 14.97 / 8.73 | 0.13 | 5.53 |
+|  | S->Y positive | 0.199 / 0.180 | 2.58 / 12.05 |  |  |
+|  | A1->Y positive | 0.211 / 0.196 | 3.02 / 10.55 |  |  |
+|  | A0->Y positive | 0.213 / 0.194 | 4.98 / 8.61 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 7.79 fJ per transition, worst delay 238 ps; rank 2 of 7 by energy, 2 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y negative | 0.526 / 0.426 | 8.20 / 4.55 | 0.013 | 3.66 |
-|  | S->Y positive | 0.427 / 0.344 | 1.81 / 6.89 |  |  |
-|  | A1->Y positive | 0.444 / 0.380 | 2.01 / 4.71 |  |  |
-|  | A0->Y positive | 0.447 / 0.376 | 2.71 / 3.98 |  |  |
-| slow_1p08V_125C | S->Y negative | 0.938 / 0.745 | 6.72 / 3.81 | 0.113 | 3.61 |
-|  | S->Y positive | 0.756 / 0.578 | 1.65 / 5.69 |  |  |
-|  | A1->Y positive | 0.782 / 0.652 | 1.69 / 3.82 |  |  |
-|  | A0->Y positive | 0.788 / 0.643 | 2.23 / 3.24 |  |  |
-| fast_1p32V_m40C | S->Y negative | 0.369 / 0.286 | 10.06 / 5.32 | 0.015 | 3.7 |
-|  | S->Y positive | 0.303 / 0.227 | 2.16 / 8.56 |  |  |
-|  | A1->Y positive | 0.309 / 0.247 | 2.37 / 5.82 |  |  |
-|  | A0->Y positive | 0.310 / 0.244 | 3.26 / 4.92 |  |  |
+| typ_1p20V_25C | S->Y negative | 0.528 / 0.429 | 8.22 / 4.50 | 0.013 | 3.68 |
+|  | S->Y positive | 0.428 / 0.342 | 1.82 / 6.87 |  |  |
+|  | A1->Y positive | 0.441 / 0.375 | 2.00 / 4.69 |  |  |
+|  | A0->Y positive | 0.443 / 0.370 | 2.71 / 3.96 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.932 / 0.743 | 6.73 / 3.84 | 0.113 | 3.63 |
+|  | S->Y positive | 0.753 / 0.580 | 1.66 / 5.67 |  |  |
+|  | A1->Y positive | 0.776 / 0.647 | 1.69 / 3.82 |  |  |
+|  | A0->Y positive | 0.782 / 0.638 | 2.24 / 3.23 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.370 / 0.279 | 10.02 / 5.35 | 0.015 | 3.72 |
+|  | S->Y positive | 0.302 / 0.229 | 2.25 / 8.50 |  |  |
+|  | A1->Y positive | 0.309 / 0.245 | 2.40 / 5.76 |  |  |
+|  | A0->Y positive | 0.310 / 0.243 | 3.30 / 4.86 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 4.90 fJ per transition, worst delay 271 ps; rank 1 of 7 by energy, 1 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y negative | 0.297 / 0.334 | 9.79 / 43.24 | 0.042 | 3.75 |
-|  | S->Y positive | 0.297 / 0.336 | 10.30 / 42.18 |  |  |
-|  | A1->Y positive | 0.296 / 0.326 | 8.23 / 40.96 |  |  |
-|  | A0->Y positive | 0.296 / 0.325 | 8.15 / 41.01 |  |  |
-| slow_1p08V_125C | S->Y negative | 0.456 / 0.541 | 7.19 / 34.26 | 0.234 | 3.71 |
-|  | S->Y positive | 0.456 / 0.544 | 7.59 / 33.51 |  |  |
-|  | A1->Y positive | 0.454 / 0.536 | 6.61 / 33.07 |  |  |
-|  | A0->Y positive | 0.453 / 0.535 | 6.54 / 33.11 |  |  |
-| fast_1p32V_m40C | S->Y negative | 0.205 / 0.233 | 13.16 / 53.68 | 0.057 | 3.82 |
-|  | S->Y positive | 0.206 / 0.234 | 13.85 / 52.42 |  |  |
-|  | A1->Y positive | 0.206 / 0.222 | 9.99 / 49.56 |  |  |
-|  | A0->Y positive | 0.205 / 0.222 | 9.91 / 49.62 |  |  |
+| typ_1p20V_25C | S->Y negative | 0.302 / 0.332 | 9.65 / 43.10 | 0.042 | 3.7 |
+|  | S->Y positive | 0.302 / 0.334 | 10.17 / 42.12 |  |  |
+|  | A1->Y positive | 0.301 / 0.326 | 8.08 / 40.77 |  |  |
+|  | A0->Y positive | 0.301 / 0.325 | 8.01 / 40.82 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.457 / 0.545 | 7.28 / 34.34 | 0.234 | 3.68 |
+|  | S->Y positive | 0.458 / 0.549 | 7.67 / 33.62 |  |  |
+|  | A1->Y positive | 0.457 / 0.541 | 6.64 / 33.11 |  |  |
+|  | A0->Y positive | 0.456 / 0.540 | 6.58 / 33.15 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.204 / 0.229 | 12.97 / 53.47 | 0.057 | 3.82 |
+|  | S->Y positive | 0.205 / 0.230 | 13.66 / 52.25 |  |  |
+|  | A1->Y positive | 0.206 / 0.220 | 9.87 / 49.44 |  |  |
+|  | A0->Y positive | 0.206 / 0.220 | 9.78 / 49.50 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 12.59 fJ per transition, worst delay 299 ps; rank 5 of 7 by energy, 4 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y negative | 0.293 / 0.252 | 3.29 / 36.38 | 0.029 | 8.28 |
-|  | S->Y positive | 0.294 / 0.253 | 3.24 / 36.44 |  |  |
-|  | A1->Y positive | 0.292 / 0.247 | 3.60 / 36.25 |  |  |
-|  | A0->Y positive | 0.288 / 0.244 | 3.20 / 36.29 |  |  |
-| slow_1p08V_125C | S->Y negative | 0.450 / 0.404 | 2.72 / 29.52 | 0.475 | 8.36 |
-|  | S->Y positive | 0.452 / 0.406 | 2.68 / 29.57 |  |  |
-|  | A1->Y positive | 0.444 / 0.395 | 3.01 / 29.43 |  |  |
-|  | A0->Y positive | 0.438 / 0.389 | 2.66 / 29.46 |  |  |
-| fast_1p32V_m40C | S->Y negative | 0.197 / 0.173 | 3.99 / 44.02 | 0.033 | 8.26 |
-|  | S->Y positive | 0.198 / 0.174 | 3.92 / 44.09 |  |  |
-|  | A1->Y positive | 0.195 / 0.173 | 4.24 / 43.75 |  |  |
-|  | A0->Y positive | 0.193 / 0.171 | 3.78 / 43.84 |  |  |
+| typ_1p20V_25C | S->Y negative | 0.295 / 0.254 | 3.29 / 36.38 | 0.029 | 8.35 |
+|  | S->Y positive | 0.296 / 0.255 | 3.24 / 36.44 |  |  |
+|  | A1->Y positive | 0.293 / 0.250 | 3.60 / 36.25 |  |  |
+|  | A0->Y positive | 0.290 / 0.247 | 3.20 / 36.29 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.453 / 0.404 | 2.72 / 29.52 | 0.475 | 8.41 |
+|  | S->Y positive | 0.455 / 0.406 | 2.69 / 29.58 |  |  |
+|  | A1->Y positive | 0.449 / 0.398 | 3.02 / 29.45 |  |  |
+|  | A0->Y positive | 0.443 / 0.393 | 2.68 / 29.48 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.194 / 0.172 | 3.91 / 43.95 | 0.033 | 8.35 |
+|  | S->Y positive | 0.195 / 0.173 | 3.85 / 44.03 |  |  |
+|  | A1->Y positive | 0.196 / 0.173 | 4.26 / 43.76 |  |  |
+|  | A0->Y positive | 0.194 / 0.171 | 3.80 / 43.84 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 17.70 fJ per transition, worst delay 292 ps; rank 7 of 7 by energy, 7 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

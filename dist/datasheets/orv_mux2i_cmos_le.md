@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y positive | 0.346 / 0.300 | 4.24 / 9.89 | 0.071 | 5.87 |
-|  | S->Y negative | 0.256 / 0.207 | 8.52 / -0.06 |  |  |
-|  | A1->Y negative | 0.290 / 0.227 | 6.16 / 0.34 |  |  |
-|  | A0->Y negative | 0.287 / 0.231 | 4.82 / 1.73 |  |  |
-| slow_1p08V_125C | S->Y positive | 0.538 / 0.471 | 3.61 / 8.11 | 0.456 | 5.75 |
-|  | S->Y negative | 0.387 / 0.326 | 7.01 / 0.24 |  |  |
-|  | A1->Y negative | 0.443 / 0.358 | 4.93 / 0.44 |  |  |
-|  | A0->Y negative | 0.437 / 0.365 | 3.89 / 1.51 |  |  |
-| fast_1p32V_m40C | S->Y positive | 0.226 / 0.205 | 5.09 / 12.13 | 0.105 | 5.99 |
-|  | S->Y negative | 0.172 / 0.150 | 10.45 / -0.35 |  |  |
-|  | A1->Y negative | 0.190 / 0.162 | 7.63 / 0.25 |  |  |
-|  | A0->Y negative | 0.188 / 0.164 | 5.92 / 2.00 |  |  |
+| typ_1p20V_25C | S->Y positive | 0.348 / 0.300 | 4.36 / 9.93 | 0.071 | 5.91 |
+|  | S->Y negative | 0.257 / 0.208 | 8.49 / -0.06 |  |  |
+|  | A1->Y negative | 0.288 / 0.224 | 6.12 / 0.34 |  |  |
+|  | A0->Y negative | 0.285 / 0.228 | 4.78 / 1.73 |  |  |
+| slow_1p08V_125C | S->Y positive | 0.537 / 0.472 | 3.66 / 8.13 | 0.456 | 5.79 |
+|  | S->Y negative | 0.388 / 0.326 | 6.99 / 0.25 |  |  |
+|  | A1->Y negative | 0.440 / 0.356 | 4.91 / 0.44 |  |  |
+|  | A0->Y negative | 0.435 / 0.363 | 3.87 / 1.52 |  |  |
+| fast_1p32V_m40C | S->Y positive | 0.230 / 0.209 | 5.15 / 12.12 | 0.105 | 6.04 |
+|  | S->Y negative | 0.171 / 0.150 | 10.34 / -0.34 |  |  |
+|  | A1->Y negative | 0.188 / 0.159 | 7.57 / 0.23 |  |  |
+|  | A0->Y negative | 0.186 / 0.161 | 5.86 / 1.99 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 6.87 fJ per transition, worst delay 211 ps; rank 2 of 4 by energy, 2 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.

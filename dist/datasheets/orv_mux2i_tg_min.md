@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y positive | 0.406 / 0.292 | 3.08 / 2.16 | 0.007 | 4.86 |
-|  | S->Y negative | 0.495 / 0.337 | 8.02 / -0.76 |  |  |
-|  | A1->Y negative | 0.408 / 0.278 | 3.51 / -0.95 |  |  |
-|  | A0->Y negative | 0.416 / 0.278 | 5.30 / -2.51 |  |  |
-| slow_1p08V_125C | S->Y positive | 0.714 / 0.476 | 2.57 / 1.75 | 0.082 | 4.91 |
-|  | S->Y negative | 0.862 / 0.542 | 6.52 / -0.55 |  |  |
-|  | A1->Y negative | 0.711 / 0.456 | 2.90 / -0.77 |  |  |
-|  | A0->Y negative | 0.736 / 0.453 | 4.37 / -2.01 |  |  |
-| fast_1p32V_m40C | S->Y positive | 0.289 / 0.202 | 3.73 / 2.72 | 0.007 | 4.85 |
-|  | S->Y negative | 0.345 / 0.234 | 9.84 / -0.86 |  |  |
-|  | A1->Y negative | 0.292 / 0.191 | 4.23 / -1.10 |  |  |
-|  | A0->Y negative | 0.297 / 0.192 | 6.45 / -3.05 |  |  |
+| typ_1p20V_25C | S->Y positive | 0.409 / 0.294 | 3.08 / 2.14 | 0.007 | 4.9 |
+|  | S->Y negative | 0.489 / 0.332 | 8.01 / -0.76 |  |  |
+|  | A1->Y negative | 0.410 / 0.282 | 3.50 / -0.94 |  |  |
+|  | A0->Y negative | 0.420 / 0.282 | 5.30 / -2.50 |  |  |
+| slow_1p08V_125C | S->Y positive | 0.715 / 0.476 | 2.58 / 1.75 | 0.082 | 4.94 |
+|  | S->Y negative | 0.863 / 0.544 | 6.52 / -0.54 |  |  |
+|  | A1->Y negative | 0.717 / 0.460 | 2.91 / -0.77 |  |  |
+|  | A0->Y negative | 0.739 / 0.458 | 4.36 / -2.01 |  |  |
+| fast_1p32V_m40C | S->Y positive | 0.288 / 0.204 | 3.77 / 2.74 | 0.007 | 4.89 |
+|  | S->Y negative | 0.345 / 0.228 | 9.83 / -0.88 |  |  |
+|  | A1->Y negative | 0.293 / 0.193 | 4.19 / -1.10 |  |  |
+|  | A0->Y negative | 0.298 / 0.194 | 6.38 / -3.04 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 7.35 fJ per transition, worst delay 310 ps; rank 3 of 4 by energy, 3 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.

@@ -21,17 +21,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y positive | 0.338 / 0.288 | 5.12 / 8.61 | 0.101 | 4.94 |
-|  | A->Y negative | 0.269 / 0.215 | 8.40 / 0.99 |  |  |
-|  | B->Y positive | 0.360 / 0.311 | 5.57 / 10.29 |  |  |
-|  | B->Y negative | 0.294 / 0.228 | 10.70 / 1.88 |  |  |
-| slow_1p08V_125C | A->Y positive | 0.525 / 0.455 | 4.29 / 7.02 | 0.59 | 4.83 |
-|  | A->Y negative | 0.409 / 0.340 | 6.86 / 1.08 |  |  |
-|  | B->Y positive | 0.561 / 0.497 | 4.63 / 8.41 |  |  |
-|  | B->Y negative | 0.450 / 0.360 | 8.66 / 1.75 |  |  |
-| fast_1p32V_m40C | A->Y positive | 0.225 / 0.199 | 6.34 / 10.62 | 0.159 | 5.07 |
-|  | A->Y negative | 0.179 / 0.156 | 10.33 / 0.94 |  |  |
-|  | B->Y positive | 0.236 / 0.211 | 6.67 / 12.58 |  |  |
-|  | B->Y negative | 0.192 / 0.163 | 13.22 / 2.13 |  |  |
+| typ_1p20V_25C | A->Y positive | 0.342 / 0.289 | 5.25 / 8.64 | 0.101 | 4.98 |
+|  | A->Y negative | 0.270 / 0.216 | 8.36 / 0.99 |  |  |
+|  | B->Y positive | 0.361 / 0.311 | 5.55 / 10.25 |  |  |
+|  | B->Y negative | 0.291 / 0.226 | 10.67 / 1.88 |  |  |
+| slow_1p08V_125C | A->Y positive | 0.526 / 0.455 | 4.35 / 7.05 | 0.59 | 4.86 |
+|  | A->Y negative | 0.409 / 0.340 | 6.84 / 1.09 |  |  |
+|  | B->Y positive | 0.556 / 0.493 | 4.63 / 8.38 |  |  |
+|  | B->Y negative | 0.448 / 0.359 | 8.63 / 1.78 |  |  |
+| fast_1p32V_m40C | A->Y positive | 0.225 / 0.202 | 6.32 / 10.64 | 0.159 | 5.11 |
+|  | A->Y negative | 0.179 / 0.155 | 10.22 / 0.96 |  |  |
+|  | B->Y positive | 0.237 / 0.215 | 6.61 / 12.51 |  |  |
+|  | B->Y negative | 0.190 / 0.160 | 13.15 / 2.08 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 10.89 fJ per transition, worst delay 243 ps; rank 3 of 5 by energy, 2 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.

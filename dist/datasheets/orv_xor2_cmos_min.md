@@ -21,17 +21,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y positive | 0.764 / 0.449 | 3.07 / 5.44 | 0.014 | 3.3 |
-|  | A->Y negative | 0.706 / 0.369 | 5.87 / 0.75 |  |  |
-|  | B->Y positive | 0.790 / 0.469 | 3.64 / 6.15 |  |  |
-|  | B->Y negative | 0.715 / 0.372 | 6.07 / 0.99 |  |  |
-| slow_1p08V_125C | A->Y positive | 1.413 / 0.759 | 2.60 / 4.46 | 0.12 | 3.25 |
+| typ_1p20V_25C | A->Y positive | 0.770 / 0.450 | 3.11 / 5.43 | 0.014 | 3.32 |
+|  | A->Y negative | 0.706 / 0.369 | 5.87 / 0.76 |  |  |
+|  | B->Y positive | 0.796 / 0.468 | 3.66 / 6.14 |  |  |
+|  | B->Y negative | 0.712 / 0.369 | 6.07 / 0.99 |  |  |
+| slow_1p08V_125C | A->Y positive | 1.414 / 0.758 | 2.62 / 4.45 | 0.12 | 3.26 |
 |  | A->Y negative | 1.301 / 0.614 | 4.84 / 0.74 |  |  |
-|  | B->Y positive | 1.468 / 0.794 | 3.09 / 5.05 |  |  |
-|  | B->Y negative | 1.322 / 0.619 | 5.00 / 0.92 |  |  |
-| fast_1p32V_m40C | A->Y positive | 0.492 / 0.305 | 3.74 / 6.70 | 0.016 | 3.34 |
-|  | A->Y negative | 0.452 / 0.257 | 7.20 / 0.89 |  |  |
-|  | B->Y positive | 0.506 / 0.316 | 4.37 / 7.58 |  |  |
-|  | B->Y negative | 0.455 / 0.255 | 7.49 / 1.17 |  |  |
+|  | B->Y positive | 1.465 / 0.794 | 3.09 / 5.03 |  |  |
+|  | B->Y negative | 1.319 / 0.616 | 4.98 / 0.93 |  |  |
+| fast_1p32V_m40C | A->Y positive | 0.491 / 0.309 | 3.79 / 6.71 | 0.016 | 3.37 |
+|  | A->Y negative | 0.452 / 0.256 | 7.20 / 0.93 |  |  |
+|  | B->Y positive | 0.507 / 0.321 | 4.41 / 7.54 |  |  |
+|  | B->Y negative | 0.453 / 0.254 | 7.48 / 1.19 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 7.56 fJ per transition, worst delay 374 ps; rank 1 of 5 by energy, 3 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.

@@ -21,17 +21,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y positive | 0.458 / 0.378 | 7.61 / 40.15 | 0.015 | 3.42 |
-|  | A->Y negative | 0.455 / 0.376 | 7.41 / 40.30 |  |  |
-|  | B->Y positive | 0.466 / 0.390 | 9.50 / 41.25 |  |  |
-|  | B->Y negative | 0.465 / 0.387 | 8.63 / 42.38 |  |  |
-| slow_1p08V_125C | A->Y positive | 0.794 / 0.628 | 6.35 / 32.73 | 0.111 | 3.3 |
-|  | A->Y negative | 0.789 / 0.625 | 6.18 / 32.83 |  |  |
-|  | B->Y positive | 0.802 / 0.645 | 7.42 / 33.20 |  |  |
-|  | B->Y negative | 0.800 / 0.638 | 6.74 / 34.02 |  |  |
-| fast_1p32V_m40C | A->Y positive | 0.325 / 0.252 | 9.36 / 48.72 | 0.016 | 3.59 |
-|  | A->Y negative | 0.323 / 0.251 | 9.11 / 48.91 |  |  |
-|  | B->Y positive | 0.332 / 0.270 | 12.41 / 50.81 |  |  |
-|  | B->Y negative | 0.332 / 0.268 | 11.35 / 52.22 |  |  |
+| typ_1p20V_25C | A->Y positive | 0.458 / 0.375 | 7.57 / 40.13 | 0.015 | 3.4 |
+|  | A->Y negative | 0.456 / 0.373 | 7.38 / 40.27 |  |  |
+|  | B->Y positive | 0.466 / 0.388 | 9.52 / 41.31 |  |  |
+|  | B->Y negative | 0.465 / 0.385 | 8.68 / 42.41 |  |  |
+| slow_1p08V_125C | A->Y positive | 0.792 / 0.625 | 6.36 / 32.73 | 0.111 | 3.34 |
+|  | A->Y negative | 0.787 / 0.621 | 6.19 / 32.84 |  |  |
+|  | B->Y positive | 0.800 / 0.639 | 7.40 / 33.18 |  |  |
+|  | B->Y negative | 0.798 / 0.633 | 6.73 / 34.02 |  |  |
+| fast_1p32V_m40C | A->Y positive | 0.330 / 0.253 | 9.18 / 48.56 | 0.016 | 3.52 |
+|  | A->Y negative | 0.329 / 0.252 | 8.95 / 48.74 |  |  |
+|  | B->Y positive | 0.336 / 0.268 | 12.42 / 50.87 |  |  |
+|  | B->Y negative | 0.336 / 0.266 | 11.39 / 52.22 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 15.22 fJ per transition, worst delay 381 ps; rank 4 of 5 by energy, 5 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.
