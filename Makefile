@@ -30,13 +30,13 @@ GENSRC := $(wildcard gen/*.tcl) tech/slice.tcl
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
-.PHONY: all test gate clean tools cells signoff update study views
+.PHONY: all test gate clean tools cells signoff update study views block
 .DEFAULT_GOAL := all
 
-all: tools signoff study views $(B)/docs/slice-template.md
+all: tools signoff study views block $(B)/docs/slice-template.md
 
 tools:
-	@tclsh tests/tools.tcl magic netgen klayout xschem ngspice tclsh $(PYTHON)
+	@tclsh tests/tools.tcl magic netgen klayout xschem ngspice openroad sta yosys iverilog vvp tclsh $(PYTHON)
 	@test -d $(PDK_ROOT)/$(PDK) || { echo "orvane: no process kit at $(PDK_ROOT)/$(PDK)"; exit 1; }
 
 # --- schematics -> netlists ---------------------------------------------------
@@ -115,8 +115,12 @@ study: reports/logic-styles.md $(B)/reports/energy-delay.png
 $(B)/views/orvane.v: $(CELLS:%=$(B)/netlist/%.spice) views/verilog.tcl cells/functions.tcl
 	@mkdir -p $(@D) && tclsh views/verilog.tcl $(B) $@ $(CELLS)
 
-$(R)/truth/%.res: $(CHECK:%=$(B)/bench/$$*/%.res) $(B)/views/orvane.v tests/truth.tcl
-	@tclsh tests/run.tcl $(R) truth $* -- tclsh tests/truth.tcl $* $(B)/views/orvane.v $(B)/truth/$* $(CHECK:%=$(B)/bench/$*/%.res)
+# build/truth/CELL/CORNER_VDD.res: every vector once, through the shaper
+$(B)/truth/%.res: $$(B)/pex/$$(firstword $$(subst /, ,$$*)).spice bench/truth.tcl bench/lib.tcl cells/functions.tcl $(B)/bench/wire.tcl
+	@mkdir -p $(@D) && tclsh bench/truth.tcl $(firstword $(subst /, ,$*)) $(subst _, ,$(notdir $*)) $(B) $@
+
+$(R)/truth/%.res: $(CHECK:%=$(B)/truth/$$*/%.res) $(B)/views/orvane.v tests/truth.tcl
+	@tclsh tests/run.tcl $(R) truth $* -- tclsh tests/truth.tcl $* $(B)/views/orvane.v $(B)/truth/$*/work $(CHECK:%=$(B)/truth/$*/%.res)
 
 # --- views: Liberty from our own characterization, LEF, Verilog, datasheets ------
 CORNERS := tt ss ff
@@ -172,6 +176,63 @@ $(R)/resim/%.res: $(B)/views/orvane_$(LIBNAME_tt).lib $(B)/pex/%.spice tests/res
 
 VIEWCHECKS := $(LIBS:%=views/same-%) views/same-orvane.lef views/same-orvane.v views/lefcheck views/sta views/yosys $(CELLS:%=resim/%)
 
+# --- block: an accumulator that uses every cell, through OpenROAD -----------------
+BLOCKDIR := $(B)/block
+ORFS_RES := $(BLOCKDIR)/results/ihp-sg13g2/acc/base
+PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+KIT_V    := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+
+$(BLOCKDIR)/acc.v: $(CELLS:%=$(B)/netlist/%.spice) block/acc.tcl cells/functions.tcl
+	@mkdir -p $(@D) && tclsh block/acc.tcl $@ $(CELLS)
+
+$(B)/netlist/%.cdl: $$(call schof,$$*) gen/netlist.tcl
+	@mkdir -p $(@D) && tclsh gen/netlist.tcl $* $< $(@D) cdl
+
+$(B)/views/orvane.cdl: $(CELLS:%=$(B)/netlist/%.cdl)
+	@mkdir -p $(@D) && cat $^ > $@
+
+# the flow runs in build/block with the views and cell GDS of this run
+$(ORFS_RES)/6_final.gds: $(BLOCKDIR)/acc.v block/config.mk block/constraint.sdc \
+		$(B)/views/orvane.lef $(LIBS:%=$(B)/views/%) $(CELLS:%=$(B)/layout/%.gds)
+	@echo "orvane: OpenROAD-flow-scripts on the accumulator (build/block/orfs.log)"
+	@rm -rf $(addprefix $(BLOCKDIR)/,results logs reports objects)
+	@cd $(BLOCKDIR) && s=$$(date +%s) && env -u MAKEFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(abspath block/config.mk) ORV_BUILD=$(abspath $(B)) ORV_BLOCK_SRC=$(abspath block) \
+	    WORK_HOME=$(abspath $(BLOCKDIR)) NUM_CORES=$(JOBS) > orfs.log 2>&1 \
+	  || { tail -20 orfs.log; exit 1; }; echo $$(( $$(date +%s) - s )) > flow.seconds
+	@echo "orvane: block routed in $$(cat $(BLOCKDIR)/flow.seconds) s"
+
+# the flow's other results: made by the rule above (named so that a check
+# needing one waits for the flow, rather than failing for want of a rule)
+ORFS_SIDE := $(addprefix $(ORFS_RES)/,6_final.v 6_final.sdc 6_final.spef 6_final.odb) \
+             $(BLOCKDIR)/logs/ihp-sg13g2/acc/base/5_2_route.json
+$(ORFS_SIDE): $(ORFS_RES)/6_final.gds
+	@test -f $@ || { echo "orvane: the block flow left no $@"; exit 1; }
+
+$(BLOCKDIR)/acc_lvs.cdl: $(ORFS_RES)/6_final.gds $(B)/views/orvane.cdl block/cdl.tcl
+	@ORV_ODB=$(ORFS_RES)/6_final.odb ORV_MASTERS="$(PLATFORM)/cdl/sg13g2_stdcell.cdl $(B)/views/orvane.cdl" \
+	  ORV_OUT=$(BLOCKDIR)/acc_top.cdl openroad -no_splash -exit block/cdl.tcl > $(BLOCKDIR)/cdl.log 2>&1
+	@cat $(PLATFORM)/cdl/sg13g2_stdcell.cdl $(B)/views/orvane.cdl $(BLOCKDIR)/acc_top.cdl > $@
+
+$(R)/block/route.res: $(ORFS_RES)/6_final.gds tests/routecheck.tcl
+	@tclsh tests/run.tcl $(R) block route -- tclsh tests/routecheck.tcl $(BLOCKDIR)/logs/ihp-sg13g2/acc/base/5_2_route.json
+$(R)/block/drc.res: $(ORFS_RES)/6_final.gds signoff/kit.py
+	@tclsh tests/run.tcl $(R) block drc -- $(PYTHON) signoff/kit.py drc $< acc $(BLOCKDIR)/drc
+$(R)/block/lvs.res: $(ORFS_RES)/6_final.gds $(BLOCKDIR)/acc_lvs.cdl signoff/kit.py
+	@tclsh tests/run.tcl $(R) block lvs -- $(PYTHON) signoff/kit.py lvs $< acc $(BLOCKDIR)/lvs $(BLOCKDIR)/acc_lvs.cdl
+$(R)/block/sim.res: $(ORFS_RES)/6_final.gds $(B)/views/orvane.v tests/cases/acc_tb.v tests/cases/acc_rtl.v
+	@tclsh tests/run.tcl $(R) block sim -- tclsh tests/gatesim.tcl $(BLOCKDIR)/sim $(ORFS_RES)/6_final.v $(B)/views/orvane.v
+$(R)/block/sta.res: $(ORFS_RES)/6_final.gds block/sta.tcl
+	@ORV_NETLIST=$(ORFS_RES)/6_final.v ORV_SPEF=$(ORFS_RES)/6_final.spef ORV_SDC=$(ORFS_RES)/6_final.sdc \
+	  ORV_TYP="$(PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(B)/views/orvane_typ_1p20V_25C.lib" \
+	  ORV_SLOW="$(PLATFORM)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(B)/views/orvane_slow_1p08V_125C.lib" \
+	  tclsh tests/run.tcl $(R) block sta -- sta -no_splash -exit block/sta.tcl
+
+BLOCKCHECKS := block/route block/drc block/lvs block/sim block/sta
+reports/block.md: $(BLOCKCHECKS:%=$(R)/%.res) block/report.tcl
+	@tclsh block/report.tcl $(B) > $@.tmp && mv $@.tmp $@ && echo "orvane: wrote $@"
+block: reports/block.md
+
 # --- committed views: regenerated into build/, compared with the committed copy ---
 # (`make update` copies them over after an intended change)
 $(B)/docs/slice-template.md: tech/slice.tcl docs/template.tcl
@@ -187,20 +248,30 @@ update: $(B)/docs/slice-template.md $(VIEWS)
 	cp $(B)/views/orvane.lef dist/lef/
 	cp $(B)/views/orvane.v dist/verilog/
 
+# --- no project cell is a kit cell; bad input stops cleanly ------------------------
+$(R)/signoff/kitxor.res: $(CELLS:%=$(B)/layout/%.gds) signoff/kitxor.py
+	@tclsh tests/run.tcl $(R) signoff kitxor -- $(PYTHON) signoff/kitxor.py $(KIT_GDS) $(CELLS:%=$(B)/layout/%.gds)
+
+BADCASES := $(shell sed -n 's/^\([a-z][a-z-]*\) .*/\1/p' tests/cases/badinput.txt | grep -v '^control-')
+$(R)/badinput/%.res: tests/badinput.tcl tests/cases/badinput.txt $(B)/netlist/orv_xor2_cmos_min.spice
+	@tclsh tests/run.tcl $(R) badinput $* -- tclsh tests/badinput.tcl tests/cases/badinput.txt $* $(B)
+
 # --- planted faults (tests/cases/faults.txt) --------------------------------------
 $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
 	@mkdir -p $(@D) && tclsh tests/faults.tcl $< > $@.tmp && mv $@.tmp $@
 -include $(B)/faults.mk
 
 # --- the gate: everything `make` builds, every check, every planted fault ---------
-CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment $(CELLS:%=truth/%) views/slice-template $(VIEWCHECKS) $(FAULT_ITEMS)
+CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(CELLS:%=truth/%) views/slice-template \
+          $(VIEWCHECKS) $(BLOCKCHECKS) $(BADCASES:%=badinput/%) $(FAULT_ITEMS)
 # -k: one broken step must not hide the others; the summary counts a check
 # without a result as failed and sets the exit status
 test:
 	@$(MAKE) --no-print-directory -k gate || true
 	@tclsh tests/summary.tcl $(R) $(CHECKS)
 
-gate: cells signoff $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res $(VIEWCHECKS:%=$(R)/%.res)
+gate: cells signoff $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
+      $(VIEWCHECKS:%=$(R)/%.res) reports/block.md $(BADCASES:%=$(R)/badinput/%.res)
 
 clean:
 	rm -rf $(B)

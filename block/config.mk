@@ -13,7 +13,7 @@ export ADDITIONAL_LEFS      = $(ORV_BUILD)/views/orvane.lef
 export ADDITIONAL_TYP_LIBS  = $(ORV_BUILD)/views/orvane_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ORV_BUILD)/views/orvane_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(ORV_BUILD)/views/orvane_fast_1p32V_m40C.lib
-export ADDITIONAL_GDS       = $(ORV_BUILD)/block/orvane_cells.gds
+export ADDITIONAL_GDS       = $(wildcard $(ORV_BUILD)/layout/orv_*.gds)
 
 # our cells are placed as written, never picked by synthesis
 export DONT_USE_CELLS += orv_*

@@ -42,12 +42,24 @@ if {[catch {
     ext2spice -p $work -o $out.tmp
     if {![file exists $out.tmp]} { error "orvane: $cell: ext2spice wrote nothing" }
     if {$mode eq "pex"} {
+        # Magic lists the coupling capacitors in a different order on every
+        # run; put them in one order (by node pair) so that simulations, and
+        # the Liberty made from them, are byte-for-byte repeatable
         set fh [open $out.tmp]; set lines [split [read $fh] \n]; close $fh
-        set fh [open $out.tmp w]
+        set caps {}; set body {}; set tail {}
         foreach l $lines {
+            if {[regexp {^C\d+\s+(\S+)\s+(\S+)\s+(\S+)(\s+\$.*)?$} $l -> a b v cm]} {
+                lappend caps [string trimright "[join [lsort [list $a $b]] { }] $v [string trim $cm]"]
+                continue
+            }
             if {[regexp {^X\S+ .* sg13_lv_[np]mos } $l]} { append l " pre_layout=0" }
-            puts $fh $l
+            if {[llength $caps] || [string match .ends* $l]} { lappend tail $l } else { lappend body $l }
         }
+        set fh [open $out.tmp w]
+        foreach l $body { puts $fh $l }
+        set i 0
+        foreach c [lsort $caps] { puts $fh "C$i $c"; incr i }
+        foreach l $tail { puts $fh $l }
         close $fh
     }
     file rename -force $out.tmp $out

@@ -5,6 +5,10 @@
 #   libdrop   CELL renamed away (a Liberty without that cell)
 #   lefmove   CELL's first pin rectangle moved 1 um up (off its shape)
 #   docedit   the first number of the page changed
+#   cdlswap   the first two nets of the first XOR2 instance of a CDL swapped
+#   vswap     the A0 and A1 connections of the first MUX2 of a netlist swapped
+#   jsonbump  the router's final DRC count set to 3
+#   sdcfast   the clock period set to 1 ns
 lassign $argv kind cell src out
 set fh [open $src]; set t [read $fh]; close $fh
 switch -- $kind {
@@ -36,6 +40,29 @@ switch -- $kind {
         regexp -indices {\d+\.\d+} $t idx
         set t [string replace $t [lindex $idx 0] [lindex $idx 1] 9.999]
         set what "first number of the page changed to 9.999"
+    }
+    cdlswap {
+        regexp -line -indices {^Xu_x\d+ (\S+) (\S+) } $t all a b
+        set na [string range $t {*}$a]; set nb [string range $t {*}$b]
+        set t [string replace $t [lindex $a 0] [lindex $b 1] "$nb $na"]
+        set what "nets $na and $nb of the first XOR2 instance swapped"
+    }
+    vswap {
+        set i [string first "orv_mux2" $t]
+        set e [string first ";" $t $i]
+        set inst [string range $t $i $e]
+        set new [string map {.A0( .TMP( .A1( .A0( } $inst]
+        set new [string map {.TMP( .A1(} $new]
+        set t [string replace $t $i $e $new]
+        set what "A0 and A1 of the first MUX2 swapped"
+    }
+    jsonbump {
+        set t [regsub {"detailedroute__route__drc_errors": \d+} $t {"detailedroute__route__drc_errors": 3}]
+        set what "router DRC count set to 3"
+    }
+    sdcfast {
+        set t [regsub {\-period \S+} $t {-period 1.0}]
+        set what "clock period 1 ns"
     }
     default { puts stderr "orvane: unknown damage '$kind'"; exit 1 }
 }

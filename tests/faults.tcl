@@ -7,19 +7,43 @@ puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck sta yosys}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
-    # damaged copies of views (Liberty, LEF, the template page)
-    if {$kind in {libhalve libdrop lefmove docedit}} {
+    # a kit cell copied under a project name; a bad-input case that is not bad
+    if {$kind eq "kitcopy"} {
+        set name ${cell}__kitcopy
+        puts "\$(B)/faults/$name.gds: tests/kitcopy.py"
+        puts "\t@mkdir -p \$(@D) && \$(PYTHON) tests/kitcopy.py \$(KIT_GDS) [lindex $args 0] $cell \$@"
+        puts "\$(R)/fault-kitxor/$name.res: \$(B)/faults/$name.gds signoff/kitxor.py"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-kitxor $name --expect-fail -- \$(PYTHON) signoff/kitxor.py \$(KIT_GDS) \$<"
+        lappend lvs "\$(R)/fault-kitxor/$name.res"
+        continue
+    }
+    if {$kind eq "control"} {
+        puts "\$(R)/fault-badinput/$cell.res: tests/badinput.tcl tests/cases/badinput.txt"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-badinput $cell --expect-fail -- tclsh tests/badinput.tcl tests/cases/badinput.txt $cell \$(B)"
+        lappend lvs "\$(R)/fault-badinput/$cell.res"
+        continue
+    }
+    # damaged copies of views (Liberty, LEF, the template page) and of the
+    # block's results (GDS, CDL, routed netlist, router metrics, SDC)
+    if {$kind in {libhalve libdrop lefmove docedit gdsbump cdlswap vswap jsonbump sdcfast}} {
         set src [dict get {libhalve $(B)/views/orvane_$(LIBNAME_tt).lib libdrop $(B)/views/orvane_$(LIBNAME_tt).lib \
-                           lefmove $(B)/views/orvane.lef docedit $(B)/docs/slice-template.md} $kind]
+                           lefmove $(B)/views/orvane.lef docedit $(B)/docs/slice-template.md \
+                           gdsbump $(ORFS_RES)/6_final.gds cdlswap $(BLOCKDIR)/acc_lvs.cdl vswap $(ORFS_RES)/6_final.v \
+                           jsonbump $(BLOCKDIR)/logs/ihp-sg13g2/acc/base/5_2_route.json sdcfast $(ORFS_RES)/6_final.sdc} $kind]
         set name ${cell}__$kind
         set dmg "\$(B)/faults/$name[file extension $src]"
         if {![info exists planted($name)]} {
             set planted($name) 1
-            puts "$dmg: $src tests/damage.tcl"
-            puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@"
+            if {$kind eq "gdsbump"} {
+                puts "$dmg: $src tests/gdsdamage.py"
+                puts "\t@mkdir -p \$(@D) && \$(PYTHON) tests/gdsdamage.py $src \$@"
+            } else {
+                puts "$dmg: $src tests/damage.tcl"
+                puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@"
+            }
         }
         set res "\$(R)/fault-$check/$name.res"
         puts "$res: $dmg"
@@ -30,6 +54,11 @@ foreach line $lines {
             lefcheck { puts "\t@$run \$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS)" }
             sta      { puts "\t@ORV_LIBS=\"$dmg\" ORV_NETLIST=\$(B)/tests/allcells.v $run sta -no_splash -exit tests/sta.tcl" }
             yosys    { puts "\t@$run tclsh tests/yosys.tcl \"\$(CELLS)\" $dmg" }
+            blockdrc { puts "\t@$run \$(PYTHON) signoff/kit.py drc $dmg acc \$(B)/faults/$name.drc" }
+            blocklvs { puts "\t@$run \$(PYTHON) signoff/kit.py lvs \$(ORFS_RES)/6_final.gds acc \$(B)/faults/$name.lvs $dmg" }
+            blocksim { puts "\t@$run tclsh tests/gatesim.tcl \$(B)/faults/$name.sim $dmg \$(B)/views/orvane.v" }
+            blockroute { puts "\t@$run tclsh tests/routecheck.tcl $dmg" }
+            blocksta { puts "\t@ORV_NETLIST=\$(ORFS_RES)/6_final.v ORV_SPEF=\$(ORFS_RES)/6_final.spef ORV_SDC=$dmg ORV_TYP=\"\$(PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \$(B)/views/orvane_typ_1p20V_25C.lib\" ORV_SLOW=\"\$(PLATFORM)/lib/sg13g2_stdcell_slow_1p08V_125C.lib \$(B)/views/orvane_slow_1p08V_125C.lib\" $run sta -no_splash -exit block/sta.tcl" }
             default  { puts stderr "orvane: check $check does not take a view fault"; exit 1 }
         }
         if {$check eq "sta"} { puts "$res: \$(B)/tests/allcells.v" }
@@ -47,10 +76,10 @@ foreach line $lines {
     if {$check eq "drc"} {
         lappend drc "\$(B)/faults/$name.gds=$rule"
     } elseif {$check eq "truth"} {
-        # re-extracted with parasitics and benched at tt 1.20 V like the cell
-        puts "\$(R)/fault-truth/$name.res: \$(B)/faults/$name.gds \$(B)/views/orvane.v \$(BENCHSRC) tests/truth.tcl"
+        # re-extracted with parasitics and run through its truth table at tt 1.20 V
+        puts "\$(R)/fault-truth/$name.res: \$(B)/faults/$name.gds \$(B)/views/orvane.v bench/truth.tcl \$(B)/bench/wire.tcl tests/truth.tcl"
         puts "\t@echo \"set argv {$name \$(B)/faults pex \$(B)/faults/$name.pex.spice}; source signoff/extract.tcl\" | \$(MAGIC) > \$(B)/faults/$name.pex.log 2>&1 || { grep '^orvane' \$(B)/faults/$name.pex.log; exit 1; }"
-        puts "\t@tclsh bench/bench.tcl $name tt 1.20 \$(B) \$(B)/faults/$name.tt_1.20.res"
+        puts "\t@tclsh bench/truth.tcl $name tt 1.20 \$(B) \$(B)/faults/$name.tt_1.20.res"
         puts "\t@tclsh tests/run.tcl \$(R) fault-truth $name --expect-fail -- tclsh tests/truth.tcl $name \$(B)/views/orvane.v \$(B)/faults/$name.truth \$(B)/faults/$name.tt_1.20.res"
         lappend lvs "\$(R)/fault-truth/$name.res"
     } else {

@@ -2,24 +2,36 @@
 
 Logic-style cells on the IHP SG13G2 open PDK, drawn by our own generator and
 compared after real extraction: does complementary CMOS still beat
-pass-transistor styles at 1.2 V?  Every cell is an xschem schematic, generated
+pass-transistor styles at 1.2 V? Every cell is an xschem schematic, generated
 into a pitch-matched slice by a Magic Tcl generator, signed off with the kit's
-KLayout DRC and netgen LVS, simulated on its extracted netlist, and delivered
-with LEF, Liberty, Verilog and a datasheet beside `sg13g2_stdcell`.
+KLayout DRC and netgen LVS, simulated on its extracted netlist, delivered with
+LEF, Liberty, Verilog and a datasheet beside `sg13g2_stdcell`, and placed and
+routed in a block with OpenROAD.
 
 ## Two commands
 
 On a fresh `chip` machine (tools on PATH, `PDK_ROOT` pointing at the kits):
 
 ```sh
-make          # build every cell, its views and the reports
+make          # build every cell, its views, the logic-style study, the block and the reports
 make test     # rebuild and re-verify everything, prove each check with planted faults
 ```
 
-`make test` ends with a table per check and the line `N passed, M failed`;
-its exit status is non-zero when anything failed. `.ci/run` runs it.
-Both commands set `PDK=ihp-sg13g2` themselves (the machine exports another
-kit) and run in parallel on all cores.
+`make test` ends with a table per check and the line `N passed, M failed`; its
+exit status is non-zero when anything failed. `.ci/run` runs it. Both commands
+set `PDK=ihp-sg13g2` themselves (the machine exports another kit) and run in
+parallel on all cores. The one package not on the machine, matplotlib for the
+energy-delay plot of `make`, is installed by the Makefile into `build/venv`.
+
+## What you get
+
+| where | what |
+|---|---|
+| `dist/lib/orvane_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | Liberty, characterized by our own ngspice runs on the extracted cells, the kit's corner names |
+| `dist/lef/orvane.lef`, `dist/verilog/orvane.v` | abstracts on the kit's CoreSite; functional models with `specify` |
+| `dist/datasheets/` | one page per cell |
+| `reports/logic-styles.md` | the answer: styles ranked by energy and EDP after extraction, tt/ss at 1.20 V +-10 %, kit cells beside |
+| `reports/signoff.md`, `reports/block.md` | sizes and sign-off per cell; the routed accumulator in figures |
 
 ## Cell names
 
@@ -27,28 +39,33 @@ kit) and run in parallel on all cores.
 
 | part | values |
 |---|---|
-| function | `xor2`, `mux2`, `mux2i` (inverting MUX2), `fa` (full adder) |
+| function | `xor2`, `mux2`, `mux2i` (inverting MUX2), `fa` (full adder, `C` carry-in, `Co` carry-out) |
 | style | `cmos` complementary CMOS, `tg` CMOS with transmission (pass) gates, `cpl` complementary pass-transistor logic, `dpl` double pass-transistor logic, `mirror` 28-transistor mirror adder |
-| sizing | `min` every W at 0.15 um unless the topology needs more to work; `le` logical effort against a reference inverter (Wn 0.24, Wp 0.36 um) |
+| sizing | `min` every W at 0.15 um; `le` logical effort against a reference inverter (Wn 0.24, Wp 0.36 um) |
 
-All devices are `sg13_lv_nmos`/`sg13_lv_pmos`, L = 0.13 um.
+Dual-rail cells (`cpl`, `dpl`) have every input and output with its complement
+(`A`/`An`, `Y`/`Yn`). All devices are `sg13_lv_nmos`/`sg13_lv_pmos`, L = 0.13 um.
 
 ## Where things are (one folder per stage)
 
 | folder | stage |
 |---|---|
-| `cells/<function>_<style>/` | xschem schematics (`orv_*_min.sch`, `orv_*_le.sch`) and the placement recipe of one style |
+| `cells/<function>_<style>/` | xschem schematics (`orv_*_min.sch`, `orv_*_le.sch`) and the placement recipe of one style; `cells/functions.tcl` the logic of each function |
 | `tech/slice.tcl` | the slice template: every height, rail, track and rule number ([docs/slice-template.md](docs/slice-template.md)) |
-| `gen/` | the Magic Tcl generator: netlist + recipe -> planned, routed, painted slice |
+| `gen/` | the Magic Tcl generator: netlist + recipe -> plan, route, shapes, painted slice |
 | `signoff/` | extraction, netgen LVS, the kit's KLayout DRC over all slices and the abutment array, planted faults |
-| `tests/` | the gate: result records, the summary, fault table (`tests/cases/`) |
-| `reports/` | short generated tables (`signoff.md`, ...) |
+| `bench/` | ngspice benches on the extracted netlists, the logic-style report |
+| `views/` | characterization and the Liberty, LEF, Verilog and datasheet writers |
+| `block/` | the accumulator: its netlist writer and OpenROAD-flow-scripts set-up |
+| `tests/` | the gate: checkers, summary, fault table and test inputs (`tests/cases/`) |
 
 Everything `make` builds goes to `build/` (git-ignored): GDS, `.mag`,
-extraction, DRC databases, simulation output.
+extraction, DRC and LVS databases, waveforms, the routed block.
+[docs/pipeline.md](docs/pipeline.md) tells how the stages work and how to add a cell.
 
 ## Tools
 
 Used as installed: xschem, Magic, netgen, KLayout (with the kit's
-`run_drc.py`), ngspice with the kit's OSDI models, OpenROAD/OpenSTA, Yosys,
-Icarus Verilog. No tool named by the mission was replaced.
+`run_drc.py`/`run_lvs.py`), ngspice with the kit's OSDI models,
+OpenROAD-flow-scripts, OpenSTA, Yosys, Icarus Verilog. No tool named by the
+mission was replaced.
