@@ -16,7 +16,11 @@ PYTHON     ?= /opt/eda/bin/python
 B          := build
 R          := $(B)/results
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-JOBS       ?= $(shell getconf _NPROCESSORS_ONLN)
+# the cores this run may use (its CPU affinity); nproc alone would follow
+# OMP_NUM_THREADS, which ngspice set-ups often pin to 1
+ifndef JOBS
+JOBS       := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+endif
 MAKEFLAGS  += -j$(JOBS)
 
 SCH    := $(sort $(wildcard cells/*/orv_*.sch))
