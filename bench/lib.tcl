@@ -236,3 +236,17 @@ proc orv::summary {res} {
         swing_fails $swing \
         functional [expr {![llength [dict get $res fails]]}]
 }
+
+# The start of a bench run (bench.tcl, truth.tcl): checks the corner, the
+# supply and the cell, makes the run folder beside OUT with its .spiceinit.
+# Returns {cn fd dut run}.
+proc orv::bench_start {cell corner vdd build out} {
+    set cn [orv::corner $corner]
+    if {![string is double -strict $vdd] || $vdd < 0.5 || $vdd > 2.0} { error "orvane: supply '$vdd' V is not a number between 0.5 and 2.0" }
+    set fd [dict get $orv::F [orv::function_of $cell]]
+    set dut [orv::benchcell $cell $build]
+    set run [file normalize $out.run]
+    file delete -force $run; file mkdir $run
+    orv::spiceinit $run
+    list $cn $fd $dut $run
+}

@@ -14,17 +14,10 @@ source [file join $root bench lib.tcl]
 lassign $argv cell corner vdd build out
 if {[catch {
     set t0 [clock milliseconds]
-    set cn [orv::corner $corner]
-    if {![string is double -strict $vdd] || $vdd < 0.5 || $vdd > 2.0} { error "orvane: supply '$vdd' V is not a number between 0.5 and 2.0" }
-    set f [orv::function_of $cell]
-    set fd [dict get $orv::F $f]
-    set dut [orv::benchcell $cell $build]
+    lassign [orv::bench_start $cell $corner $vdd $build $out] cn fd dut run
     set wf [file join $build bench wire.tcl]
     if {![file exists $wf]} { error "orvane: no wire load $wf (make builds it)" }
     source $wf
-    set run [file normalize $out.run]
-    file delete -force $run; file mkdir $run
-    orv::spiceinit $run
     set ins [dict get $fd inputs]
     set n [llength $ins]
     # Gray order, back to the start
