@@ -47,12 +47,15 @@ into rectangles, `gen/magic.tcl` paints them in Magic. Every number comes from
 
 `bench/bench.tcl` is the chain arrangement of Zimmermann and Fichtner over
 every ordered pair of input vectors; `bench/truth.tcl` the light exhaustive
-truth-table run the gate makes at tt and ss. `views/char.tcl` puts seven copies
-of a cell (one per input slew) in a deck per output load, with a time step of a
-fifth of the fastest output edge found, and writes NLDM delay, transition and
+truth-table run the gate makes at tt and ss. `views/char.tcl` puts one copy of a
+cell per input slew in a deck per output load (the four fast ramps in a short
+window, the three slow ones in a long one), with a time step of a fifth of the
+fastest output edge found, and writes NLDM delay, transition and
 internal-power tables at the kit's indices; `views/liberty.tcl` writes them
 with the kit's units and thresholds. Magic's coupling capacitors are put in one
-order, so every run gives the same Liberty byte for byte.
+order and every simulated value is rounded to 4 significant digits (leakage 3),
+beyond which ngspice's tolerances leave only noise that differs between CPUs,
+so every machine regenerates the committed Liberty byte for byte.
 
 ## The gate
 
