@@ -68,9 +68,12 @@ proc orv::char_deck {dut head run tag x cond outs si c win vdd {tmax ""}} {
     }
     for {set try 0} {$try < 8} {incr try} {
         # time step: a fifth of the fastest output edge (known from the
-        # previous column, or a first coarse pass), at most 1/200 of the window
-        set tm [expr {$win / 200.0}]
-        if {$tmax ne ""} { set tm [expr {min($tm, $tmax)}] }
+        # previous column), at most 1/50 of the window; a first coarse pass
+        # at 1/200 of the window finds that edge.  Against a step ten times
+        # finer both the 1/50 and a 1/200 cap stay within about 2 % on a
+        # full adder and an XOR2; 1/50 spares the heavy loads' long flat
+        # tails and a quarter of the library's simulation time.
+        set tm [expr {$tmax eq "" ? $win / 200.0 : min($win / 50.0, $tmax)}]
         set d $head
         set t1 0.2e-9
         set t2 [expr {$t1 + $win}]

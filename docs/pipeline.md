@@ -50,7 +50,7 @@ every ordered pair of input vectors; `bench/truth.tcl` the light exhaustive
 truth-table run the gate makes at tt and ss. `views/char.tcl` puts one copy of a
 cell per input slew in a deck per output load (the four fast ramps in a short
 window, the three slow ones in a long one), with a time step of a fifth of the
-fastest output edge found, and writes NLDM delay, transition and
+fastest output edge found (at most 1/50 of the window), and writes NLDM delay, transition and
 internal-power tables at the kit's indices; `views/liberty.tcl` writes them
 with the kit's units and thresholds. Magic's coupling capacitors are put in one
 order and every simulated value is rounded to 4 significant digits (leakage 3),

@@ -12,13 +12,13 @@ from source in the same run.
 | die / core area | 22500 / 11583 um^2 |
 | cell area (standard cells, ours and the kit's) | 1819.8 um^2 |
 | utilisation | 15.7 % |
-| routed wire length | 2999 um |
+| routed wire length | 3059 um |
 | router DRC violations | 0 |
-| router violations (checked) | router: 0 DRC violations, 2999 um of wire (0 s) |
-| kit DRC of the merged GDS | kit DRC (no density): 0 markers on acc (63 s) |
-| kit LVS of the merged GDS | kit LVS (deep): all 28 circuits match (9 s) |
+| router violations (checked) | router: 0 DRC violations, 3059 um of wire (0 s) |
+| kit DRC of the merged GDS | kit DRC (no density): 0 markers on acc (64 s) |
+| kit LVS of the merged GDS | kit LVS (deep): all 28 circuits match (10 s) |
 | gate-level simulation against RTL | 2000 cycles, gate-level equals RTL (0 s) |
-| OpenSTA, extracted parasitics | typ setup 7.197 hold 0.525 ns, slow setup 2.906 hold 0.857 ns (0 s) |
-| flow wall time (synthesis to GDS) | 96 s |
+| OpenSTA, extracted parasitics | typ setup 7.246 hold 0.532 ns, slow setup 2.936 hold 0.869 ns (0 s) |
+| flow wall time (synthesis to GDS) | 108 s |
 
 See build/block/reports/ihp-sg13g2/acc/base/final_routing.webp.png for a picture (made by `make`).
