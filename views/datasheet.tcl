@@ -52,10 +52,14 @@ foreach corner {tt ss ff} {
     foreach a [dict get $ch arcs] {
         set o [dict get $a to]; set t [dict get $a tables]
         set dr [lindex [dict get $t $o,delay_rise] $LI $SI]; set df [lindex [dict get $t $o,delay_fall] $LI $SI]
-        set er [expr {1000*[lindex [dict get $t $o,energy_rise] $LI $SI]}]; set ef [expr {1000*[lindex [dict get $t $o,energy_fall] $LI $SI]}]
+        # outputs switching in one deck share one supply: the energy is on
+        # the first one's arc (as in the Liberty), the others show "shared"
+        if {[dict exists $t $o,energy_rise]} {
+            set en [format "%.2f / %.2f" [expr {1000*[lindex [dict get $t $o,energy_rise] $LI $SI]}] [expr {1000*[lindex [dict get $t $o,energy_fall] $LI $SI]}]]
+        } else { set en "shared" }
         set cname "[dict get [orv::corner $corner] liberty]"
-        lappend L [format "| %s | %s->%s %s | %.3f / %.3f | %.2f / %.2f | %s | %s |" [expr {$first ? $cname : ""}] \
-            [dict get $a from] $o [string map {_unate ""} [dict get $a sense]] $dr $df $er $ef \
+        lappend L [format "| %s | %s->%s %s | %.3f / %.3f | %s | %s | %s |" [expr {$first ? $cname : ""}] \
+            [dict get $a from] $o [string map {_unate ""} [dict get $a sense]] $dr $df $en \
             [expr {$first ? [format %.3f $leak] : ""}] [expr {$first ? [format %.2f [tcl::mathfunc::max {*}$cins]] : ""}]]
         set first 0
     }

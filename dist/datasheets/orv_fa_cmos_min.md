@@ -26,32 +26,32 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->S positive | 1.438 / 0.815 | 12.89 / 14.19 | 0.035 | 9.42 |
-|  | A->S negative | 1.296 / 0.599 | 19.73 / 48.44 |  |  |
-|  | B->S positive | 1.421 / 0.797 | 9.66 / 15.06 |  |  |
-|  | B->S negative | 1.354 / 0.628 | 18.47 / 50.91 |  |  |
-|  | C->S positive | 1.392 / 0.781 | 4.24 / 19.77 |  |  |
-|  | C->S negative | 1.433 / 0.631 | 26.29 / 43.39 |  |  |
-|  | A->Co positive | 0.998 / 0.632 | 14.76 / 53.40 |  |  |
-|  | B->Co positive | 1.009 / 0.608 | 17.23 / 52.13 |  |  |
-|  | C->Co positive | 0.976 / 0.591 | 9.71 / 59.94 |  |  |
-| slow_1p08V_125C | A->S positive | 2.677 / 1.422 | 10.48 / 11.52 | 0.264 | 9.37 |
-|  | A->S negative | 2.442 / 1.035 | 16.01 / 39.36 |  |  |
-|  | B->S positive | 2.652 / 1.393 | 7.86 / 12.24 |  |  |
-|  | B->S negative | 2.556 / 1.086 | 14.99 / 41.33 |  |  |
-|  | C->S positive | 2.592 / 1.369 | 3.58 / 16.09 |  |  |
-|  | C->S negative | 2.711 / 1.089 | 21.29 / 35.29 |  |  |
-|  | A->Co positive | 1.831 / 1.086 | 12.06 / 43.08 |  |  |
-|  | B->Co positive | 1.855 / 1.048 | 14.03 / 42.05 |  |  |
-|  | C->Co positive | 1.792 / 1.012 | 7.98 / 48.29 |  |  |
-| fast_1p32V_m40C | A->S positive | 0.879 / 0.556 | 15.56 / 17.38 | 0.047 | 9.53 |
-|  | A->S negative | 0.784 / 0.407 | 24.02 / 58.48 |  |  |
-|  | B->S positive | 0.867 / 0.542 | 11.63 / 18.36 |  |  |
-|  | B->S negative | 0.818 / 0.424 | 22.47 / 61.57 |  |  |
-|  | C->S positive | 0.849 / 0.529 | 5.16 / 24.10 |  |  |
-|  | C->S negative | 0.863 / 0.428 | 31.93 / 52.49 |  |  |
-|  | A->Co positive | 0.639 / 0.433 | 17.72 / 64.78 |  |  |
-|  | B->Co positive | 0.646 / 0.415 | 20.80 / 63.23 |  |  |
-|  | C->Co positive | 0.625 / 0.406 | 11.73 / 72.69 |  |  |
+| typ_1p20V_25C | A->S negative | 1.296 / 0.599 | 19.71 / 14.75 | 0.035 | 9.54 |
+|  | A->Co positive | 0.998 / 0.632 | shared |  |  |
+|  | A->S positive | 1.438 / 0.814 | 12.90 / 14.19 |  |  |
+|  | B->S negative | 1.353 / 0.627 | 18.45 / 17.23 |  |  |
+|  | B->Co positive | 1.009 / 0.608 | shared |  |  |
+|  | B->S positive | 1.421 / 0.797 | 9.65 / 15.06 |  |  |
+|  | C->S negative | 1.432 / 0.630 | 26.27 / 9.71 |  |  |
+|  | C->Co positive | 0.976 / 0.591 | shared |  |  |
+|  | C->S positive | 1.393 / 0.779 | 4.20 / 19.78 |  |  |
+| slow_1p08V_125C | A->S negative | 2.441 / 1.035 | 16.04 / 12.08 | 0.264 | 9.48 |
+|  | A->Co positive | 1.831 / 1.086 | shared |  |  |
+|  | A->S positive | 2.677 / 1.423 | 10.53 / 11.53 |  |  |
+|  | B->S negative | 2.555 / 1.085 | 15.04 / 14.04 |  |  |
+|  | B->Co positive | 1.855 / 1.048 | shared |  |  |
+|  | B->S positive | 2.651 / 1.395 | 7.92 / 12.25 |  |  |
+|  | C->S negative | 2.709 / 1.087 | 21.35 / 7.99 |  |  |
+|  | C->Co positive | 1.792 / 1.013 | shared |  |  |
+|  | C->S positive | 2.592 / 1.366 | 3.52 / 16.07 |  |  |
+| fast_1p32V_m40C | A->S negative | 0.784 / 0.406 | 23.99 / 17.71 | 0.047 | 9.61 |
+|  | A->Co positive | 0.639 / 0.433 | shared |  |  |
+|  | A->S positive | 0.879 / 0.556 | 15.53 / 17.37 |  |  |
+|  | B->S negative | 0.818 / 0.424 | 22.44 / 20.79 |  |  |
+|  | B->Co positive | 0.646 / 0.415 | shared |  |  |
+|  | B->S positive | 0.867 / 0.542 | 11.64 / 18.32 |  |  |
+|  | C->S negative | 0.862 / 0.428 | 31.91 / 11.72 |  |  |
+|  | C->Co positive | 0.625 / 0.406 | shared |  |  |
+|  | C->S positive | 0.849 / 0.529 | 5.13 / 24.08 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 27.34 fJ per transition, worst delay 1177 ps; rank 3 of 4 by energy, 4 of 4 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 27.34 fJ per transition, worst delay 1177 ps; rank 3 of 8 by energy, 6 of 8 by EDP among the FA cells (kit included), see reports/logic-styles.md.

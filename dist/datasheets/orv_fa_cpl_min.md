@@ -26,32 +26,32 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->S positive | 0.723 / 0.635 | 23.41 / 56.15 | 0.046 | 10.26 |
-|  | A->S negative | 0.688 / 0.591 | 70.08 / 100.70 |  |  |
-|  | B->S positive | 0.754 / 0.662 | 25.84 / 59.27 |  |  |
-|  | B->S negative | 0.717 / 0.620 | 73.21 / 102.86 |  |  |
-|  | C->S positive | 0.526 / 0.449 | 14.45 / 45.64 |  |  |
-|  | C->S negative | 0.530 / 0.428 | 55.83 / 90.02 |  |  |
-|  | A->Co positive | 0.849 / 0.819 | 67.00 / 103.78 |  |  |
-|  | B->Co positive | 0.881 / 0.852 | 69.16 / 106.91 |  |  |
-|  | C->Co positive | 0.496 / 0.411 | 56.32 / 89.52 |  |  |
-| slow_1p08V_125C | A->S positive | 1.257 / 1.084 | 19.48 / 46.10 | 0.34 | 10.16 |
-|  | A->S negative | 1.194 / 1.006 | 57.04 / 81.71 |  |  |
-|  | B->S positive | 1.296 / 1.115 | 20.57 / 47.67 |  |  |
-|  | B->S negative | 1.229 / 1.043 | 58.67 / 82.70 |  |  |
-|  | C->S positive | 0.908 / 0.759 | 11.43 / 36.68 |  |  |
-|  | C->S negative | 0.919 / 0.717 | 45.14 / 72.82 |  |  |
-|  | A->Co positive | 1.522 / 1.448 | 54.42 / 84.34 |  |  |
-|  | B->Co positive | 1.562 / 1.486 | 55.40 / 85.96 |  |  |
-|  | C->Co positive | 0.869 / 0.703 | 45.52 / 72.43 |  |  |
-| fast_1p32V_m40C | A->S positive | 0.506 / 0.421 | 28.08 / 67.54 | 0.049 | 10.34 |
-|  | A->S negative | 0.483 / 0.391 | 86.16 / 123.02 |  |  |
-|  | B->S positive | 0.531 / 0.446 | 32.41 / 72.84 |  |  |
-|  | B->S negative | 0.507 / 0.417 | 90.64 / 126.59 |  |  |
-|  | C->S positive | 0.377 / 0.302 | 18.41 / 56.22 |  |  |
-|  | C->S negative | 0.380 / 0.291 | 68.59 / 109.81 |  |  |
-|  | A->Co positive | 0.567 / 0.529 | 82.24 / 126.93 |  |  |
-|  | B->Co positive | 0.594 / 0.558 | 85.82 / 131.41 |  |  |
-|  | C->Co positive | 0.353 / 0.270 | 69.03 / 109.36 |  |  |
+| typ_1p20V_25C | A->S negative | 0.688 / 0.591 | 36.45 / 33.30 | 0.046 | 10.26 |
+|  | A->Co positive | 0.849 / 0.819 | shared |  |  |
+|  | A->S positive | 0.723 / 0.635 | 23.41 / 22.45 |  |  |
+|  | B->S negative | 0.717 / 0.620 | 39.55 / 35.47 |  |  |
+|  | B->Co positive | 0.881 / 0.852 | shared |  |  |
+|  | B->S positive | 0.754 / 0.662 | 25.84 / 25.58 |  |  |
+|  | C->S negative | 0.530 / 0.428 | 22.13 / 22.62 |  |  |
+|  | C->Co positive | 0.496 / 0.411 | shared |  |  |
+|  | C->S positive | 0.526 / 0.449 | 14.45 / 11.95 |  |  |
+| slow_1p08V_125C | A->S negative | 1.194 / 1.006 | 29.75 / 27.12 | 0.34 | 10.16 |
+|  | A->Co positive | 1.522 / 1.448 | shared |  |  |
+|  | A->S positive | 1.257 / 1.084 | 19.48 / 18.81 |  |  |
+|  | B->S negative | 1.229 / 1.043 | 31.51 / 28.10 |  |  |
+|  | B->Co positive | 1.562 / 1.486 | shared |  |  |
+|  | B->S positive | 1.296 / 1.115 | 20.57 / 20.37 |  |  |
+|  | C->S negative | 0.919 / 0.717 | 17.85 / 18.23 |  |  |
+|  | C->Co positive | 0.869 / 0.703 | shared |  |  |
+|  | C->S positive | 0.908 / 0.759 | 11.42 / 9.39 |  |  |
+| fast_1p32V_m40C | A->S negative | 0.483 / 0.391 | 45.40 / 41.47 | 0.049 | 10.41 |
+|  | A->Co positive | 0.567 / 0.529 | shared |  |  |
+|  | A->S positive | 0.506 / 0.421 | 28.08 / 26.79 |  |  |
+|  | B->S negative | 0.507 / 0.417 | 49.87 / 45.05 |  |  |
+|  | B->Co positive | 0.594 / 0.558 | shared |  |  |
+|  | B->S positive | 0.531 / 0.446 | 32.41 / 32.08 |  |  |
+|  | C->S negative | 0.380 / 0.291 | 27.81 / 28.26 |  |  |
+|  | C->Co positive | 0.353 / 0.270 | shared |  |  |
+|  | C->S positive | 0.377 / 0.302 | 18.41 / 15.45 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 45.36 fJ per transition, worst delay 1298 ps; rank 7 of 8 by energy, 8 of 8 by EDP among the FA cells (kit included), see reports/logic-styles.md.

@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y negative | 0.393 / 0.354 | 12.37 / 7.36 | 0.088 | 5.41 |
-|  | S->Y positive | 0.301 / 0.268 | 2.19 / 9.72 |  |  |
-|  | A1->Y positive | 0.319 / 0.297 | 2.64 / 8.56 |  |  |
-|  | A0->Y positive | 0.323 / 0.293 | 4.19 / 7.02 |  |  |
-| slow_1p08V_125C | S->Y negative | 0.614 / 0.573 | 10.11 / 6.16 | 0.539 | 5.29 |
-|  | S->Y positive | 0.467 / 0.429 | 2.05 / 7.94 |  |  |
-|  | A1->Y positive | 0.499 / 0.481 | 2.32 / 6.91 |  |  |
-|  | A0->Y positive | 0.508 / 0.473 | 3.52 / 5.70 |  |  |
-| fast_1p32V_m40C | S->Y negative | 0.260 / 0.236 | 14.97 / 8.73 | 0.13 | 5.53 |
-|  | S->Y positive | 0.199 / 0.180 | 2.58 / 12.05 |  |  |
-|  | A1->Y positive | 0.211 / 0.196 | 3.02 / 10.55 |  |  |
-|  | A0->Y positive | 0.213 / 0.194 | 4.98 / 8.61 |  |  |
+| typ_1p20V_25C | S->Y negative | 0.393 / 0.354 | 12.36 / 7.34 | 0.088 | 5.41 |
+|  | S->Y positive | 0.301 / 0.268 | 2.18 / 9.72 |  |  |
+|  | A1->Y positive | 0.319 / 0.297 | 2.62 / 8.52 |  |  |
+|  | A0->Y positive | 0.323 / 0.293 | 4.17 / 6.98 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.614 / 0.573 | 10.09 / 6.14 | 0.539 | 5.29 |
+|  | S->Y positive | 0.467 / 0.429 | 2.03 / 7.94 |  |  |
+|  | A1->Y positive | 0.499 / 0.481 | 2.30 / 6.86 |  |  |
+|  | A0->Y positive | 0.508 / 0.473 | 3.50 / 5.66 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.260 / 0.236 | 14.95 / 8.68 | 0.13 | 5.53 |
+|  | S->Y positive | 0.199 / 0.180 | 2.55 / 12.08 |  |  |
+|  | A1->Y positive | 0.211 / 0.196 | 2.99 / 10.49 |  |  |
+|  | A0->Y positive | 0.213 / 0.194 | 4.96 / 8.57 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 7.79 fJ per transition, worst delay 238 ps; rank 2 of 7 by energy, 2 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y negative | 0.528 / 0.429 | 8.22 / 4.50 | 0.013 | 3.68 |
+| typ_1p20V_25C | S->Y negative | 0.528 / 0.429 | 8.22 / 4.49 | 0.013 | 3.68 |
 |  | S->Y positive | 0.428 / 0.342 | 1.82 / 6.87 |  |  |
-|  | A1->Y positive | 0.441 / 0.375 | 2.00 / 4.69 |  |  |
+|  | A1->Y positive | 0.441 / 0.374 | 2.00 / 4.68 |  |  |
 |  | A0->Y positive | 0.443 / 0.370 | 2.71 / 3.96 |  |  |
-| slow_1p08V_125C | S->Y negative | 0.932 / 0.743 | 6.73 / 3.84 | 0.113 | 3.63 |
-|  | S->Y positive | 0.753 / 0.580 | 1.66 / 5.67 |  |  |
-|  | A1->Y positive | 0.776 / 0.647 | 1.69 / 3.82 |  |  |
-|  | A0->Y positive | 0.782 / 0.638 | 2.24 / 3.23 |  |  |
-| fast_1p32V_m40C | S->Y negative | 0.370 / 0.279 | 10.02 / 5.35 | 0.015 | 3.72 |
-|  | S->Y positive | 0.302 / 0.229 | 2.25 / 8.50 |  |  |
-|  | A1->Y positive | 0.309 / 0.245 | 2.40 / 5.76 |  |  |
-|  | A0->Y positive | 0.310 / 0.243 | 3.30 / 4.86 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.932 / 0.743 | 6.73 / 3.83 | 0.113 | 3.63 |
+|  | S->Y positive | 0.753 / 0.579 | 1.65 / 5.70 |  |  |
+|  | A1->Y positive | 0.776 / 0.646 | 1.68 / 3.82 |  |  |
+|  | A0->Y positive | 0.782 / 0.637 | 2.23 / 3.24 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.370 / 0.279 | 10.01 / 5.34 | 0.015 | 3.72 |
+|  | S->Y positive | 0.302 / 0.229 | 2.25 / 8.51 |  |  |
+|  | A1->Y positive | 0.309 / 0.245 | 2.40 / 5.75 |  |  |
+|  | A0->Y positive | 0.310 / 0.243 | 3.29 / 4.85 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 4.90 fJ per transition, worst delay 271 ps; rank 1 of 7 by energy, 1 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

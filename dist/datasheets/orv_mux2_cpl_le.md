@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y negative | 0.302 / 0.332 | 9.65 / 43.10 | 0.042 | 3.7 |
-|  | S->Y positive | 0.302 / 0.334 | 10.17 / 42.12 |  |  |
-|  | A1->Y positive | 0.301 / 0.326 | 8.08 / 40.77 |  |  |
-|  | A0->Y positive | 0.301 / 0.325 | 8.01 / 40.82 |  |  |
-| slow_1p08V_125C | S->Y negative | 0.457 / 0.545 | 7.28 / 34.34 | 0.234 | 3.68 |
-|  | S->Y positive | 0.458 / 0.549 | 7.67 / 33.62 |  |  |
-|  | A1->Y positive | 0.457 / 0.541 | 6.64 / 33.11 |  |  |
-|  | A0->Y positive | 0.456 / 0.540 | 6.58 / 33.15 |  |  |
-| fast_1p32V_m40C | S->Y negative | 0.204 / 0.229 | 12.97 / 53.47 | 0.057 | 3.82 |
-|  | S->Y positive | 0.205 / 0.230 | 13.66 / 52.25 |  |  |
-|  | A1->Y positive | 0.206 / 0.220 | 9.87 / 49.44 |  |  |
-|  | A0->Y positive | 0.206 / 0.220 | 9.78 / 49.50 |  |  |
+| typ_1p20V_25C | S->Y negative | 0.302 / 0.332 | 9.68 / 9.40 | 0.042 | 3.7 |
+|  | S->Y positive | 0.302 / 0.334 | 10.17 / 8.45 |  |  |
+|  | A1->Y positive | 0.301 / 0.326 | 8.08 / 7.08 |  |  |
+|  | A0->Y positive | 0.301 / 0.325 | 8.01 / 7.12 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.457 / 0.545 | 7.28 / 7.04 | 0.234 | 3.68 |
+|  | S->Y positive | 0.458 / 0.549 | 7.67 / 6.32 |  |  |
+|  | A1->Y positive | 0.457 / 0.541 | 6.64 / 5.82 |  |  |
+|  | A0->Y positive | 0.456 / 0.540 | 6.58 / 5.85 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.204 / 0.229 | 12.97 / 12.70 | 0.057 | 3.82 |
+|  | S->Y positive | 0.205 / 0.230 | 13.66 / 11.48 |  |  |
+|  | A1->Y positive | 0.206 / 0.220 | 9.87 / 8.67 |  |  |
+|  | A0->Y positive | 0.206 / 0.220 | 9.78 / 8.73 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 12.59 fJ per transition, worst delay 299 ps; rank 5 of 7 by energy, 4 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

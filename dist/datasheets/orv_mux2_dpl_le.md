@@ -25,17 +25,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y negative | 0.295 / 0.254 | 3.29 / 36.38 | 0.029 | 8.35 |
-|  | S->Y positive | 0.296 / 0.255 | 3.24 / 36.44 |  |  |
-|  | A1->Y positive | 0.293 / 0.250 | 3.60 / 36.25 |  |  |
-|  | A0->Y positive | 0.290 / 0.247 | 3.20 / 36.29 |  |  |
-| slow_1p08V_125C | S->Y negative | 0.453 / 0.404 | 2.72 / 29.52 | 0.475 | 8.41 |
-|  | S->Y positive | 0.455 / 0.406 | 2.69 / 29.58 |  |  |
-|  | A1->Y positive | 0.449 / 0.398 | 3.02 / 29.45 |  |  |
-|  | A0->Y positive | 0.443 / 0.393 | 2.68 / 29.48 |  |  |
-| fast_1p32V_m40C | S->Y negative | 0.194 / 0.172 | 3.91 / 43.95 | 0.033 | 8.35 |
-|  | S->Y positive | 0.195 / 0.173 | 3.85 / 44.03 |  |  |
-|  | A1->Y positive | 0.196 / 0.173 | 4.26 / 43.76 |  |  |
-|  | A0->Y positive | 0.194 / 0.171 | 3.80 / 43.84 |  |  |
+| typ_1p20V_25C | S->Y negative | 0.295 / 0.254 | 3.29 / 2.68 | 0.029 | 8.35 |
+|  | S->Y positive | 0.296 / 0.255 | 3.24 / 2.75 |  |  |
+|  | A1->Y positive | 0.293 / 0.250 | 3.60 / 2.55 |  |  |
+|  | A0->Y positive | 0.290 / 0.247 | 3.20 / 2.60 |  |  |
+| slow_1p08V_125C | S->Y negative | 0.453 / 0.404 | 2.72 / 2.23 | 0.475 | 8.41 |
+|  | S->Y positive | 0.455 / 0.406 | 2.68 / 2.28 |  |  |
+|  | A1->Y positive | 0.449 / 0.398 | 3.02 / 2.16 |  |  |
+|  | A0->Y positive | 0.443 / 0.393 | 2.68 / 2.18 |  |  |
+| fast_1p32V_m40C | S->Y negative | 0.194 / 0.172 | 3.93 / 3.18 | 0.033 | 8.35 |
+|  | S->Y positive | 0.195 / 0.173 | 3.85 / 3.28 |  |  |
+|  | A1->Y positive | 0.196 / 0.173 | 4.26 / 2.99 |  |  |
+|  | A0->Y positive | 0.194 / 0.171 | 3.80 / 3.08 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 17.70 fJ per transition, worst delay 292 ps; rank 7 of 7 by energy, 7 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

@@ -26,14 +26,14 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | S->Y positive | 0.283 / 0.240 | 3.77 / 2.79 | 0.033 | 7.23 |
-|  | S->Y negative | 0.352 / 0.296 | 11.26 / -1.41 |  |  |
+|  | S->Y negative | 0.352 / 0.296 | 11.26 / -1.42 |  |  |
 |  | A1->Y negative | 0.281 / 0.241 | 4.62 / -1.65 |  |  |
 |  | A0->Y negative | 0.289 / 0.241 | 7.28 / -4.06 |  |  |
 | slow_1p08V_125C | S->Y positive | 0.434 / 0.384 | 3.18 / 2.24 | 0.321 | 7.29 |
-|  | S->Y negative | 0.545 / 0.477 | 9.14 / -1.09 |  |  |
-|  | A1->Y negative | 0.428 / 0.385 | 3.88 / -1.40 |  |  |
+|  | S->Y negative | 0.545 / 0.477 | 9.14 / -1.10 |  |  |
+|  | A1->Y negative | 0.428 / 0.385 | 3.87 / -1.40 |  |  |
 |  | A0->Y negative | 0.444 / 0.383 | 6.00 / -3.30 |  |  |
-| fast_1p32V_m40C | S->Y positive | 0.185 / 0.162 | 4.51 / 3.52 | 0.049 | 7.22 |
+| fast_1p32V_m40C | S->Y positive | 0.185 / 0.162 | 4.51 / 3.55 | 0.049 | 7.22 |
 |  | S->Y negative | 0.233 / 0.203 | 13.79 / -1.73 |  |  |
 |  | A1->Y negative | 0.189 / 0.167 | 5.46 / -1.93 |  |  |
 |  | A0->Y negative | 0.193 / 0.168 | 8.74 / -4.94 |  |  |

@@ -21,17 +21,17 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF; leaka
 
 | corner | arc | rise / fall delay | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y positive | 0.342 / 0.289 | 5.25 / 8.64 | 0.101 | 4.98 |
-|  | A->Y negative | 0.270 / 0.216 | 8.36 / 0.99 |  |  |
-|  | B->Y positive | 0.361 / 0.311 | 5.55 / 10.25 |  |  |
-|  | B->Y negative | 0.291 / 0.226 | 10.67 / 1.88 |  |  |
-| slow_1p08V_125C | A->Y positive | 0.526 / 0.455 | 4.35 / 7.05 | 0.59 | 4.86 |
-|  | A->Y negative | 0.409 / 0.340 | 6.84 / 1.09 |  |  |
-|  | B->Y positive | 0.556 / 0.493 | 4.63 / 8.38 |  |  |
-|  | B->Y negative | 0.448 / 0.359 | 8.63 / 1.78 |  |  |
-| fast_1p32V_m40C | A->Y positive | 0.225 / 0.202 | 6.32 / 10.64 | 0.159 | 5.11 |
-|  | A->Y negative | 0.179 / 0.155 | 10.22 / 0.96 |  |  |
-|  | B->Y positive | 0.237 / 0.215 | 6.61 / 12.51 |  |  |
-|  | B->Y negative | 0.190 / 0.160 | 13.15 / 2.08 |  |  |
+| typ_1p20V_25C | A->Y positive | 0.342 / 0.289 | 5.22 / 8.62 | 0.101 | 4.98 |
+|  | A->Y negative | 0.270 / 0.216 | 8.34 / 0.98 |  |  |
+|  | B->Y positive | 0.361 / 0.311 | 5.53 / 10.21 |  |  |
+|  | B->Y negative | 0.291 / 0.226 | 10.62 / 1.87 |  |  |
+| slow_1p08V_125C | A->Y positive | 0.526 / 0.455 | 4.32 / 7.02 | 0.59 | 4.86 |
+|  | A->Y negative | 0.409 / 0.340 | 6.82 / 1.06 |  |  |
+|  | B->Y positive | 0.556 / 0.492 | 4.62 / 8.34 |  |  |
+|  | B->Y negative | 0.447 / 0.359 | 8.58 / 1.75 |  |  |
+| fast_1p32V_m40C | A->Y positive | 0.225 / 0.202 | 6.26 / 10.62 | 0.159 | 5.11 |
+|  | A->Y negative | 0.179 / 0.155 | 10.19 / 0.94 |  |  |
+|  | B->Y positive | 0.237 / 0.215 | 6.58 / 12.46 |  |  |
+|  | B->Y negative | 0.190 / 0.160 | 13.06 / 2.06 |  |  |
 
 Extracted bench (chain arrangement, tt 1.20 V): 10.89 fJ per transition, worst delay 243 ps; rank 3 of 5 by energy, 2 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.
