@@ -147,8 +147,13 @@ CORNER_$(LIBNAME_ff) := ff
 $(B)/views/orvane.lef: $(CELLS:%=$(B)/layout/%.gds) $(CELLS:%=$(B)/pex/%.spice) views/lef.tcl
 	@tclsh views/lef.tcl $(B) $@ $(CELLS)
 
-dist/datasheets/%.md: $(foreach c,$(CORNERS),$(B)/char/%/$(c).char) $(B)/bench/%/tt_1.20.res views/datasheet.tcl
+# (the page ranks the cell among every benched cell of its function)
+dist/datasheets/%.md: $(foreach c,$(CORNERS),$(B)/char/%/$(c).char) $(BENCHCELLS:%=$(B)/bench/%/tt_1.20.res) views/datasheet.tcl
 	@tclsh views/datasheet.tcl $(B) $* $@
+
+# each page: its title, truth table, three corners, ranking, one page long
+$(R)/views/datasheet-%.res: dist/datasheets/%.md tests/datasheet.tcl
+	@tclsh tests/run.tcl $(R) views datasheet-$* -- tclsh tests/datasheet.tcl $* $<
 
 VIEWS := $(LIBS:%=$(B)/views/%) $(B)/views/orvane.lef $(B)/views/orvane.v
 views: $(VIEWS) $(CELLS:%=dist/datasheets/%.md)
@@ -178,7 +183,8 @@ $(R)/views/yosys.res: $(LIBS:%=$(B)/views/%) tests/yosys.tcl
 $(R)/resim/%.res: $(B)/views/orvane_$(LIBNAME_tt).lib $(B)/pex/%.spice tests/resim.tcl
 	@tclsh tests/run.tcl $(R) resim $* -- tclsh tests/resim.tcl $* tt $(B) $<
 
-VIEWCHECKS := $(LIBS:%=views/same-%) views/same-orvane.lef views/same-orvane.v views/lefcheck views/sta views/yosys $(CELLS:%=resim/%)
+VIEWCHECKS := $(LIBS:%=views/same-%) views/same-orvane.lef views/same-orvane.v views/lefcheck views/sta views/yosys $(CELLS:%=resim/%) \
+              $(CELLS:%=views/datasheet-%)
 
 # --- block: an accumulator that uses every cell, through OpenROAD -----------------
 BLOCKDIR := $(B)/block

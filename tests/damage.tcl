@@ -5,6 +5,7 @@
 #   libdrop   CELL renamed away (a Liberty without that cell)
 #   lefmove   CELL's first pin rectangle moved 1 um up (off its shape)
 #   docedit   the first number of the page changed
+#   sheetcut  a datasheet's rows of the slow corner removed
 #   cdlswap   the first two nets of the first XOR2 instance of a CDL swapped
 #   vswap     the A0 and A1 connections of the first MUX2 of a netlist swapped
 #   jsonbump  the router's final DRC count set to 3
@@ -40,6 +41,10 @@ switch -- $kind {
         regexp -indices {\d+\.\d+} $t idx
         set t [string replace $t [lindex $idx 0] [lindex $idx 1] 9.999]
         set what "first number of the page changed to 9.999"
+    }
+    sheetcut {
+        set t [join [lsearch -all -inline -not -regexp [split $t \n] {^\| slow_}] \n]
+        set what "rows of the slow corner removed"
     }
     cdlswap {
         regexp -line -indices {^Xu_x\d+ (\S+) (\S+) } $t all a b

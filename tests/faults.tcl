@@ -7,7 +7,7 @@ puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
     # a kit cell copied under a project name; a bad-input case that is not bad
@@ -28,11 +28,12 @@ foreach line $lines {
     }
     # damaged copies of views (Liberty, LEF, the template page) and of the
     # block's results (GDS, CDL, routed netlist, router metrics, SDC)
-    if {$kind in {libhalve libdrop lefmove docedit gdsbump cdlswap vswap jsonbump sdcfast}} {
+    if {$kind in {libhalve libdrop lefmove docedit sheetcut gdsbump cdlswap vswap jsonbump sdcfast}} {
         set src [dict get {libhalve $(B)/views/orvane_$(LIBNAME_tt).lib libdrop $(B)/views/orvane_$(LIBNAME_tt).lib \
-                           lefmove $(B)/views/orvane.lef docedit $(B)/docs/slice-template.md \
+                           lefmove $(B)/views/orvane.lef docedit $(B)/docs/slice-template.md sheetcut dist/datasheets/$cell.md \
                            gdsbump $(ORFS_RES)/6_final.gds cdlswap $(BLOCKDIR)/acc_lvs.cdl vswap $(ORFS_RES)/6_final.v \
                            jsonbump $(BLOCKDIR)/logs/ihp-sg13g2/acc/base/5_2_route.json sdcfast $(ORFS_RES)/6_final.sdc} $kind]
+        set src [string map [list {$cell} $cell] $src]
         set name ${cell}__$kind
         set dmg "\$(B)/faults/$name[file extension $src]"
         if {![info exists planted($name)]} {
@@ -52,6 +53,7 @@ foreach line $lines {
             resim    { puts "\t@$run tclsh tests/resim.tcl $cell tt \$(B) $dmg" }
             same     { puts "\t@$run tclsh tests/same.tcl $dmg $src" }
             lefcheck { puts "\t@$run \$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS)" }
+            datasheet { puts "\t@$run tclsh tests/datasheet.tcl $cell $dmg" }
             sta      { puts "\t@ORV_LIBS=\"$dmg\" ORV_NETLIST=\$(B)/tests/allcells.v $run sta -no_splash -exit tests/sta.tcl" }
             yosys    { puts "\t@$run tclsh tests/yosys.tcl \"\$(CELLS)\" $dmg" }
             blockdrc { puts "\t@$run \$(PYTHON) signoff/kit.py drc $dmg acc \$(B)/faults/$name.drc" }
