@@ -13,8 +13,6 @@
 # pins.  At the end of every step the outputs, the stated-swing nodes and
 # the DUT's static supply current are sampled.  Writes OUT (a Tcl dict).
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen orv.tcl]
-source [file join $root cells functions.tcl]
 source [file join $root bench lib.tcl]
 
 lassign $argv cell corner vdd build out

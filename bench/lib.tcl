@@ -1,5 +1,8 @@
 # bench/lib.tcl -- what the benches and the characterizer share: corners,
 # the cell under test as ngspice sees it, stimuli, and reading waveforms.
+# (it stands on the template, the generator's procs and the function table)
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen orv.tcl]
+source [file join $orv::root cells functions.tcl]
 
 # The kit's corner names; step = bench step time (ns) at that corner.
 proc orv::corner {name} {

@@ -8,8 +8,6 @@
 # (The chain benches of bench/bench.tcl measure delay and energy; this is
 # the light run the gate makes at tt and ss for every cell.)
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen orv.tcl]
-source [file join $root cells functions.tcl]
 source [file join $root bench lib.tcl]
 lassign $argv cell corner vdd build out
 if {[catch {

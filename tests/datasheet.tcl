@@ -4,8 +4,6 @@
 # with numbers in it, the cell's place in the style ranking, and no more
 # than a printed page (60 lines).
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen orv.tcl]
-source [file join $root cells functions.tcl]
 source [file join $root bench lib.tcl]
 lassign $argv cell page
 if {![file exists $page]} { puts "FAIL no datasheet $page"; exit 1 }

@@ -3,8 +3,6 @@
 # inner table point slew 4 x load 4 of 7) on the extracted netlist and
 # compares the 50 % rise and fall delays with the table: within 10 %.
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen orv.tcl]
-source [file join $root cells functions.tcl]
 source [file join $root bench lib.tcl]
 source [file join $root views charlib.tcl]
 lassign $argv cell corner build lib

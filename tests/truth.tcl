@@ -5,8 +5,6 @@
 # result.  Outputs and the cell's stated-swing nodes must also be within
 # 10 % of a rail.
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen orv.tcl]
-source [file join $root cells functions.tcl]
 source [file join $root bench lib.tcl]
 lassign $argv cell vfile work
 set results [lrange $argv 3 end]

@@ -9,8 +9,6 @@
 # and on the fastest ramp the charge into the input (pin capacitance).  A
 # last deck settles every input vector (leakage per state).  Writes OUT.
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen orv.tcl]
-source [file join $root cells functions.tcl]
 source [file join $root bench lib.tcl]
 lassign $argv cell corner build out
 

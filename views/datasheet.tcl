@@ -4,8 +4,6 @@
 # table point slew 0.0966 ns, load 0.0234 pF), leakage, and its place in the
 # logic-style ranking of the extracted benches (tt, 1.20 V).
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen orv.tcl]
-source [file join $root cells functions.tcl]
 source [file join $root bench lib.tcl]
 lassign $argv build cell out
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }

@@ -8,8 +8,6 @@
 # two (what a tool uses when it does not evaluate `when`).  Values are
 # rounded to fixed digits, so the file is byte-stable.
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root gen orv.tcl]
-source [file join $root cells functions.tcl]
 source [file join $root bench lib.tcl]
 lassign $argv build corner out
 set cells [lrange $argv 3 end]
