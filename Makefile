@@ -11,7 +11,18 @@ SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+# OpenROAD-flow-scripts where the machine's image puts it, unless set
+export FLOW_HOME ?= /opt/orfs/flow
 export TMPDIR := /tmp
+# The kit, before anything is read or built: a missing kit folder (a wrong
+# PDK or PDK_ROOT) stops here with one line naming it
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(info orvane: no process kit at $(PDK_ROOT)/$(PDK) (PDK=$(PDK), PDK_ROOT=$(PDK_ROOT)): the kit folder is missing)
+$(error nothing built)
+else ifneq ($(PDK),ihp-sg13g2)
+$(info orvane: PDK=$(PDK): the library is drawn and checked on ihp-sg13g2 alone)
+$(error nothing built)
+endif
 PYTHON     ?= /opt/eda/bin/python
 B          := build
 R          := $(B)/results
@@ -39,9 +50,14 @@ GENSRC := $(wildcard gen/*.tcl) tech/slice.tcl
 
 all: tools signoff study views block leakage kitfindings rca8 $(B)/docs/slice-template.md reports/pin-access.md
 
+# every tool of the machine's image that make runs, with its version; the
+# kit's folder (checked again: the kit's own scripts must be there)
 tools:
-	@tclsh tests/tools.tcl magic netgen klayout xschem ngspice openroad sta yosys iverilog vvp tclsh $(PYTHON)
-	@test -d $(PDK_ROOT)/$(PDK) || { echo "orvane: no process kit at $(PDK_ROOT)/$(PDK)"; exit 1; }
+	@tclsh tests/tools.tcl magic netgen klayout xschem ngspice openroad sta yosys iverilog vvp tclsh git make $(PYTHON)
+	@for f in libs.tech/klayout/tech/drc/run_drc.py libs.tech/klayout/tech/lvs/run_lvs.py libs.tech/ngspice/.spiceinit \
+	    libs.tech/magic/ihp-sg13g2.magicrc libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; do \
+	  test -f $(PDK_ROOT)/$(PDK)/$$f || { echo "orvane: the kit at $(PDK_ROOT)/$(PDK) has no $$f"; exit 1; }; done
+	@echo "orvane: kit $(PDK_ROOT)/$(PDK), OpenROAD-flow-scripts $(FLOW_HOME)"
 
 # --- schematics -> netlists ---------------------------------------------------
 $(B)/netlist/%.spice: $$(call schof,$$*) gen/netlist.tcl
@@ -138,7 +154,7 @@ $(B)/reports/energy-delay.png: $(B)/reports/points.tsv bench/plot.py $(B)/venv/o
 
 study: reports/logic-styles.md $(B)/reports/energy-delay.png
 
-# --- RCA8 macros (issue 15): eight full-adder slices tiled by abutment -----------
+# --- RCA8 macros (the specification, Option): eight full-adder slices tiled ------
 # macros/choose.tcl picks, from this run's EDP ranking at tt 1.20 V, the best
 # single-rail full adder of each class (cmos: complementary CMOS, pass:
 # pass-transistor); cells/rca8/rca8.sch (xschem) instantiates that slice
@@ -272,7 +288,8 @@ $(R)/views/yosys.res: $(LIBS:%=$(B)/views/%) tests/yosys.tcl
 $(R)/resim/%.res: $(LIBS:%=$(B)/views/%) $(B)/pex/%.spice tests/resim.tcl tests/libparse.tcl
 	@tclsh tests/run.tcl $(R) resim $* -- tclsh tests/resim.tcl $* $(B) $(foreach c,$(CORNERS),$(c)=$(B)/views/orvane_$(LIBNAME_$(c)).lib)
 
-# pin access (issue 14): OpenROAD's own pin-access analysis (the detailed
+# pin access (docs/pipeline.md, 'Pin access and a design from elsewhere'):
+# OpenROAD's own pin-access analysis (the detailed
 # router's first stage) of each cell in the four row orientations at the
 # seven offsets of the site against the Metal2 tracks, one run per cell; and
 # per pin the Metal2 tracks from which a Via1 lands on its Metal1
@@ -298,7 +315,8 @@ VIEWCHECKS := $(LIBS:%=views/same-%) views/same-orvane.lef views/same-orvane.v v
               $(CELLS:%=views/datasheet-%)
 
 # --- characterization benchmark (not part of the gate): the characterizer
-# against its baseline (the commit before issue 12, run from a git archive)
+# against its baseline (commit f419351, the characterizer before its rework,
+# run from a git archive)
 # and a ten-times finer reference, CPU-seconds and largest deviations
 # (docs/pipeline.md records a run) ---------------------------------------------
 BC_CELLS := orv_xor2_cmos_min orv_mux2_cmos_min orv_mux2_cpl_min orv_fa_mirror_min orv_fa_cmos_min
@@ -316,7 +334,8 @@ $(BC)/%.char: $$(B)/pex/$$(word 2,$$(subst /, ,$$*)).spice $(CHARSRC) $(BC)/base
 bench-char: $(foreach m,base new fine,$(foreach c,$(BC_CELLS),$(CORNERS:%=$(BC)/$(m)/$(c)/%.char))) views/benchchar.tcl
 	@tclsh views/benchchar.tcl report $(BC) $(BC_CELLS) | tee $(BC)/report.md
 
-# --- standby leakage per input vector and the stack-leakage model (issue 17) ------
+# --- standby leakage per input vector and the stack-leakage model -------------
+# (the specification, Option)
 # Every MUX2 / MUX2I cell and the kit's sg13g2_mux2_1, extracted: ngspice DC
 # operating points per vector (bench/leaksim.tcl) at tt/ss/ff 100 C and tt
 # 25 C, 1.20 V; the subthreshold law fitted to single devices of the widths
@@ -397,13 +416,19 @@ $(R)/block/lvs.res: $(ORFS_RES)/6_final.gds $(BLOCKDIR)/acc_lvs.cdl signoff/kit.
 	@tclsh tests/run.tcl $(R) block lvs -- $(PYTHON) signoff/kit.py lvs $< acc $(BLOCKDIR)/lvs $(BLOCKDIR)/acc_lvs.cdl
 $(R)/block/sim.res: $(ORFS_RES)/6_final.gds $(B)/views/orvane.v tests/cases/acc_tb.v tests/cases/acc_rtl.v
 	@tclsh tests/run.tcl $(R) block sim -- tclsh tests/gatesim.tcl $(BLOCKDIR)/sim $(ORFS_RES)/6_final.v $(B)/views/orvane.v
+# the block STA's corners: the kit's Liberty and ours per PVT corner, and
+# the parasitics each reads (the platform has one OpenRCX corner: the same
+# SPEF for both; tests/cases/spec.txt, rc-block)
+BLOCK_STA_ENV = ORV_NETLIST=$(ORFS_RES)/6_final.v ORV_RC="typ $(ORFS_RES)/6_final.spef slow $(ORFS_RES)/6_final.spef" \
+	  ORV_TYP="$(PLATFORM)/lib/sg13g2_stdcell_$(LIBNAME_tt).lib $(B)/views/orvane_$(LIBNAME_tt).lib" \
+	  ORV_SLOW="$(PLATFORM)/lib/sg13g2_stdcell_$(LIBNAME_ss).lib $(B)/views/orvane_$(LIBNAME_ss).lib"
 $(R)/block/sta.res: $(ORFS_RES)/6_final.gds block/sta.tcl
-	@ORV_NETLIST=$(ORFS_RES)/6_final.v ORV_SPEF=$(ORFS_RES)/6_final.spef ORV_SDC=$(ORFS_RES)/6_final.sdc \
-	  ORV_TYP="$(PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(B)/views/orvane_typ_1p20V_25C.lib" \
-	  ORV_SLOW="$(PLATFORM)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(B)/views/orvane_slow_1p08V_125C.lib" \
+	@$(BLOCK_STA_ENV) ORV_SDC=$(ORFS_RES)/6_final.sdc ORV_USED=$(BLOCKDIR)/sta.used \
 	  tclsh tests/run.tcl $(R) block sta -- sta -no_splash -exit block/sta.tcl
+	@test -s $(BLOCKDIR)/sta.used || { echo "orvane: the block STA left no record of its corners"; exit 1; }
 
-# --- block 2 (issue 14): ORFS's own gcd (tests/fixtures/gcd, with its licence),
+# --- block 2 (docs/pipeline.md, 'Pin access and a design from elsewhere'):
+# ORFS's own gcd (tests/fixtures/gcd, with its licence),
 # synthesized by Yosys/ABC twice (block/gcd.mk): `ours` with the Orvane
 # library and the kit's XOR2/XNOR2/MUX2 dont_use (ABC must take our
 # single-rail cells), `kit` on the kit alone; the same flow, the figures side
@@ -455,7 +480,8 @@ reports/block.md: $(BLOCKCHECKS:%=$(R)/%.res) block/report.tcl $(KITFOUND) $(BLO
 	@tclsh block/report.tcl $(B) > $@.tmp && mv $@.tmp $@ && echo "orvane: wrote $@"
 block: reports/block.md reports/gcd.md
 
-# --- issue 18: findings on the kit's own cells, measured with our flow ----------
+# --- findings on the kit's own cells, measured with our flow (the specification,
+# Acceptance: findings on the kit's cells) ---------------------------------------
 # Every cell of sg13g2_stdcell: one kit DRC run over all of them placed apart,
 # one kit KLayout LVS run over all of them, Magic extraction of all of them in
 # one Magic and netgen in one netgen; the abutment array (every kit cell beside
@@ -533,6 +559,22 @@ BADCASES := $(shell sed -n 's/^\([a-z][a-z-]*\) .*/\1/p' tests/cases/badinput.tx
 $(R)/badinput/%.res: tests/badinput.tcl tests/cases/badinput.txt $(B)/netlist/orv_xor2_cmos_min.spice
 	@tclsh tests/run.tcl $(R) badinput $* -- tclsh tests/badinput.tcl tests/cases/badinput.txt $* $(B)
 
+# --- the specification's values where the flow uses them ---------------------------
+# tests/cases/spec.txt holds each value the specification and the kit fix,
+# with its source and the places the flow uses it (Liberty headers and
+# pins, this run's ngspice decks, the Makefile and the ORFS configs, the
+# SDC files, tech/slice.tcl, the netlists, the LEF, the block STA's record
+# of its corner/RC pairs); tests/spec.tcl reads each there and compares
+SPEC_READS := $(LIBS:%=$(B)/views/%) $(B)/views/orvane.lef $(CELLS:%=$(B)/netlist/%.spice) \
+              $(CELLS:%=$(R)/truth/%.res) $(CELLS:%=$(B)/truth/%/ff_1.32.res) $(CELLS:%=$(R)/resim/%.res) \
+              $(BENCHCELLS:%=$(B)/bench/%/tt_1.20.res) $(foreach c,$(LEAKCELLS),$(LEAKSIM:%=$(B)/leak/$(c)/%.sim)) \
+              $(foreach c,$(RCLASSES),$(CHECK:%=$(RCA)/$(c)/%.check)) $(R)/block/sta.res $(ORFS_RES)/6_final.sdc \
+              $(call gcd_res,ours)/6_final.gds
+SPEC_SRC   := tests/cases/spec.txt tests/spec.tcl Makefile block/constraint.sdc block/config.mk block/gcd.mk \
+              tests/fixtures/gcd/constraint.sdc tests/resim.tcl views/charlib.tcl bench/lib.tcl tech/slice.tcl block/sta.tcl
+$(R)/spec/values.res: $(SPEC_SRC) $(SPEC_READS)
+	@tclsh tests/run.tcl $(R) spec values -- tclsh tests/spec.tcl tests/cases/spec.txt $(B)
+
 # --- every tracked file in a documented folder -----------------------------------
 $(B)/tests/tracked.txt: FORCE
 	@mkdir -p $(@D) && git ls-files > $@.tmp && mv $@.tmp $@
@@ -562,11 +604,12 @@ $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
 # --- the gate: everything `make` builds, every check, every planted fault ---------
 CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(CELLS:%=truth/%) views/slice-template $(ROWCELLS:%=pinaccess/%) \
           $(VIEWCHECKS) $(BLOCKCHECKS) $(GCDCHECKS) $(KITCHECKS) $(BADCASES:%=badinput/%) tracked/files $(LEAKCELLS:%=leak/%) $(LEAKOURS:%=leaklib/%) \
-          $(RCACHECKS) $(FAULT_ITEMS)
+          $(RCACHECKS) spec/values $(FAULT_ITEMS)
 # -k: one broken step must not hide the others; the summary counts a check
 # without a result as failed and sets the exit status.  `times` in the shell
 # that ran the gate: the CPU time of every process it started.
 test:
+	@$(MAKE) --no-print-directory tools
 	@rm -f $(R)/gate.cpu $(R)/gate.verdict $(R)/targets.txt
 	@start=$$(date +%s); $(MAKE) --no-print-directory -k gate || true; \
 	  mkdir -p $(R) && times > $(R)/gate.times && tclsh tests/cpu.tcl $(R)/gate.times $$start > $(R)/gate.cpu.tmp \
@@ -577,7 +620,7 @@ test:
 
 gate: cells signoff $(R)/tracked/files.res $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
       $(VIEWCHECKS:%=$(R)/%.res) $(ROWCELLS:%=$(R)/pinaccess/%.res) reports/block.md $(GCDCHECKS:%=$(R)/%.res) $(KITCHECKS:%=$(R)/%.res) $(BADCASES:%=$(R)/badinput/%.res) \
-      $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res)
+      $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res
 
 AFTERCHECKS := release/allow $(AFTER_ITEMS)
 aftergate: $(AFTERCHECKS:%=$(R)/%.res)

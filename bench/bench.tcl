@@ -191,7 +191,7 @@ if {[catch {
     set res [dict merge $res [orv::summary $res]]
     set fh [open $out.tmp w]; puts $fh $res; close $fh
     file rename -force $out.tmp $out
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
     puts [format "orvane: bench %-20s %s %.2f V: %2d transitions of %.0f ns, worst %s ps, avg %.2f fJ, %s (%.1f s)" \
         $cell $corner $vdd [llength $trans] [expr {$T * 1e9}] [expr {[dict get $res worst_delay] eq "fail" ? "FAIL" : [format %.0f [expr {[dict get $res worst_delay]*1e12}]]}] \
         [expr {[dict get $res avg_energy]*1e15}] [expr {[llength $fails] ? "[llength $fails] failures" : "functional"}] [dict get $res seconds]]

@@ -106,7 +106,7 @@ if {[catch {
     dict set res seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     set fh [open $out.tmp w]; puts $fh $res; close $fh
     file rename -force $out.tmp $out
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
     set s {}
     foreach k {1 4 8} {
         set cs [lmap v [dict get $res load$k] {lindex $v 2}]

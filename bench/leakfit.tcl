@@ -238,7 +238,7 @@ if {[catch {
     }
     dict set fit seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     orv::leak::save $out $fit
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
     dict for {type ws} $widths {
         foreach w $ws {
             set t [dict get $fit $type widths $w]

@@ -1,7 +1,9 @@
-# bench/leaklib.tcl -- standby leakage (issue 17): what the leakage
-# scripts share.  The conditions, the devices of an extracted netlist, the
-# cell's vectors, the fitted subthreshold law (eq. 1 of
-# shared/refs/001_ce0b35bfac811677.txt) and the stated error of the model.
+# bench/leaklib.tcl -- standby leakage (the specification, Option: a table
+# per input vector for each MUX2 style at 100 C against the stack-leakage
+# model): what the leakage scripts share.  The conditions, the devices of
+# an extracted netlist, the cell's vectors, the fitted subthreshold law
+# (equation (1) of "Subthreshold leakage model for pass-transistor logic")
+# and the stated error of the model.
 # docs/leakage.md derives the model; bench/leakmodel.tcl applies it.
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 

@@ -1,10 +1,10 @@
 # tclsh bench/leakreport.tcl BUILD LIBERTY "CELLS" > reports/leakage.md
-# The standby-leakage report (issue 17) from this run's results: the fit
-# of the subthreshold law, what of the off current is not subthreshold,
-# Tables 1 and 2 of the reference redone (model against ngspice per vector,
-# per style maximum / minimum / average), the devices that carry the
-# leakage, where the reference's model misses, and the 25 C cross-check
-# against the Liberty's leakage_power.
+# The standby-leakage report (the specification, Option) from this run's
+# results: the fit of the subthreshold law, what of the off current is not
+# subthreshold, Tables 1 and 2 of the reference redone (model against
+# ngspice per vector, per style maximum / minimum / average), the devices
+# that carry the leakage, where the reference's model misses, and the 25 C
+# cross-check against the Liberty's leakage_power.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench leaklib.tcl]
 source [file join $root tests libparse.tcl]
@@ -37,7 +37,7 @@ if {[catch {
         "Magic-extracted cells (bench/leaksim.tcl), the subthreshold law fitted to single devices" \
         "(bench/leakfit.tcl) and the model (bench/leakmodel.tcl), which reads a cell's extracted netlist and" \
         "that fit and nothing of the cell's simulation. docs/leakage.md derives it;" \
-        "shared/refs/001_ce0b35bfac811677.txt is the reference (its Tables 1 and 2: 130 nm, 100 C)." "" \
+        "\"Subthreshold leakage model for pass-transistor logic\" is the reference (its Tables 1 and 2: 130 nm, 100 C)." "" \
         "Supply 1.20 V. A dual-rail cell (cpl, dpl) is run on its 8 valid vectors, every complement input" \
         "at the opposite level. Vectors are S A1 A0. *total* is the current drawn from the high level:" \
         "VDD and the inputs held at VDD (the power is VDD x total); *VDD* the supply pin's share, the one" \
@@ -149,7 +149,7 @@ if {[catch {
     # --- 4. Table 2 ---------------------------------------------------------------
     lappend L "## 4. Table 2: maximum, minimum and average leakage per style (pA)" ""
     lappend L "Over the vectors of each cell. Stated error of the model (the gate's check): at most" \
-        "[dict get $TOL vector] % on any vector and [dict get $TOL avg] % on average (the issue's goal: 10 % on average)." ""
+        "[dict get $TOL vector] % on any vector and [dict get $TOL avg] % on average (the reference's own model: under 2 % on average at 130 nm, its Sec. 5)." ""
     set ranks [dict create]
     foreach k $MODS {
         lappend L {*}[head condition cell "max ngspice" "max model" error "min ngspice" "min model" error "avg ngspice" "avg model" error "avg abs error" "worst vector" within]

@@ -154,7 +154,7 @@ if {[catch {
     set r [dict create cell $cell cond $condname temp [dict get $cond temp] vdd $vdd netlist [file normalize $netfile] \
         vectors $res seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
     orv::leak::save $out $r
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
     puts [format "orvane: leakage %s at %s: %s nA per vector (total), %.1f s" $cell $condname \
         [join [lmap x $res {format %.3f [expr {[dict get $x total] * 1e9}]}] { }] [dict get $r seconds]]
 } err]} {

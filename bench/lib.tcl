@@ -264,6 +264,15 @@ proc orv::summary {res} {
         functional [expr {![llength [dict get $res fails]]}]
 }
 
+# A run folder once its results are read: the decks ngspice was given
+# (*.cir, with the folder's .spiceinit) stay as the record of what was
+# simulated (tests/spec.tcl reads their corner, temperature and supply);
+# waveforms and logs go.  ORV_KEEP keeps everything.
+proc orv::tidy {run} {
+    if {[info exists ::env(ORV_KEEP)]} return
+    foreach f [glob -nocomplain -directory $run *] { if {[file extension $f] ne ".cir"} { file delete -force $f } }
+}
+
 # The start of a bench run (bench.tcl, truth.tcl): checks the corner, the
 # supply and the cell, makes the run folder beside OUT with its .spiceinit.
 # Returns {cn fd dut run}.

@@ -237,7 +237,7 @@ if {[catch {
         seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set fh [open $out.tmp w]; puts $fh $res; close $fh
     file rename -force $out.tmp $out
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
     puts [format "orvane: rca8 %s %s %.2f V: Ci->Co %s ps, A0->S7 %s ps, %.1f fJ/add (%d random), %.1f fJ all-propagate, step %.1f ns, %s (%.0f s)" \
         [dict get $ch macro] $corner $vdd [psf [dict get $res d_ci_co]] [psf [dict get $res d_a0_s7]] \
         [expr {[dict get $res e_add_1000]*1e15}] $n1000 [expr {$eprop*1e15}] [expr {$Tr*1e9}] \

@@ -101,6 +101,7 @@ foreach c $classes {
     puts "| [dict get $ch macro] | [verdict rca8 rand$ncheck-$c] | [verdict rca8 rand-$c] |"
 }
 puts "\n## Not yet done\n"
-puts "Later phases of issue 15: the macros' LEF (CLASS BLOCK), Liberty from our own runs on the"
+puts "Still to come for the macros (the specification, Option: each delivered as a LEF block and placed"
+puts "by OpenROAD in a small accumulator with sg13g2_stdcell glue): their LEF (CLASS BLOCK), Liberty from our own runs on the"
 puts "extracted macro, Verilog with specify and a datasheet page; the three 16-bit accumulators"
 puts "and the Yosys techmap onto our full adder."

@@ -90,7 +90,7 @@ if {[catch {
     dict set res functional [expr {![llength $fails]}]
     set fh [open $out.tmp w]; puts $fh $res; close $fh
     file rename -force $out.tmp $out
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
     puts [format "orvane: truth table %-20s %s %.2f V: %d vectors, %s%s (%.1f s)" $cell $corner $vdd [expr {1 << $n}] \
         [expr {[llength $fails] ? "[llength $fails] wrong" : "all right"}] [expr {[llength $sw] ? ", [llength $sw] not full swing" : ""}] [dict get $res seconds]]
 } err]} {

@@ -32,7 +32,8 @@ endif
 # left out of ORFS's gcd configuration: USE_FILL (metal fill; our kit DRC
 # runs without the density rules), SWAP_ARITH_OPERATORS and
 # OPENROAD_HIERARCHICAL (a flat netlist, as the accumulator's, for write_cdl)
-# the issue's density: at least 60 % before repair (ORFS's gcd runs at 20)
+# the density: at least 60 % before repair (ORFS's gcd runs at 20; docs/pipeline.md,
+# 'Pin access and a design from elsewhere')
 export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.88
 export TNS_END_PERCENT  = 100

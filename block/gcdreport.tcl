@@ -1,5 +1,6 @@
 # tclsh block/gcdreport.tcl BUILD > reports/gcd.md
-# The second block (issue 14): ORFS's gcd through the same flow twice, with
+# The second block (docs/pipeline.md, 'Pin access and a design from
+# elsewhere'): ORFS's gcd through the same flow twice, with
 # our library beside the kit's (the kit's XOR2/XNOR2/MUX2 dont_use) and on
 # the kit alone: the cells ABC took from us, and the two runs' figures side
 # by side (OpenROAD-flow-scripts' metrics and logs, our checks of `ours`).

@@ -1,6 +1,9 @@
-# sta -no_splash -exit block/sta.tcl  (ORV_NETLIST ORV_SPEF ORV_SDC ORV_TYP ORV_SLOW)
+# sta -no_splash -exit block/sta.tcl  (ORV_NETLIST ORV_RC ORV_SDC ORV_TYP ORV_SLOW [ORV_USED])
 # The routed block timed with its extracted parasitics at the typical and
-# the slow corner, the kit's Liberty and ours side by side.  Prints the
+# the slow corner, the kit's Liberty and ours side by side.  ORV_RC pairs
+# each corner with its parasitics file ("typ FILE slow FILE"); ORV_USED, if
+# set, receives what each corner read (liberty, spef), for the check of the
+# specification's corner/RC pairs (tests/spec.tcl).  Prints the
 # worst setup and hold slack of each corner, then PASS when setup is met
 # at both (FAIL otherwise).  Hold is reported, not judged: the flow repairs
 # hold at the typical corner only, against the SDC's ideal I/O delays.
@@ -10,7 +13,13 @@ foreach l $::env(ORV_SLOW) { read_liberty -corner slow $l }
 read_verilog $::env(ORV_NETLIST)
 link_design acc
 read_sdc $::env(ORV_SDC)
-read_spef $::env(ORV_SPEF)
+set used [dict create]
+foreach c {typ slow} {
+    if {![dict exists $::env(ORV_RC) $c]} { puts "FAIL no parasitics named for corner $c in ORV_RC"; exit 1 }
+    read_spef -corner $c [dict get $::env(ORV_RC) $c]
+    dict set used $c [dict create liberty $::env(ORV_[string toupper $c]) spef [dict get $::env(ORV_RC) $c]]
+}
+if {[info exists ::env(ORV_USED)]} { set fh [open $::env(ORV_USED) w]; puts $fh $used; close $fh }
 set ok 1
 set msg {}
 foreach c {typ slow} {

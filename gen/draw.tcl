@@ -1,7 +1,7 @@
 # Magic entry: draw one slice.
 #   set argv {CELL NETLIST RECIPE SIZING OUTDIR}; source gen/draw.tcl
 # Writes OUTDIR/CELL.mag and OUTDIR/CELL.gds, or nothing (exit 1) on error.
-# The GDS is written in this session: Magic keeps the pSD mask hint only in
+# The GDS is written in this Magic run: Magic keeps the pSD mask hint only in
 # memory (it does not survive a .mag reload), so GDS is never re-derived.
 source [file join [file dirname [file normalize [info script]]] orv.tcl]
 lassign $argv cell netlist recipe sizing outdir

@@ -10,7 +10,7 @@
 #   char.rows       our characterization against the kit's Liberty (views/kitchar.tcl)
 # `table` writes the per-cell table alone (what the gate regenerates and
 # compares with the committed report: tests/kitcurrent.tcl); `full` the
-# whole report.  What the kit's issue tracker knows is in
+# whole report.  What the kit's public tracker knows is in
 # signoff/kit-tracker.txt (rows matched to this run's findings).
 lassign $argv mode build
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -107,7 +107,7 @@ if {[file exists $leff]} {
     set lt [slurp $leff]
     set lefbad [regexp -all -inline -line {^orvane: lefcheck: .*$} $lt]
     regexp -line {^(PASS|FAIL) (.*)$} $lt -> lst ldet
-    puts "`views/lefcheck.py` on the kit's LEF and GDS, every cell (the issue asks for xor2_1, xnor2_1,"
+    puts "`views/lefcheck.py` on the kit's LEF and GDS, every cell, not only the five of section 4 (xor2_1, xnor2_1,"
     puts "mux2_1, inv_1, nand2_1): every pin RECT inside the drawn metal (or via) of the GDS and on a shape"
     puts "that carries (or connects through vias to) the pin's label; SIZE equal to the prBoundary,"
     puts "ORIGIN 0 0 at its lower left.\n"

@@ -36,7 +36,8 @@ puts "LVS: Magic extraction against the xschem netlist with netgen (`ihp-sg13g2_
 puts "um^2/T is the area per transistor beside the kit cell it is held to; \"width under own Metal2\" the"
 puts "fraction of the cell's width where a vertical Metal2 track of the block's router (0.20 um, M2.b 0.21)"
 puts "meets the cell's own Metal2 (signoff/rowcell.tcl; the kit's cells have none).\n"
-# the kit cell each function is held to (issue 14: area per transistor)
+# the kit cell each function is held to (area per transistor: its LEF SIZE
+# over the transistors of its CDL; docs/pipeline.md, 'The slices as row cells')
 set kitof {xor2 sg13g2_xor2_1 mux2 sg13g2_mux2_1 mux2i sg13g2_mux2_1 fa sg13g2_xor2_1}
 proc kitpert {k} {
     global kit ktr

@@ -27,6 +27,22 @@
 #   lefobs    CELL's first signal pin enclosed by an OBS on its own layer
 #             (the bounding box of its port's shapes on that layer, grown
 #             by 0.1 um): a pin no router can reach
+#   issuenum  a line citing a bound's source by a tracker number appended
+#             to a copy of a tracked text file (tests/tracked.tcl's
+#             issue-number)
+#   issuesays the same with "the issue" and 's (issue-possessive)
+#   hexname   the same with a reference document's old file name, three
+#             digits, an underscore and 16 hex digits (ref-file-name)
+#   nearmiss  a control: a line of words just outside those patterns (the
+#             kit's tracker, a plural without a number, "tissue" and a
+#             number, 15 hex digits), which the check must pass
+#             (the words of these four are built from pieces below, so
+#             that this file does not hold them)
+#   bump      (the spec check) ARG {REGEX DELTA}: the number REGEX captures
+#             at its first match moved by DELTA
+#   respell   ARG {REGEX TEXT}: what REGEX captures at its first match
+#             replaced by TEXT
+#   append    ARG {TEXT}: TEXT added as the last line
 lassign $argv kind cell src out arg
 set fh [open $src]; set t [read $fh]; close $fh
 switch -- $kind {
@@ -184,6 +200,29 @@ switch -- $kind {
         }
         set t [string replace $t $at $end $m]
         set what "$cell pin $pn enclosed by an OBS on $ly"
+    }
+    issuenum - issuesays - hexname - nearmiss {
+        set w [string cat iss ue]
+        set hex [string repeat c0ffee0b 2]
+        set add [dict get [list \
+            issuenum  "Four rows of the targets hold these to $w 14's goals." \
+            issuesays "At least 2 tracks per pin, with the cell origin on a track (the $w's measure)." \
+            hexname   "The model of shared/refs/[format %03d 1]_$hex.txt, its equations (1)-(6)." \
+            nearmiss  "What the kit's $w tracker knows (the ${w}s corpus; the $w tracker's rows), t$w 3, [format %03d 1]_[string range $hex 0 14]."] $kind]
+        set t "[string trimright $t \n]\n$add\n"
+        set what "line [llength [split [string trimright $t \n] \n]] added: $add"
+    }
+    bump - respell {
+        lassign $arg re val
+        if {![regexp -indices -- $re $t - at]} { puts stderr "orvane: no match of {$re} in $src"; exit 1 }
+        set old [string range $t {*}$at]
+        set new [expr {$kind eq "bump" ? [format %.10g [expr {$old + $val}]] : $val}]
+        set t [string replace $t {*}$at $new]
+        set what "$old -> $new at the first match of {$re}"
+    }
+    append {
+        set t "[string trimright $t \n]\n[lindex $arg 0]\n"
+        set what "appended: [lindex $arg 0]"
     }
     default { puts stderr "orvane: unknown damage '$kind'"; exit 1 }
 }

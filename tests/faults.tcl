@@ -3,11 +3,18 @@
 # build/faults/, then run the check meant for it, expecting it to fail.
 set fh [open [lindex $argv 0]]; set lines [split [read $fh] \n]; close $fh
 set drc {}; set lvs {}; set after {}
+# the files the spec faults damage: a copy of each, {file made-by}
+set specsrc {
+    lib-tt   {$(B)/views/orvane_$(LIBNAME_tt).lib $(B)/views/orvane_$(LIBNAME_tt).lib}
+    deck-ss  {$(B)/char/orv_xor2_cmos_min/ss.char.run/circpt.0.cir $(B)/char/orv_xor2_cmos_min/ss.char}
+    sdc-acc  {$(ORFS_RES)/6_final.sdc $(ORFS_RES)/6_final.sdc}
+    sta-used {$(BLOCKDIR)/sta.used $(R)/block/sta.res}
+}
 puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
     # a kit cell copied under a project name; a bad-input case that is not bad
@@ -20,10 +27,11 @@ foreach line $lines {
         lappend lvs "\$(R)/fault-kitxor/$name.res"
         continue
     }
-    # an RCA8 macro (issue 15) tiled again with slices K..7 moved D um to
-    # the right (cell rca8-CLASS, args {K D}): a gap of 0.10 breaks spacing
-    # rules, one of 0.48 (a site) cuts the carry between slice K-1 and K
-    # and nothing else (the rails are the macro's own pin shapes across it)
+    # an RCA8 macro (the specification, Option) tiled again with slices K..7
+    # moved D um to the right (cell rca8-CLASS, args {K D}): a gap of 0.10
+    # breaks spacing rules, one of 0.48 (a site) cuts the carry between
+    # slice K-1 and K and nothing else (the rails are the macro's own pin
+    # shapes across it)
     if {$kind eq "tilegap"} {
         set cls [string range $cell 5 end]
         set name ${cell}__tilegap_[join $args _]
@@ -70,9 +78,63 @@ foreach line $lines {
         lappend lvs "\$(R)/fault-badinput/$cell.res"
         continue
     }
-    # the leakage model's input (issue 17): a device's width doubled in a
-    # copy of the extracted netlist, the model against the undamaged
-    # cell's operating points
+    # a tracked file's text (tests/tracked.tcl): a line appended to a copy of
+    # docs/pipeline.md in build/faults/NAME/ (the folder the check reads, with
+    # a file list naming that one file), caught only for its own pattern
+    # (RULE: a PASS line follows the checker's FAIL when the FAIL does not
+    # name RULE alone); nearmiss is a control, words just outside the
+    # patterns, which the check must pass
+    if {$kind in {issuenum issuesays hexname nearmiss}} {
+        if {$check ne "tracked"} { puts stderr "orvane: $kind is a fault of the tracked check, not $check"; exit 1 }
+        if {($kind eq "nearmiss") != ($rule eq "-")} { puts stderr "orvane: $kind needs [expr {$kind eq "nearmiss" ? "no pattern" : "the pattern it plants"}] as its rule"; exit 1 }
+        set name ${cell}__$kind
+        set src docs/pipeline.md
+        set dir "\$(B)/faults/$name"
+        set dmg "$dir/$src"
+        puts "$dmg: $src tests/damage.tcl"
+        puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@"
+        set res "\$(R)/fault-tracked/$name.res"
+        puts "$res: $dmg tests/tracked.tcl README.md"
+        puts "\t@echo $src > $dir.list"
+        set chk "tclsh tests/tracked.tcl README.md $dir.list $dir"
+        if {$kind eq "nearmiss"} {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-tracked $name -- $chk"
+        } else {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-tracked $name --expect-fail -- sh -c '$chk > $dir.out; cat $dir.out; tail -n 1 $dir.out | grep -qF \"($rule):\" || echo \"PASS no $rule finding alone\"'"
+        }
+        lappend lvs $res
+        continue
+    }
+    # the specification's values (tests/spec.tcl): CELL is the row of
+    # tests/cases/spec.txt, args {SOURCE REGEX VALUE}: in a copy of SOURCE
+    # (a key below) the first match of REGEX has its number moved by VALUE
+    # (bump), its text replaced by VALUE (respell), or VALUE is appended as
+    # a line (append, no REGEX).  Caught only when that row and no other
+    # fails (--planted); RULE `pass` marks a control, the same value spelled
+    # otherwise, which must pass.
+    if {$kind in {bump respell append}} {
+        if {$check ne "spec"} { puts stderr "orvane: $kind is a fault of the spec check, not $check"; exit 1 }
+        set key [lindex $args 0]
+        if {![dict exists $specsrc $key]} { puts stderr "orvane: spec fault source '$key' is none of [dict keys $specsrc]"; exit 1 }
+        lassign [dict get $specsrc $key] src made
+        set name ${cell}__$kind[incr nspec($cell,$kind)]
+        set dmg "\$(B)/faults/$name[file extension $src]"
+        puts "$dmg: $made tests/damage.tcl"
+        puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@ '[string map {$ $$} [lrange $args 1 end]]'"
+        set res "\$(R)/fault-spec/$name.res"
+        puts "$res: $dmg \$(SPEC_SRC) \$(SPEC_READS)"
+        set chk "tclsh tests/spec.tcl tests/cases/spec.txt \$(B)"
+        if {$rule eq "pass"} {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-spec $name -- $chk $src=$dmg"
+        } else {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-spec $name --expect-fail -- $chk --planted $cell $src=$dmg"
+        }
+        lappend lvs $res
+        continue
+    }
+    # the leakage model's input (the specification, Option): a device's
+    # width doubled in a copy of the extracted netlist, the model against
+    # the undamaged cell's operating points
     if {$kind eq "leakwide"} {
         set dev [lindex $args 0]
         set name ${cell}__leakwide_$dev
@@ -94,7 +156,8 @@ foreach line $lines {
                            tgtunreach tests/cases/targets.txt verdictfail tests/cases/verdict-passed.txt stray $(B)/tests/tracked.txt \
                            kitstale reports/kit-findings.md glueadd $(BLOCKDIR)/acc_top.cdl} $kind]
         set src [string map [list {$cell} $cell] $src]
-        # the second block (issue 14): ORFS's gcd, our cells beside the kit's
+        # the second block (docs/pipeline.md, 'Pin access and a design from
+        # elsewhere'): ORFS's gcd, our cells beside the kit's
         if {$cell eq "gcd"} {
             if {$kind ni {cdlswap jsonbump gdsbump}} { puts stderr "orvane: gcd takes cdlswap, jsonbump or gdsbump, not $kind"; exit 1 }
             set src [dict get {cdlswap $(GCD)/gcd_lvs.cdl jsonbump $(GCD)/logs/ihp-sg13g2/gcd_ours/base/5_2_route.json
@@ -140,7 +203,7 @@ foreach line $lines {
             }
             blocksim { puts "\t@$run tclsh tests/gatesim.tcl \$(B)/faults/$name.sim $dmg \$(B)/views/orvane.v" }
             blockroute { puts "\t@$run tclsh tests/routecheck.tcl $dmg" }
-            blocksta { puts "\t@ORV_NETLIST=\$(ORFS_RES)/6_final.v ORV_SPEF=\$(ORFS_RES)/6_final.spef ORV_SDC=$dmg ORV_TYP=\"\$(PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \$(B)/views/orvane_typ_1p20V_25C.lib\" ORV_SLOW=\"\$(PLATFORM)/lib/sg13g2_stdcell_slow_1p08V_125C.lib \$(B)/views/orvane_slow_1p08V_125C.lib\" $run sta -no_splash -exit block/sta.tcl" }
+            blocksta { puts "\t@\$(BLOCK_STA_ENV) ORV_SDC=$dmg $run sta -no_splash -exit block/sta.tcl" }
             tracked  { puts "\t@$run tclsh tests/tracked.tcl README.md $dmg" }
             kitcurrent {
                 puts "$res: \$(KD)/table.md tests/kitcurrent.tcl"

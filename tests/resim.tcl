@@ -171,6 +171,6 @@ foreach arg [lrange $argv 2 end] {
             }
         }
     }
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
 }
 puts [format "PASS %d table entries of %s within %.0f %%; worst %s" $nchk $cell [expr {100 * $TOL}] $worstmsg]

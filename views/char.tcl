@@ -174,7 +174,7 @@ if {[catch {
         seconds [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set fh [open $out.tmp w]; puts $fh $res; close $fh
     file rename -force $out.tmp $out
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
     puts [format "orvane: characterized %s at %s: %d arc-condition tables from %d conditions in %.1f s" $cell $corner $ntab [llength $entries] [dict get $res seconds]]
 } err]} {
     catch {file delete -force $out.tmp}

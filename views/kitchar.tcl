@@ -317,7 +317,7 @@ if {[catch {
     }
     set fh [open $out.tmp w]; foreach r $rows { puts $fh $r }; close $fh
     file rename -force $out.tmp $out
-    if {![info exists ::env(ORV_KEEP)]} { file delete -force $run }
+    orv::tidy $run
 } err]} {
     catch {file delete -force $out.tmp}
     puts stderr [expr {[string match "orvane:*" $err] ? $err : "orvane: kitchar: $err\n$::errorInfo"}]

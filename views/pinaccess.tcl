@@ -26,8 +26,9 @@
 #    cell (other pins, rails, OBS) and its cut the Via1 spacing from Via1
 #    OBS.  CELL.tracks (a result dict for tests/cases/targets.txt): `tracks`
 #    the fewest over pins and placements, `tracks0` the fewest with the
-#    cell origin on a track (offset 0, R0 and MY).  Not a verdict here: the
-#    issue's bound (>= 2) is a target.
+#    cell origin on a track (offset 0, R0 and MY).  Not a verdict here: its
+#    bound (>= 2; docs/pipeline.md, 'Pin access and a design from elsewhere')
+#    is a target (tests/cases/targets.txt, pin-m2-tracks).
 # 3. reach.tsv: per pin on Metal1 alone (below the routing layers), a Via1
 #    landing anywhere (x on the 5 nm grid) clear of every other shape of the
 #    cell, OBS included; the check FAILs for a Metal1 pin without one (the

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 180 320 0 0 {name=l54 sig_type=std_logic lab=h}
 C {devices/lab_pin.sym} 220 350 0 0 {name=l55 sig_type=std_logic lab=Co}
 C {devices/lab_pin.sym} 220 320 0 0 {name=l56 sig_type=std_logic lab=VDD}
 T {orv_fa_14t_min: full adder, 14 transistors (XOR, inverter, transmission-gate sum and carry), standing for the CHIH21 14T adder.
-The 14T adder Lappas et al. list as CHIH21 (shared/refs/002_1ba42a48aa69f35b.txt, Tables I-III;
+The 14T adder Lappas et al. list as CHIH21 ("Revisiting Pass-Transistor Logic Styles", Sec. III, Tables I-III;
 their ref. 8: Chih et al., ISSCC 2021), drawn as the 14-transistor XOR / transmission-gate adder of that family
 (Shams, Darwish & Bayoumi, IEEE TVLSI 10(1), 2002); the transistor-level figure of CHIH21 itself was not found, so this is the family's circuit, not a copy of it:
 h = A xor B by four transistors (two NMOS in series to VSS, two PMOS pass devices: gate A passes B, gate B passes A), hn = not h (inverter);

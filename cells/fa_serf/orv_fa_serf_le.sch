@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 580 160 0 0 {name=l38 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 620 190 0 0 {name=l39 sig_type=std_logic lab=Co}
 C {devices/lab_pin.sym} 620 160 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {orv_fa_serf_le: full adder, 10-transistor SERF (static energy recovery full adder): two 4-transistor XNORs and a 2-transistor carry mux.
-The SERF adder of Shalem, John & John (GLSVLSI 1999), the BUI02 SERF adder of Lappas et al. (shared/refs/002_1ba42a48aa69f35b.txt, Tables I-III; their ref. 4: Bui, Wang & Jiang, IEEE TCAS-II 49(1), 2002):
+The SERF adder of Shalem, John & John (GLSVLSI 1999), the BUI02 SERF adder of Lappas et al. ("Revisiting Pass-Transistor Logic Styles", Sec. III, Tables I-III; their ref. 4: Bui, Wang & Jiang, IEEE TCAS-II 49(1), 2002):
 x = A xnor B by two PMOS in series from VDD (gates A, B) and two NMOS pass devices (gate A passes B, gate B passes A);
 S = x xnor C by the same four-transistor structure; Co = x ? A : C by one NMOS (gate x, passes A) and one PMOS (gate x, passes C).
 No level restoration anywhere: a high passed by an NMOS or a low passed by a PMOS stays a threshold from the rail.

@@ -17,10 +17,15 @@ make          # build every cell, its views, the logic-style study, the block an
 make test     # rebuild and re-verify everything, prove each check with planted faults
 ```
 
-`make test` ends with a table per check and the line `N passed, M failed`; its
-exit status is non-zero when anything failed. `.ci/run` runs it. Both commands
-set `PDK=ihp-sg13g2` themselves (the machine exports another kit) and run in
-parallel on all cores. The one package not on the machine, matplotlib for the
+`make test` first checks every tool it runs (each with its version) and the
+kit, then ends with a table per check and the line `N passed, M failed`; its
+exit status is non-zero when anything failed. `.ci/run` runs it with an empty
+HOME, after installing from Debian what a fresh machine may lack (tcl8.6,
+make, git, time, tar, gzip) and setting `FLOW_HOME` to the image's
+`/opt/orfs/flow` when unset. Both commands set `PDK=ihp-sg13g2` themselves
+(the machine exports another kit; `make PDK=...` on the command line names
+another, and a kit folder that is missing stops make before it builds
+anything) and run in parallel on all cores. The one package not on the machine, matplotlib for the
 energy-delay plot of `make`, is installed by the Makefile into `build/venv`.
 
 ## Targets and releases
@@ -34,6 +39,15 @@ figure that could not be computed does. `make release VERSION=x.y.z` runs the
 gate and, only when it passed and no figure is unmet, writes
 `build/release/orvane-x.y.z.tar.gz` (every view of `dist/` with the version
 in its header) and tags `vx.y.z`; otherwise it refuses with the list.
+
+## The specification's values
+
+`tests/cases/spec.txt` holds every value the specification and the kit fix
+(supplies, corners and temperatures, leakage at 100 C, devices and L, the
+slice height, thresholds and table index, limits, the re-simulation
+tolerance, the blocks' SDC values and derates, corner/RC pairs), each with
+its source; `make test` reads each one where the flow uses it and fails on
+any difference ([docs/pipeline.md](docs/pipeline.md), "The specification's values").
 
 ## What you get
 
@@ -87,4 +101,4 @@ extraction, DRC and LVS databases, waveforms, the routed block.
 Used as installed: xschem, Magic, netgen, KLayout (with the kit's
 `run_drc.py`/`run_lvs.py`), ngspice with the kit's OSDI models,
 OpenROAD-flow-scripts, OpenSTA, Yosys, Icarus Verilog. No tool named by the
-mission was replaced.
+specification was replaced.

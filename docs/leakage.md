@@ -1,9 +1,10 @@
 # The stack-leakage model, re-derived for SG13G2
 
-The model of shared/refs/001_ce0b35bfac811677.txt (its equations 1-6, Tables 1
-and 2: pass-transistor MUX2 styles at 130 nm, 100 C) applied to our MUX2 and
-MUX2I cells and the kit's `sg13g2_mux2_1`, with every parameter fitted to
-single `sg13_lv_nmos` / `sg13_lv_pmos` devices. This page derives it and says
+The model of "Subthreshold leakage model for pass-transistor logic" (its
+equations (1)-(6), Tables 1 and 2: pass-transistor MUX2 styles at 130 nm,
+100 C) applied to our MUX2 and MUX2I cells and the kit's `sg13g2_mux2_1`,
+with every parameter fitted to single `sg13_lv_nmos` / `sg13_lv_pmos`
+devices. This page derives it and says
 where SG13G2 breaks its assumptions; [reports/leakage.md](../reports/leakage.md)
 (written by `make`) holds every number: the fitted parameters, the equations
 evaluated with them, the model against ngspice per vector.

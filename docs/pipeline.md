@@ -60,7 +60,11 @@ the kit cell it is held to (`sg13g2_xor2_1` for XOR2 and the adders,
 `sg13g2_mux2_1` for the MUX2s), how many signal pins are on Metal1 (the kit's
 row convention), and the fraction of its width where a vertical Metal2 track
 of the platform (0.20 um wide, M2.b 0.21) would meet the slice's own Metal2.
-Four rows of `tests/cases/targets.txt` hold these to issue 14's goals. Today
+Four rows of `tests/cases/targets.txt` hold these to the kit's own row
+cells: an adder's area per transistor at most that of `sg13g2_xor2_1` (its
+LEF SIZE over the 10 transistors of its CDL; the mirror adder's 28 at that
+rate), every signal pin on Metal1 and no Metal2 over the XOR2, MUX2 and
+MUX2I slices, as in the LEF of `sg13g2_xor2_1` and `sg13g2_mux2_1`. Today
 every pin is a Metal2 bar and Metal2 covers 94-100 % of every slice's width;
 attempts at Metal1 pins within today's recipes did not route the library
 (measured 2026-12-16):
@@ -194,8 +198,11 @@ model reload per deck (14 per condition), a grid shared by four slews and a
 coarse pass before the fine one; it was also less accurate (energy up to
 133 %, delay 7 % from the reference).
 
-Against the goal of issue 12 (a third of the baseline's CPU per table,
-every entry within 2 % for delay and transition and 5 % for energy): the
+Against the characterizer's own goal, set for the gate (the specification,
+CI: every Liberty regenerated and equal to the committed one, an arc
+re-simulated within 10 % of its table, all within 60 minutes): a third of
+the baseline's CPU per table, every entry within 2 % for delay and
+transition and 5 % for energy. The
 present characterizer is at 0.57 of the baseline per table, within 5 %
 for energy, and within 3.8 % for delay and transition (the largest
 deviations are 2-3 ps on 60 ps transitions at the lightest load). A third,
@@ -214,7 +221,9 @@ every MUX2 cell at tt 100 C (`tests/leakcheck.tcl`).
 ## The RCA8 macros
 
 `make` builds two 8-bit ripple-carry macros, `orv_rca8_<style>_<sizing>`, from
-the full-adder slices (issue 15, first phase):
+the full-adder slices (the specification, Option: 8-bit ripple-carry macros
+tiled from the best CMOS and the best pass-transistor adder slice; their
+LEF block and the accumulator that places them are still to come):
 
 - **Choice** (`macros/choose.tcl`): every full adder's bench at tt 1.20 V
   (`build/bench/CELL/tt_1.20.res`, kit compositions included) ranked by
@@ -314,7 +323,7 @@ per-cell table is this run's (`kit/current`) and that every kit cell the block
 uses and our flow finds unclean is named unclean in `reports/block.md`
 (`kit/glue`).
 
-## Pin access and a design from elsewhere (issue 14)
+## Pin access and a design from elsewhere
 
 `views/pinaccess.tcl` (OpenROAD Tcl, the gate's `views/pinaccess`) reads the
 platform's tech LEF, the kit's cell LEF and `build/views/orvane.lef`, writes a
@@ -336,13 +345,17 @@ caught by the router on today's Metal2 pins, by the landing on Metal1 pins. Besi
 the Metal2 tracks from which one of the platform's single-cut Via1 vias lands
 with its whole Metal1 pad on the pin's Metal1 (the pads keeping the Metal1 and
 Metal2 spacing, the cut the Via1 spacing, from every other shape of the cell):
-`build/pinaccess/CELL.tracks` feeds the target `pin-m2-tracks` (issue 14: at
-least 2 per pin with the cell origin on a track, R0 and MY); the kit's cells of
+`build/pinaccess/CELL.tracks` feeds the target `pin-m2-tracks`: at least 2
+per pin with the cell origin on a track, R0 and MY. The bound is ours, not the
+kit's (its XOR2, XNOR2 and MUX2 reach 0 to 3): a pin that one track alone
+reaches is lost as soon as a neighbouring pin's or a passing net's wire takes
+that track, while a second track leaves the router a choice. The kit's cells of
 the same functions are counted the same way for reference
 (`reports/pin-access.md`). One OpenROAD run per cell (`pinaccess/CELL`).
 Its cost grows with the access points a pin offers: a copy of the kit's
 XOR2 (Metal1 pins) takes 1.5 CPU-s for its 28 placements, while the slices'
-Metal2 bars (before issue 14) cost about 2500 CPU-s for the 22 cells: 15-35
+Metal2 bar pins cost about 2500 CPU-s for the 22 cells measured before the
+SERF and 14T adders were added: 15-35
 s per XOR2/MUX2I, 60-170 s per dual-rail MUX2, 95-270 s per full adder (and
 the planted fault 70 s against 5 s on the kit-like copy). So the gate checks
 the cells synthesis places in rows (the single-rail XOR2, MUX2 and MUX2I,
@@ -357,7 +370,11 @@ XOR2, XNOR2 and MUX2 `dont_use` (Yosys/ABC then maps every XOR, XNOR and 2:1
 multiplexer it wants to our single-rail cells; the dual-rail ones are
 `dont_use` in our Liberty, our full adders in the configuration, since their
 carry runs reach the cell edges), and `kit` on the whole kit alone, both at
-CORE_UTILIZATION 60. The gate checks `ours`: router violations 0
+CORE_UTILIZATION 60: at least 60 % of the core in cells before repair.
+ORFS's own gcd runs at 20, where the cells stand far apart; at 60 they stand
+close in their rows, so the router has to reach our pins and pass our Metal2
+beside their neighbours, the use the pin-access bounds above are for. The
+gate checks `ours`: router violations 0
 (`block/gcd-route`), kit DRC and kit LVS of the merged GDS (`block/gcd-drc`,
 `block/gcd-lvs`, the routed netlist written as CDL with its fillers, as for the
 accumulator); planted faults: the router's count bumped, two nets of one of
@@ -387,6 +404,44 @@ slew index 4, load index 2), at all three corners, and holds delay and
 transition within 10 %. It reads the Liberty with its own parser
 (`tests/libparse.tcl`), as a tool would. The release checks run after
 the gate, since one target is the gate's own CPU time.
+
+### The specification's values
+
+`tests/cases/spec.txt` is one table of every value the specification and the
+kit fix, each row with its source (a part of the specification, a kit file,
+or a section of this page) and the places the flow uses it: the supplies
+(1.08/1.20/1.32 V), the kit's corner names, model sections and temperatures
+of every Liberty and bench, 100 C for leakage, L 0.13 um and the two device
+names, the slice height (a multiple of 0.42 um, at most 7.56 um), the 50 %
+delay and the kit's 20/80 % slew thresholds and table index, the Liberty
+limits, the 10 % re-simulation tolerance, the blocks' SDC values and derates,
+and the corner/RC pairs. `tests/spec.tcl` reads each value where the flow
+really uses it (the Liberty headers and every input pin, this run's ngspice
+decks, the Makefile and ORFS configs, the SDC files as written and as the
+flow wrote them back, `tech/slice.tcl`, the netlists and LEF, and the record
+of corners and parasitics the block STA writes, `build/block/sta.used`) and
+compares; a place that yields nothing fails. The faults of `spec` in
+`tests/cases/faults.txt` move one value of one file just past its table
+value, above and below, for a supply, a temperature, a clock period, an I/O
+delay, a derate, a limit and an RC pairing: each must fail naming that row
+alone; the same value spelled otherwise must pass.
+
+### The blocks' constraints
+
+The specification sets no clock for the accumulator; `block/constraint.sdc`
+gives it 16 ns, a period the slow corner (1.08 V, 125 C) meets with the
+pass-transistor cells in its chain (about 2.6 ns of setup slack there,
+`reports/block.md`). Input and output delays are 20 % of the period, as
+ORFS's own designs set them (`flow/designs/ihp-sg13g2/gcd/constraint.sdc`,
+`clk_io_pct 0.2`); inputs arrive with a 0.1 ns transition (near the kit's
+second slew index, 0.0966 ns: the edge of a kit flop or buffer nearby) and
+each output drives 0.01 pF (a few kit inputs and a short route). The gcd runs
+with its own SDC, unchanged from ORFS (`tests/fixtures/gcd/constraint.sdc`:
+2.8 ns, 20 % I/O). Neither sets a derate, and the platform sets none. The
+kit has one parasitic corner per extractor: the cells are extracted once by
+Magic with the kit's tech file and benched at every PVT corner with that
+netlist; the block's SPEF comes from the platform's one OpenRCX model
+(`rcx_patterns.rules`) and the block STA reads it at both corners.
 
 ## Maintaining the committed views
 

@@ -119,7 +119,7 @@ whose shared edge is nearest; one inside a cell, away from every shared edge, is
 
 ## 3. LEF against GDS
 
-`views/lefcheck.py` on the kit's LEF and GDS, every cell (the issue asks for xor2_1, xnor2_1,
+`views/lefcheck.py` on the kit's LEF and GDS, every cell, not only the five of section 4 (xor2_1, xnor2_1,
 mux2_1, inv_1, nand2_1): every pin RECT inside the drawn metal (or via) of the GDS and on a shape
 that carries (or connects through vias to) the pin's label; SIZE equal to the prBoundary,
 ORIGIN 0 0 at its lower left.

@@ -12,9 +12,9 @@ or when a pin on Metal1 alone has no Via1 landing anywhere clear of the cell's o
 Beside it, per pin, the Metal2 tracks (x = k * 0.42 on the die) from which one of the platform's
 single-cut Via1 vias lands with its whole Metal1 pad on the pin's Metal1 (at some height where
 its pads keep the Metal1/Metal2 spacing and its cut the Via1 spacing from every other shape
-of the cell): *at origin* with the cell's origin on a track (R0 and MY, the issue's measure),
-*worst* the fewest over all seven offsets. Issue 14 asks for at least 2 per pin
-(tests/cases/targets.txt, `pin-m2-tracks`).
+of the cell): *at origin* with the cell's origin on a track (R0 and MY, the target's measure),
+*worst* the fewest over all seven offsets. The target `pin-m2-tracks` (tests/cases/targets.txt) wants
+at least 2 per pin (docs/pipeline.md, 'Pin access and a design from elsewhere').
 
 | cell | signal pins | placements without access | pins' access points (kept: layer) | Via1 tracks per pin at origin (fewest) | worst offset (fewest) |
 |---|---|---|---|---|---|

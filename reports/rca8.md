@@ -87,6 +87,7 @@ through the 16 all-carry-chain vectors and 2000 seeded random (A, B, Ci) vectors
 
 ## Not yet done
 
-Later phases of issue 15: the macros' LEF (CLASS BLOCK), Liberty from our own runs on the
+Still to come for the macros (the specification, Option: each delivered as a LEF block and placed
+by OpenROAD in a small accumulator with sg13g2_stdcell glue): their LEF (CLASS BLOCK), Liberty from our own runs on the
 extracted macro, Verilog with specify and a datasheet page; the three 16-bit accumulators
 and the Yosys techmap onto our full adder.
