@@ -9,6 +9,9 @@ set specsrc {
     deck-ss  {$(B)/char/orv_xor2_cmos_min/ss.char.run/circpt.0.cir $(B)/char/orv_xor2_cmos_min/ss.char}
     sdc-acc  {$(ORFS_RES)/6_final.sdc $(ORFS_RES)/6_final.sdc}
     sta-used {$(BLOCKDIR)/sta.used $(R)/block/sta.res}
+    lef      {$(B)/views/orvane.lef $(B)/views/orvane.lef}
+    netlist  {$(B)/netlist/orv_xor2_cmos_min.spice $(B)/netlist/orv_xor2_cmos_min.spice}
+    make     {Makefile Makefile}
 }
 puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {

@@ -338,7 +338,7 @@ proc breaks {op want items} {
         set {
             set seen {}
             foreach {l v} $items { foreach x $v { if {$x ni $seen} { lappend seen $x } }; foreach x $v { if {$x ni $want} { lappend bad $l $x } } }
-            foreach x $want { if {$x ni $seen} { lappend bad "[join [dict keys $items] {, }]" "$x missing" } }
+            foreach x $want { if {$x ni $seen} { lappend bad "[join [dict keys $items] {, }]" "without $x" } }
         }
         default { return -code error "unknown op '$op'" }
     }
