@@ -20,7 +20,11 @@ lassign $args table build
 set SUBST [dict create]
 foreach a [lrange $args 2 end] { lassign [split $a =] o c; dict set SUBST $o $c }
 proc fail {msg} { puts "FAIL $msg"; exit 1 }
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# (files are read once: several probes read the same Liberty)
+proc slurp {f} {
+    if {![info exists ::SLURP($f)]} { set fh [open $f]; set ::SLURP($f) [read $fh]; close $fh }
+    return $::SLURP($f)
+}
 # the file a probe reads: its damaged copy where one is given
 proc src {f} { expr {[dict exists $::SUBST $f] ? [dict get $::SUBST $f] : $f} }
 proc need {f} {
