@@ -287,16 +287,15 @@ proc sdc_derate {args} {
     dict set ::SDC "derate $side" $v
 }
 
-# The block STA's record of its corners (block/sta.tcl writes it): per
-# corner, `spef` the parasitics file it read, `liberty` the corner part of
-# each Liberty it read.
+# The block STA's record of its corners (block/sta.tcl writes it): `pairs`
+# every corner with the parasitics file it read, as one list; `liberty`
+# the corner part of each Liberty a corner (CORNER, a glob) read.
 proc rd_used {file what {corner *}} {
     set d [slurp [need $file]]
     set out {}; set pairs {}
     dict for {c v} $d {
         if {![string match $corner $c]} continue
         switch -- $what {
-            spef    { lappend out "[rel $file] $c spef" [dict get $v spef] }
             pairs   { lappend pairs $c [dict get $v spef] }
             liberty { foreach x [dict get $v liberty] { lappend out "[rel $file] $c [file tail $x]" [libcorner $x] } }
             default { return -code error "no '$what' in the STA record" }
