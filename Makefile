@@ -5,7 +5,10 @@
 #   datasheets) -> block/ (OpenROAD)
 # `make` builds the library and its reports; `make test` re-verifies all of
 # it and proves each check with planted faults.  Everything built lands in
-# build/ (git-ignored); only reports/ and dist/ are committed.
+# build/ (git-ignored); only reports/ and dist/ are committed.  Reports and
+# datasheets are written into build/ too: `make` copies them over the
+# committed ones (the tree stays clean when those are current), the gate
+# only compares them.
 
 SHELL      := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -88,9 +91,8 @@ $(R)/drc/abutment.res: $(CELLS:%=$(B)/layout/%.gds) signoff/drc.py
 $(B)/signoff/rowcell/%.dict: $(B)/layout/%.gds $(B)/netlist/%.spice signoff/rowcell.tcl
 	@tclsh signoff/rowcell.tcl $(B)/layout/$*.geo $(B)/netlist/$*.spice $@
 
-reports/signoff.md: $(R)/drc/abutment.res $(CELLS:%=$(R)/lvs/%.res) $(CELLS:%=$(B)/signoff/rowcell/%.dict) signoff/report.tcl
-	@tclsh signoff/report.tcl $(B) $(CELLS) > $@.tmp && mv $@.tmp $@
-	@echo "orvane: wrote $@"
+$(B)/reports/signoff.md: $(R)/drc/abutment.res $(CELLS:%=$(R)/lvs/%.res) $(CELLS:%=$(B)/signoff/rowcell/%.dict) signoff/report.tcl
+	@mkdir -p $(@D) && tclsh signoff/report.tcl $(B) $(CELLS) > $@.tmp && mv $@.tmp $@
 
 signoff: reports/signoff.md
 
@@ -141,10 +143,10 @@ SWEEP  := 1.20 1.32 1.44 1.56 1.68 1.80 1.92 2.00
 $(B)/sweep/%.res: $$(B)/pex/$$(firstword $$(subst /, ,$$*)).spice bench/truth.tcl bench/lib.tcl cells/functions.tcl $(B)/bench/wire.tcl
 	@mkdir -p $(@D) && tclsh bench/truth.tcl $(firstword $(subst /, ,$*)) $(subst _, ,$(notdir $*)) $(B) $@
 
-$(B)/reports/points.tsv reports/logic-styles.md &: $(foreach c,$(BENCHCELLS),$(STUDY:%=$(B)/bench/$(c)/%.res)) $(ADDERS:%=$(B)/cin/%.res) \
+$(B)/reports/points.tsv $(B)/reports/logic-styles.md &: $(foreach c,$(BENCHCELLS),$(STUDY:%=$(B)/bench/$(c)/%.res)) $(ADDERS:%=$(B)/cin/%.res) \
 		$(foreach c,$(BROKEN),$(SWEEP:%=$(B)/sweep/$(c)/tt_%.res)) bench/report.tcl
-	@tclsh bench/report.tcl $(B) "$(CELLS)" "$(KITCELLS) $(COMPOSED)" > reports/logic-styles.md.tmp && mv reports/logic-styles.md.tmp reports/logic-styles.md
-	@echo "orvane: wrote reports/logic-styles.md"
+	@mkdir -p $(B)/reports && tclsh bench/report.tcl $(B) "$(CELLS)" "$(KITCELLS) $(COMPOSED)" > $(B)/reports/logic-styles.md.tmp \
+	  && mv $(B)/reports/logic-styles.md.tmp $(B)/reports/logic-styles.md
 
 $(B)/venv/ok: bench/requirements.txt
 	@python3 -m venv $(B)/venv && $(B)/venv/bin/pip install -q -r $< && touch $@
@@ -210,9 +212,9 @@ $(R)/rca8/rand$(RCA_NCHECK)-%.res: $(CHECK:%=$(RCA)/$$*/%.study) tests/rca8check
 	@tclsh tests/run.tcl $(R) rca8 rand$(RCA_NCHECK)-$* -- tclsh tests/rca8check.tcl $(RCA_NCHECK) $(CHECK:%=$(RCA)/$*/%.study)
 
 RCACHECKS := $(foreach c,$(RCLASSES),rca8/drc-$(c) rca8/lvs-$(c) rca8/klvs-$(c) rca8/rand-$(c))
-reports/rca8.md: $(foreach c,$(RCLASSES),$(STUDY:%=$(RCA)/$(c)/%.study) $(RCA)/$(c)/macro.geo $(R)/rca8/rand$(RCA_NCHECK)-$(c).res) \
+$(B)/reports/rca8.md: $(foreach c,$(RCLASSES),$(STUDY:%=$(RCA)/$(c)/%.study) $(RCA)/$(c)/macro.geo $(R)/rca8/rand$(RCA_NCHECK)-$(c).res) \
 		$(RCACHECKS:%=$(R)/%.res) bench/rca8report.tcl
-	@tclsh bench/rca8report.tcl $(B) "$(RCLASSES)" "$(STUDY)" $(RCA_NSTUDY) $(RCA_NCHECK) $(RCA_NGATE) $(RCA_SEED) > $@.tmp && mv $@.tmp $@ && echo "orvane: wrote $@"
+	@mkdir -p $(@D) && tclsh bench/rca8report.tcl $(B) "$(RCLASSES)" "$(STUDY)" $(RCA_NSTUDY) $(RCA_NCHECK) $(RCA_NGATE) $(RCA_SEED) > $@.tmp && mv $@.tmp $@
 $(RCA)/%/macro.geo: $(RCA)/%/macro.gds
 	@test -f $@ || { echo "orvane: the tiler left no $@"; exit 1; }
 rca8: reports/rca8.md
@@ -251,12 +253,12 @@ $(B)/views/orvane.lef: $(CELLS:%=$(B)/layout/%.gds) $(CELLS:%=$(B)/pex/%.spice) 
 
 # (the page ranks the cell among every benched cell of its function)
 # (and its output levels from the truth-table runs at the three corners)
-dist/datasheets/%.md: $(foreach c,$(CORNERS),$(B)/char/%/$(c).char) $(BENCHCELLS:%=$(B)/bench/%/tt_1.20.res) \
+$(B)/datasheets/%.md: $(foreach c,$(CORNERS),$(B)/char/%/$(c).char) $(BENCHCELLS:%=$(B)/bench/%/tt_1.20.res) \
 		$(B)/truth/%/tt_1.20.res $(B)/truth/%/ss_1.08.res $(B)/truth/%/ff_1.32.res views/datasheet.tcl
-	@tclsh views/datasheet.tcl $(B) $* $@
+	@mkdir -p $(@D) && tclsh views/datasheet.tcl $(B) $* $@
 
 # each page: its title, truth table, three corners, ranking, one page long
-$(R)/views/datasheet-%.res: dist/datasheets/%.md tests/datasheet.tcl
+$(R)/views/datasheet-%.res: $(B)/datasheets/%.md tests/datasheet.tcl
 	@tclsh tests/run.tcl $(R) views datasheet-$* -- tclsh tests/datasheet.tcl $* $<
 
 VIEWS := $(LIBS:%=$(B)/views/%) $(B)/views/orvane.lef $(B)/views/orvane.v
@@ -308,11 +310,11 @@ $(R)/pinaccess/%.res: $(B)/views/orvane.lef views/pinaccess.tcl
 $(PA)/kit/tracks.tsv: $(B)/views/orvane.lef views/pinaccess.tcl
 	@rm -rf $(@D) && mkdir -p $(@D) && ORV_LEF=$(B)/views/orvane.lef ORV_OUT=$(@D) ORV_CELLS= ORV_KIT="$(PA_KIT)" \
 	  openroad -no_splash -exit views/pinaccess.tcl > $(@D)/log 2>&1 || { tail -5 $(@D)/log; exit 1; }
-reports/pin-access.md: $(CELLS:%=$(R)/pinaccess/%.res) $(PA)/kit/tracks.tsv views/pinreport.tcl
-	@tclsh views/pinreport.tcl $(PA) "$(CELLS)" "$(PA_KIT)" > $@.tmp && mv $@.tmp $@ && echo "orvane: wrote $@"
+$(B)/reports/pin-access.md: $(CELLS:%=$(R)/pinaccess/%.res) $(PA)/kit/tracks.tsv views/pinreport.tcl
+	@mkdir -p $(@D) && tclsh views/pinreport.tcl $(PA) "$(CELLS)" "$(PA_KIT)" > $@.tmp && mv $@.tmp $@
 
 VIEWCHECKS := $(LIBS:%=views/same-%) views/same-orvane.lef views/same-orvane.v views/lefcheck views/sta views/yosys $(CELLS:%=resim/%) \
-              $(CELLS:%=views/datasheet-%)
+              $(CELLS:%=views/datasheet-%) $(CELLS:%=views/same-sheet-%)
 
 # --- characterization benchmark (not part of the gate): the characterizer
 # against its baseline (commit f419351, the characterizer before its rework,
@@ -356,9 +358,9 @@ $(B)/leak/%.sim: $$(B)/pex/$$(firstword $$(subst /, ,$$*)).spice bench/leaksim.t
 $(B)/leak/%.model: $$(B)/pex/$$(firstword $$(subst /, ,$$*)).spice $(B)/leak/fit/$$(notdir $$*).fit bench/leakmodel.tcl $(LEAKSRC)
 	@mkdir -p $(@D) && tclsh bench/leakmodel.tcl $(firstword $(subst /, ,$*)) $< $(B)/leak/fit/$(notdir $*).fit $@
 
-reports/leakage.md: $(foreach c,$(LEAKCELLS),$(LEAKSIM:%=$(B)/leak/$(c)/%.sim) $(LEAKMOD:%=$(B)/leak/$(c)/%.model)) \
+$(B)/reports/leakage.md: $(foreach c,$(LEAKCELLS),$(LEAKSIM:%=$(B)/leak/$(c)/%.sim) $(LEAKMOD:%=$(B)/leak/$(c)/%.model)) \
 		$(LEAKMOD:%=$(B)/leak/fit/%.fit) $(LEAKLIB) bench/leakreport.tcl tests/libparse.tcl
-	@tclsh bench/leakreport.tcl $(B) $(LEAKLIB) "$(LEAKCELLS)" > $@.tmp && mv $@.tmp $@ && echo "orvane: wrote $@"
+	@mkdir -p $(@D) && tclsh bench/leakreport.tcl $(B) $(LEAKLIB) "$(LEAKCELLS)" > $@.tmp && mv $@.tmp $@
 leakage: reports/leakage.md
 
 # the gate: the model on every MUX2 cell within its stated error at tt 100 C;
@@ -471,13 +473,13 @@ $(R)/block/gcd-lvs.res: $(call gcd_res,ours)/6_final.gds $(GCD)/gcd_lvs.cdl sign
 
 # the gate checks `ours`; `make` compares it with `kit` (reports/gcd.md)
 GCDCHECKS  := block/gcd-route block/gcd-drc block/gcd-lvs
-reports/gcd.md: $(GCDCHECKS:%=$(R)/%.res) block/gcdreport.tcl \
+$(B)/reports/gcd.md: $(GCDCHECKS:%=$(R)/%.res) block/gcdreport.tcl \
 		$(foreach s,ours kit,$(call gcd_logs,$(s))/5_2_route.json $(call gcd_logs,$(s))/6_report.json $(call gcd_res,$(s))/6_final.v)
-	@tclsh block/gcdreport.tcl $(B) > $@.tmp && mv $@.tmp $@ && echo "orvane: wrote $@"
+	@mkdir -p $(@D) && tclsh block/gcdreport.tcl $(B) > $@.tmp && mv $@.tmp $@
 
 BLOCKCHECKS := block/route block/drc block/lvs block/sim block/sta
-reports/block.md: $(BLOCKCHECKS:%=$(R)/%.res) block/report.tcl $(KITFOUND) $(BLOCKDIR)/acc_lvs.cdl
-	@tclsh block/report.tcl $(B) > $@.tmp && mv $@.tmp $@ && echo "orvane: wrote $@"
+$(B)/reports/block.md: $(BLOCKCHECKS:%=$(R)/%.res) block/report.tcl $(KITFOUND) $(BLOCKDIR)/acc_lvs.cdl
+	@mkdir -p $(@D) && tclsh block/report.tcl $(B) > $@.tmp && mv $@.tmp $@
 block: reports/block.md reports/gcd.md
 
 # --- findings on the kit's own cells, measured with our flow (the specification,
@@ -519,8 +521,8 @@ $(KD)/char.rows: $(foreach c,$(KIT_CHAR),$(CORNERS:%=$(B)/char/$(c)/%.char)) $(K
 $(KD)/table.md: $(KITFOUND) signoff/kitreport.tcl
 	@tclsh signoff/kitreport.tcl table $(B) > $@.tmp && mv $@.tmp $@
 
-reports/kit-findings.md: $(KITFOUND) $(KD)/drc-abut.tsv $(KD)/lef.txt $(KD)/char.rows signoff/kitreport.tcl signoff/kit-tracker.txt
-	@tclsh signoff/kitreport.tcl full $(B) > $@.tmp && mv $@.tmp $@ && echo "orvane: wrote $@"
+$(B)/reports/kit-findings.md: $(KITFOUND) $(KD)/drc-abut.tsv $(KD)/lef.txt $(KD)/char.rows signoff/kitreport.tcl signoff/kit-tracker.txt
+	@mkdir -p $(@D) && tclsh signoff/kitreport.tcl full $(B) > $@.tmp && mv $@.tmp $@
 kitfindings: reports/kit-findings.md
 
 # the committed report is this run's (read as committed: not a prerequisite,
@@ -529,8 +531,8 @@ $(R)/kit/current.res: $(KD)/table.md tests/kitcurrent.tcl FORCE
 	@tclsh tests/run.tcl $(R) kit current -- tclsh tests/kitcurrent.tcl reports/kit-findings.md $<
 # the block's kit cells: config, written and routed netlists, routed CDL with fillers
 KIT_GLUE_SRC = block/config.mk $(BLOCKDIR)/acc.v $(ORFS_RES)/6_final.v $(BLOCKDIR)/acc_top.cdl
-$(R)/kit/glue.res: reports/block.md $(KITFOUND) $(BLOCKDIR)/acc_lvs.cdl $(ORFS_RES)/6_final.v tests/kitglue.tcl
-	@tclsh tests/run.tcl $(R) kit glue -- tclsh tests/kitglue.tcl reports/block.md $(KD) $(KIT_GLUE_SRC)
+$(R)/kit/glue.res: $(B)/reports/block.md $(KITFOUND) $(BLOCKDIR)/acc_lvs.cdl $(ORFS_RES)/6_final.v tests/kitglue.tcl
+	@tclsh tests/run.tcl $(R) kit glue -- tclsh tests/kitglue.tcl $(B)/reports/block.md $(KD) $(KIT_GLUE_SRC)
 KITCHECKS := kit/current kit/glue
 # the routed CDL without the masters: written beside acc_lvs.cdl
 $(BLOCKDIR)/acc_top.cdl: $(BLOCKDIR)/acc_lvs.cdl
@@ -543,6 +545,22 @@ $(B)/docs/slice-template.md: tech/slice.tcl docs/template.tcl
 
 $(R)/views/slice-template.res: $(B)/docs/slice-template.md docs/slice-template.md
 	@tclsh tests/run.tcl $(R) views slice-template -- tclsh tests/same.tcl docs/slice-template.md $<
+
+# the reports and datasheets: `make` copies this run's over the committed
+# ones (a copy equal to the committed file leaves it as it is); the gate
+# never writes them, it compares those whose inputs it rebuilds (the
+# sign-off, the block, every datasheet) with the committed copy, read as
+# committed (not a prerequisite, whose rule would copy over it first)
+REPORTS     := signoff logic-styles rca8 leakage pin-access gcd block kit-findings
+GATEREPORTS := signoff block
+reports/%.md: $(B)/reports/%.md
+	@cmp -s $< $@ || { cp $< $@ && echo "orvane: wrote $@"; }; touch $@
+dist/datasheets/%.md: $(B)/datasheets/%.md
+	@mkdir -p $(@D) && { cmp -s $< $@ || { cp $< $@ && echo "orvane: wrote $@"; }; } && touch $@
+$(R)/reports/same-%.res: $(B)/reports/%.md tests/same.tcl FORCE
+	@tclsh tests/run.tcl $(R) reports same-$* -- tclsh tests/same.tcl reports/$*.md $<
+$(R)/views/same-sheet-%.res: $(B)/datasheets/%.md tests/same.tcl FORCE
+	@tclsh tests/run.tcl $(R) views same-sheet-$* -- tclsh tests/same.tcl dist/datasheets/$*.md $<
 
 update: $(B)/docs/slice-template.md $(VIEWS)
 	cp $(B)/docs/slice-template.md docs/slice-template.md
@@ -582,11 +600,11 @@ $(R)/tracked/files.res: $(B)/tests/tracked.txt tests/tracked.tcl README.md
 	@tclsh tests/run.tcl $(R) tracked files -- tclsh tests/tracked.tcl README.md $<
 FORCE:
 
-# --- targets and releases (after the gate: a target reads its CPU time) --------
+# --- targets and releases (after the gate: a target reads its work count) -----
 $(B)/tests/targets-met.txt: tests/cases/targets.txt tests/damage.tcl
 	@mkdir -p $(@D) && tclsh tests/damage.tcl tgtmet targets $< $@ > /dev/null
 # a release is written when every target is met and the gate passed
-$(R)/release/allow.res: $(B)/tests/targets-met.txt $(R)/gate.cpu views/release.tcl tests/release.tcl $(VIEWS)
+$(R)/release/allow.res: $(B)/tests/targets-met.txt $(R)/gate.work views/release.tcl tests/release.tcl $(VIEWS)
 	@rm -rf $(B)/tests/release
 	@tclsh tests/run.tcl $(R) release allow -- sh -c "tclsh views/release.tcl 0.0.0 $< tests/cases/verdict-passed.txt $(B)/tests/release \
 	  && tclsh tests/release.tcl $(B)/tests/release/orvane-0.0.0.tar.gz 0.0.0"
@@ -602,7 +620,7 @@ $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
 -include $(B)/faults.mk
 
 # --- the gate: everything `make` builds, every check, every planted fault ---------
-CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(CELLS:%=truth/%) views/slice-template $(ROWCELLS:%=pinaccess/%) \
+CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(GATEREPORTS:%=reports/same-%) $(CELLS:%=truth/%) views/slice-template $(ROWCELLS:%=pinaccess/%) \
           $(VIEWCHECKS) $(BLOCKCHECKS) $(GCDCHECKS) $(KITCHECKS) $(BADCASES:%=badinput/%) tracked/files $(LEAKCELLS:%=leak/%) $(LEAKOURS:%=leaklib/%) \
           $(RCACHECKS) spec/values $(FAULT_ITEMS)
 # -k: one broken step must not hide the others; the summary counts a check
@@ -610,16 +628,16 @@ CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(CELLS:
 # that ran the gate: the CPU time of every process it started.
 test:
 	@$(MAKE) --no-print-directory tools
-	@rm -f $(R)/gate.cpu $(R)/gate.verdict $(R)/targets.txt
-	@start=$$(date +%s); $(MAKE) --no-print-directory -k gate || true; \
-	  mkdir -p $(R) && times > $(R)/gate.times && tclsh tests/cpu.tcl $(R)/gate.times $$start > $(R)/gate.cpu.tmp \
-	  && mv $(R)/gate.cpu.tmp $(R)/gate.cpu
+	@rm -f $(R)/gate.work $(R)/gate.ledger $(R)/gate.verdict $(R)/targets.txt && mkdir -p $(R)
+	@start=$$(date +%s); ORV_LEDGER=$(abspath $(R))/gate.ledger $(MAKE) --no-print-directory -k gate || true; \
+	  times > $(R)/gate.times && tclsh tests/cpu.tcl $(R)/gate.times $$start $(R)/gate.ledger > $(R)/gate.work.tmp \
+	  && mv $(R)/gate.work.tmp $(R)/gate.work
 	@$(MAKE) --no-print-directory -k aftergate || true
 	@tclsh tests/targets.tcl tests/cases/targets.txt $(R)/targets.txt
-	@tclsh tests/summary.tcl $(R) $(R)/targets.txt $(R)/gate.cpu $(CHECKS) $(AFTERCHECKS)
+	@tclsh tests/summary.tcl $(R) $(R)/targets.txt $(R)/gate.work $(CHECKS) $(AFTERCHECKS)
 
-gate: cells signoff $(R)/tracked/files.res $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
-      $(VIEWCHECKS:%=$(R)/%.res) $(ROWCELLS:%=$(R)/pinaccess/%.res) reports/block.md $(GCDCHECKS:%=$(R)/%.res) $(KITCHECKS:%=$(R)/%.res) $(BADCASES:%=$(R)/badinput/%.res) \
+gate: cells $(B)/reports/signoff.md $(GATEREPORTS:%=$(R)/reports/same-%.res) $(R)/tracked/files.res $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
+      $(VIEWCHECKS:%=$(R)/%.res) $(ROWCELLS:%=$(R)/pinaccess/%.res) $(B)/reports/block.md $(GCDCHECKS:%=$(R)/%.res) $(KITCHECKS:%=$(R)/%.res) $(BADCASES:%=$(R)/badinput/%.res) \
       $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res
 
 AFTERCHECKS := release/allow $(AFTER_ITEMS)

@@ -1,4 +1,4 @@
-# tclsh bench/leakreport.tcl BUILD LIBERTY "CELLS" > reports/leakage.md
+# tclsh bench/leakreport.tcl BUILD LIBERTY "CELLS" > build/reports/leakage.md
 # The standby-leakage report (the specification, Option) from this run's
 # results: the fit of the subthreshold law, what of the off current is not
 # subthreshold, Tables 1 and 2 of the reference redone (model against
@@ -72,8 +72,7 @@ if {[catch {
             }
         }
     }
-    lappend L "" "VT = kT/q = [format %.2f [expr {[dict get $F vt] * 1000}]] mV at [dict get $F temp] C. The fit's ngspice run and" \
-        "least squares take [join [lmap k $MODS {format %.1f [dict get $fit $k seconds]}] { / }] s (tt / ss / ff)." ""
+    lappend L "" "VT = kT/q = [format %.2f [expr {[dict get $F vt] * 1000}]] mV at [dict get $F temp] C." ""
 
     # --- 1b. eqs. (4), (6) with the fitted parameters ------------------------------
     lappend L "### Eqs. (4) and (6) with these parameters (tt_100, two equal devices)" ""
@@ -319,15 +318,14 @@ if {[catch {
             "our VDD pin alone up to [format %.0f [lindex $kitnote 1]] %[expr {[lindex $kitnote 0] < [lindex $kitnote 1] ? ": the kit's leakage_power, like ours, is the whole cell's standby power, not its supply pin's" : ""}]." ""
     }
 
-    # --- 8. cost -----------------------------------------------------------------------
+    # the cost goes to the build log (stderr): it varies with the machine
     set cs 0.0; set cm 0.0
     foreach c $cells {
         foreach k {tt_100 ss_100 ff_100 tt_25} { set cs [expr {$cs + [dict get $sim $c $k seconds]}] }
         foreach k $MODS { set cm [expr {$cm + [dict get $mod $c $k seconds]}] }
     }
-    lappend L "## 8. Cost" "" \
-        "ngspice operating points of [llength $cells] cells at 4 conditions: [format %.1f $cs] s (wall, one core);" \
-        "the model on them at 3 conditions: [format %.2f $cm] s; the fits: [format %.1f [tcl::mathop::+ {*}[lmap k $MODS {dict get $fit $k seconds}]]] s."
+    puts stderr "orvane: leakage: ngspice operating points of [llength $cells] cells at 4 conditions [format %.1f $cs] s (wall, one core),\
+        the model at 3 conditions [format %.2f $cm] s, the fits [format %.1f [tcl::mathop::+ {*}[lmap k $MODS {dict get $fit $k seconds}]]] s"
     puts [join $L \n]
 } err]} {
     puts stderr [expr {[string match "orvane:*" $err] ? $err : "orvane: leakreport: $err\n$::errorInfo"}]

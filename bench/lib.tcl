@@ -135,14 +135,27 @@ proc orv::spiceinit {dir} {
     set fh [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]; set t [read $fh]; close $fh
     set fh [open [file join $dir .spiceinit] w]; puts $fh $t; puts $fh "set num_threads=1"; close $fh
 }
+# What a run simulated, for the gate's count of its own work: ngspice's
+# data rows (the accepted time points of each transient, one per operating
+# point) and its analyses, appended as one line to the file ORV_LEDGER names
+# (make test sets it; the seconds are for the build log only).
+proc orv::ledger {log deck seconds} {
+    if {![info exists ::env(ORV_LEDGER)]} return
+    set rows 0; set n 0
+    foreach {- r} [regexp -all -inline -line {^No\. of Data Rows : (\d+)} $log] { incr rows $r; incr n }
+    set fh [open $::env(ORV_LEDGER) a]; puts $fh [list $rows $n $seconds $deck]; close $fh
+}
 proc orv::ngspice {dir deck} {
     if {[auto_execok ngspice] eq ""} { return -code error "orvane: ngspice is not on PATH" }
     set here [pwd]
     cd $dir
     set ::env(PDK) ihp-sg13g2
+    set t0 [clock milliseconds]
     set rc [catch {exec ngspice -b $deck > ngspice.log 2>@1} msg]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     cd $here
     set fh [open [file join $dir ngspice.log]]; set log [read $fh]; close $fh
+    orv::ledger $log [file join $dir $deck] $dt
     foreach l [split $log \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $l] || [string match "*simulation(s) aborted*" $l] || [string match "*Timestep too small*" $l]} {
             return -code error "orvane: ngspice failed in $dir: [string trim $l]"

@@ -1,4 +1,4 @@
-# tclsh bench/rca8report.tcl BUILD CLASSES STUDY NSTUDY NCHECK NGATE SEED > reports/rca8.md
+# tclsh bench/rca8report.tcl BUILD CLASSES STUDY NSTUDY NCHECK NGATE SEED > build/reports/rca8.md
 # The RCA8 macros in figures: which slice each class took and its rank,
 # the macro's size and sign-off, and the extracted benches (bench/rca8.tcl)
 # at every study corner; every number from this run's build.

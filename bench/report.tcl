@@ -1,4 +1,4 @@
-# tclsh bench/report.tcl BUILD CELLS KITCELLS > reports/logic-styles.md
+# tclsh bench/report.tcl BUILD CELLS KITCELLS > build/reports/logic-styles.md
 # The answer to the client's question, from the extracted benches: per
 # function the styles ranked by energy and by EDP at tt 1.20 V, the slow
 # and +-10 % supply columns, the kit's cells beside ours, and every cell

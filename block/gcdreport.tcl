@@ -1,9 +1,11 @@
-# tclsh block/gcdreport.tcl BUILD > reports/gcd.md
+# tclsh block/gcdreport.tcl BUILD > build/reports/gcd.md
 # The second block (docs/pipeline.md, 'Pin access and a design from
 # elsewhere'): ORFS's gcd through the same flow twice, with
 # our library beside the kit's (the kit's XOR2/XNOR2/MUX2 dont_use) and on
 # the kit alone: the cells ABC took from us, and the two runs' figures side
 # by side (OpenROAD-flow-scripts' metrics and logs, our checks of `ours`).
+# The steps' CPU and wall times vary with the machine: they go to the build
+# log (stderr), not into the report.
 set build [lindex $argv 0]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc metric {f key} {
@@ -94,32 +96,30 @@ row "router DRC violations" [lmap s $sets {
 }]
 row "total power (typ 1.20 V 25 C)" [fig $build finish__power__total "%.3f mW" 1e3]
 row "worst setup slack" [fig $build finish__timing__setup__ws "%.3f ns"]
-foreach {step what} {5_1_grt "global route (with its pin access), CPU / wall" 5_2_route "detailed route, CPU / wall"} {
-    row $what [lmap s $sets {
-        set t [steptime $build $s $step]
-        expr {$t eq "" ? "?" : [format "%.0f s / %.0f s" {*}$t]}
-    }]
-}
 row "detailed-route iterations (violations after the first)" [lmap s $sets {
     set t [slurp [file join [logs $build $s] 5_2_route.json]]
     set its [regexp -all -inline {"detailedroute__route__drc_errors__iter:(\d+)": (\d+)} $t]
     expr {[llength $its] ? "[llength [lsearch -all $its *iter*]] ([lindex $its 2])" : "?"}
 }]
-row "flow CPU time (all steps)" [lmap s $sets {
+# the build log: router and flow CPU and wall time of each run
+foreach s $sets {
     set u 0.0
     foreach f [glob -nocomplain -directory [logs $build $s] *.log] {
         foreach {- a b} [regexp -all -inline {CPU time: user ([0-9.]+) sys ([0-9.]+)} [slurp $f]] { set u [expr {$u + $a + $b}] }
     }
-    format "%.0f s" $u
-}]
-row "flow wall time (synthesis to GDS)" [lmap s $sets {
+    set times {}
+    foreach {step what} {5_1_grt "global route" 5_2_route "detailed route"} {
+        set t [steptime $build $s $step]
+        lappend times "$what [expr {$t eq "" ? "?" : [format "%.0f s CPU / %.0f s wall" {*}$t]}]"
+    }
     set f [file join $build gcd flow_$s.seconds]
-    expr {[file exists $f] ? "[string trim [slurp $f]] s" : "?"}
-}]
+    lappend times "flow [format %.0f $u] s CPU / [expr {[file exists $f] ? [string trim [slurp $f]] : "?"}] s wall"
+    puts stderr "orvane: gcd ($s): [join $times {, }]"
+}
 puts "\nChecks of the `ours` run (the gate's block/gcd-*):\n"
 puts "| check | verdict |"
 puts "|---|---|"
 foreach {item what} {gcd-route "router violations" gcd-drc "kit DRC of the merged GDS" gcd-lvs "kit LVS of the merged GDS"} {
     lassign [res $build $item] st t d
-    puts "| $what | [expr {$st eq "PASS" ? "" : "**$st** "}]$d ([format %.0f $t] s) |"
+    puts "| $what | [expr {$st eq "PASS" ? "" : "**$st** "}]$d |"
 }

@@ -1,6 +1,7 @@
-# tclsh block/report.tcl BUILD > reports/block.md
+# tclsh block/report.tcl BUILD > build/reports/block.md
 # The routed block in figures, from OpenROAD-flow-scripts' metrics and our
-# checks of it (results/block/*).
+# checks of it (results/block/*); no run time (the build log has the
+# flow's: a report is the same on every machine).
 set build [lindex $argv 0]
 set orv_root [file dirname [file dirname [file normalize [info script]]]]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
@@ -34,10 +35,7 @@ puts "| routed wire length | [format %.0f [metric $rt detailedroute__route__wire
 puts "| router DRC violations | [metric $rt detailedroute__route__drc_errors] |"
 foreach {item what} {route "router violations (checked)" drc "kit DRC of the merged GDS" lvs "kit LVS of the merged GDS" sim "gate-level simulation against RTL" sta "OpenSTA, extracted parasitics"} {
     lassign [res $build $item] st t d
-    puts "| $what | [expr {$st eq "PASS" ? "" : "**$st** "}]$d ([format %.0f $t] s) |"
-}
-if {[file exists [file join $build block flow.seconds]]} {
-    puts "| flow wall time (synthesis to GDS) | [string trim [slurp [file join $build block flow.seconds]]] s |"
+    puts "| $what | [expr {$st eq "PASS" ? "" : "**$st** "}]$d |"
 }
 
 # The kit cells the block uses (its configuration and netlists: the

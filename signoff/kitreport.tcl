@@ -1,5 +1,5 @@
 # tclsh signoff/kitreport.tcl table BUILD > FILE
-# tclsh signoff/kitreport.tcl full BUILD > reports/kit-findings.md
+# tclsh signoff/kitreport.tcl full BUILD > build/reports/kit-findings.md
 # Findings on the kit's own cells (sg13g2_stdcell), measured with our flow,
 # from this run's results in BUILD/kit:
 #   drc-cells.tsv   the kit's DRC over every cell placed apart (signoff/kitcells.py drc)

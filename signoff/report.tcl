@@ -1,6 +1,7 @@
-# tclsh signoff/report.tcl BUILD CELL... > reports/signoff.md
-# Per slice: size, area, transistor count, DRC markers, LVS verdict and the
-# time it took; the kit's own cells of the same functions beside them.
+# tclsh signoff/report.tcl BUILD CELL... > build/reports/signoff.md
+# Per slice: size, area, transistor count, DRC markers and LVS verdict; the
+# kit's own cells of the same functions beside them.  No run time: a report
+# holds what the run found, the same on every machine.
 source [file join [file dirname [file normalize [info script]]] .. gen orv.tcl]
 set build [lindex $argv 0]
 set cells [lrange $argv 1 end]
@@ -44,8 +45,8 @@ proc kitpert {k} {
     lassign [dict get $kit $k] w h
     expr {$w * $h / [dict get $ktr $k]}
 }
-puts "| cell | size (um) | area (um^2) | transistors | um^2/T (kit) | signal pins on Metal1 | width under own Metal2 | DRC markers | LVS | time (s) |"
-puts "|---|---|---|---|---|---|---|---|---|---|"
+puts "| cell | size (um) | area (um^2) | transistors | um^2/T (kit) | signal pins on Metal1 | width under own Metal2 | DRC markers | LVS |"
+puts "|---|---|---|---|---|---|---|---|---|"
 set npass 0
 foreach c $cells {
     set geo [file join $build layout $c.geo]
@@ -59,10 +60,6 @@ foreach c $cells {
     if {[file exists $nlf]} { set nt [dict size [dict get [orv::read_netlist $nlf $c] devs]] }
     lassign [res $build drc $c] ds dt dd
     lassign [res $build lvs $c] ls lt ld
-    set drawms 0
-    set logf [file join $build layout $c.log]
-    if {[file exists $logf]} { regexp {in (\d+) ms} [slurp $logf] -> drawms }
-    set t [format %.1f [expr {$drawms/1000.0 + $dt + $lt}]]
     set dcol [expr {$ds eq "PASS" ? "0" : "**$dd**"}]
     set lcol [expr {$ls eq "PASS" ? "match" : "**$ls: $ld**"}]
     if {$ds eq "PASS" && $ls eq "PASS"} { incr npass }
@@ -76,10 +73,10 @@ foreach c $cells {
         set pm1 "[dict get $rc pins_m1] of [dict get $rc pins]"
         set m2b "[format %.0f [expr {100.0 * [dict get $rc m2_blocked]}]] %"
     }
-    puts "| $c | $size | $area | $nt | $pert | $pm1 | $m2b | $dcol | $lcol | $t |"
+    puts "| $c | $size | $area | $nt | $pert | $pm1 | $m2b | $dcol | $lcol |"
 }
 lassign [res $build drc abutment] as at ad
-puts "| abutment array (all pairs, flipped rows, mirrored, beside sg13g2_inv_1) | | | | | | | [expr {$as eq "PASS" ? 0 : "**$ad**"}] | | [format %.1f $at] |"
+puts "| abutment array (all pairs, flipped rows, mirrored, beside sg13g2_inv_1) | | | | | | | [expr {$as eq "PASS" ? 0 : "**$ad**"}] | |"
 puts "\n$npass of [llength $cells] slices clean in DRC and LVS.\n"
 puts "Kit cells of the same functions (sg13g2_stdcell LEF and CDL):\n"
 puts "| kit cell | size (um) | area (um^2) | transistors |"

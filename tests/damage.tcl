@@ -15,7 +15,12 @@
 #   jsonbump  the router's final DRC count set to 3
 #   sdcfast   the clock period set to 1 ns
 #   tgtmet    every bound of a targets table made trivially met
-#   tgtunreach  the same, but the first row's bound made unreachable
+#   tgtunreach  ARG ROW: the same, but ROW's bound made unreachable
+#   tgtedge   ARG {ROW past|inside}: the same, but ROW's bound set at this
+#             run's value of it (inside) or just past it (past)
+#   netadd    ARG {CELL...}: an instance of each cell added to a netlist
+#   stale     a report older than the run: the first number of its first
+#             table row moved by one in its last digit
 #   verdictfail  a gate verdict with one failed check
 #   stray     a file outside the documented folders added to a file list
 #   libleak   the leakage_power of CELL's first state raised by 10 %
@@ -123,18 +128,73 @@ switch -- $kind {
         set what "clock period 1 ns"
     }
     tgtmet - tgtunreach {
-        set out_rows {}; set first 1
+        # (tgtunreach ARG: the row made unreachable)
+        set out_rows {}; set seen 0
         foreach l [split $t \n] {
             if {[string trim $l] ne "" && [string index [string trim $l] 0] ne "#"} {
                 set far [expr {[lindex $l 2] eq "<=" ? 1e300 : -1e300}]
-                if {$kind eq "tgtunreach" && $first} { set far [expr {-$far}]; set what "bounds trivially met, [lindex $l 0] unreachable" }
+                if {$kind eq "tgtunreach" && [lindex $l 0] eq $arg} { set far [expr {-$far}]; set seen 1 }
                 set l [lreplace $l 3 3 $far]
-                set first 0
             }
             lappend out_rows $l
         }
+        if {$kind eq "tgtunreach" && !$seen} { puts stderr "orvane: no target row $arg in $src"; exit 1 }
         set t [join $out_rows \n]
-        if {$kind eq "tgtmet"} { set what "every bound trivially met" }
+        set what [expr {$kind eq "tgtmet" ? "every bound trivially met" : "bounds trivially met, $arg unreachable"}]
+    }
+    tgtedge {
+        # ARG {ROW past|inside}: every other bound trivially met, ROW's bound
+        # set at this run's value of it (inside: met with no margin) or just
+        # past it (by 1e-6 of the value and 1e-9: unmet by a hair)
+        lassign $arg row side
+        if {$side ni {past inside}} { puts stderr "orvane: tgtedge side '$side' is not past or inside"; exit 1 }
+        set ev $out.eval
+        exec tclsh [file join [file dirname [file normalize [info script]]] targets.tcl] $src $ev
+        set fh [open $ev]; set evs [split [string trim [read $fh]] \n]; close $fh
+        set m ""
+        foreach r $evs { if {[lindex $r 0] eq $row} { set m [lindex $r 2]; set st [lindex $r 1] } }
+        if {$m eq "" || ![string is double -strict $m]} { puts stderr "orvane: target $row has no value this run ($m)"; exit 1 }
+        set out_rows {}
+        foreach l [split $t \n] {
+            if {[string trim $l] ne "" && [string index [string trim $l] 0] ne "#"} {
+                set up [expr {[lindex $l 2] eq "<="}]
+                if {[lindex $l 0] eq $row} {
+                    set step [expr {abs($m) * 1e-6 + 1e-9}]
+                    set b [expr {$side eq "inside" ? $m : ($up ? $m - $step : $m + $step)}]
+                    set l [lreplace $l 3 3 [format %.17g $b]]
+                    set what "bounds trivially met, $row ([lindex $l 2]) bound [format %.17g $b] $side its value $m"
+                } else {
+                    set l [lreplace $l 3 3 [expr {$up ? 1e300 : -1e300}]]
+                }
+            }
+            lappend out_rows $l
+        }
+        if {![info exists what]} { puts stderr "orvane: no target row $row in $src"; exit 1 }
+        set t [join $out_rows \n]
+    }
+    netadd {
+        # ARG {CELL...}: an instance of each added to a copy of a routed
+        # netlist (a deliverable row read as built)
+        set at [string last "endmodule" $t]
+        if {$at < 0} { puts stderr "orvane: no endmodule in $src"; exit 1 }
+        set add ""
+        set k 0
+        foreach c $arg { append add " $c u_planted_[incr k] ();\n" }
+        set t "[string range $t 0 [expr {$at - 1}]]$add[string range $t $at end]"
+        set what "instances of [join $arg {, }] added"
+    }
+    stale {
+        # a committed report older than the run: the first number of its
+        # first table row moved by one in its last digit
+        set at [string first "\n|---" $t]
+        if {$at < 0} { puts stderr "orvane: no table in $src"; exit 1 }
+        set at [string first "\n| " $t [expr {$at + 1}]]
+        if {$at < 0 || ![regexp -start $at -indices {\d+\.\d+} $t idx]} { puts stderr "orvane: no number in the first table row of $src"; exit 1 }
+        set old [string range $t {*}$idx]
+        set d [string length [lindex [split $old .] 1]]
+        set new [format %.${d}f [expr {$old + pow(10, -$d)}]]
+        set t [string replace $t {*}$idx $new]
+        set what "first table row's $old -> $new"
     }
     verdictfail {
         dict set t failed 1

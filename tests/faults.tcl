@@ -151,13 +151,20 @@ foreach line $lines {
     }
     # damaged copies of views (Liberty, LEF, the template page) and of the
     # block's results (GDS, CDL, routed netlist, router metrics, SDC)
-    if {$kind in {libleak libhalve libcondswap libdrop lefmove lefobs docedit sheetcut gdsbump cdlswap vswap jsonbump sdcfast tgtunreach verdictfail stray kitstale glueadd}} {
+    if {$kind in {libleak libhalve libcondswap libdrop lefmove lefobs docedit sheetcut gdsbump cdlswap vswap jsonbump sdcfast tgtunreach tgtedge netadd verdictfail stray kitstale stale glueadd}} {
         set src [dict get {libleak $(LEAKLIB) libhalve $(B)/views/orvane_$(LIBNAME_tt).lib libcondswap $(B)/views/orvane_$(LIBNAME_tt).lib libdrop $(B)/views/orvane_$(LIBNAME_tt).lib \
-                           lefmove $(B)/views/orvane.lef lefobs $(B)/views/orvane.lef docedit $(B)/docs/slice-template.md sheetcut dist/datasheets/$cell.md \
+                           lefmove $(B)/views/orvane.lef lefobs $(B)/views/orvane.lef docedit $(B)/docs/slice-template.md sheetcut $(B)/datasheets/$cell.md \
                            gdsbump $(ORFS_RES)/6_final.gds cdlswap $(BLOCKDIR)/acc_lvs.cdl vswap $(ORFS_RES)/6_final.v \
                            jsonbump $(BLOCKDIR)/logs/ihp-sg13g2/acc/base/5_2_route.json sdcfast $(ORFS_RES)/6_final.sdc \
-                           tgtunreach tests/cases/targets.txt verdictfail tests/cases/verdict-passed.txt stray $(B)/tests/tracked.txt \
-                           kitstale reports/kit-findings.md glueadd $(BLOCKDIR)/acc_top.cdl} $kind]
+                           tgtunreach tests/cases/targets.txt tgtedge tests/cases/targets.txt netadd $(ORFS_RES)/6_final.v \
+                           verdictfail tests/cases/verdict-passed.txt stray $(B)/tests/tracked.txt \
+                           kitstale reports/kit-findings.md stale - glueadd $(BLOCKDIR)/acc_top.cdl} $kind]
+        # a stale report: the committed copy of a report or a datasheet
+        # (orv_* names a cell's page), against this run's
+        if {$kind eq "stale"} {
+            set src [expr {[string match orv_* $cell] ? "dist/datasheets/$cell.md" : "reports/$cell.md"}]
+            set regen [expr {[string match orv_* $cell] ? "\$(B)/datasheets/$cell.md" : "\$(B)/reports/$cell.md"}]
+        }
         set src [string map [list {$cell} $cell] $src]
         # the second block (docs/pipeline.md, 'Pin access and a design from
         # elsewhere'): ORFS's gcd, our cells beside the kit's
@@ -167,20 +174,26 @@ foreach line $lines {
                                gdsbump $(GCD)/results/ihp-sg13g2/gcd_ours/base/6_final.gds} $kind]
         }
         set name ${cell}__$kind
+        # (a fault with arguments: named by them too, several per kind)
+        if {[llength $args]} { set name ${name}_[join $args _] }
         set dmg "\$(B)/faults/$name[file extension $src]"
         if {![info exists planted($name)]} {
             set planted($name) 1
             if {$kind eq "gdsbump"} {
                 puts "$dmg: $src tests/gdsdamage.py"
                 puts "\t@mkdir -p \$(@D) && \$(PYTHON) tests/gdsdamage.py $src \$@"
-            } elseif {$kind eq "kitstale"} {
+            } elseif {$kind in {kitstale stale}} {
                 # the committed report, read as it is: never a prerequisite
-                # (its rule would rewrite it before it is damaged)
+                # (its rule would copy this run's over it before it is damaged)
                 puts "$dmg: tests/damage.tcl FORCE"
                 puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@"
+            } elseif {$kind eq "tgtedge"} {
+                # at this run's value of the row: after the gate (its results)
+                puts "$dmg: $src tests/damage.tcl tests/targets.tcl \$(R)/gate.work"
+                puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@ '$args'"
             } else {
                 puts "$dmg: $src tests/damage.tcl"
-                puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@"
+                puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@[expr {[llength $args] ? " '[join $args]'" : ""}]"
             }
         }
         set res "\$(R)/fault-$check/$name.res"
@@ -188,7 +201,12 @@ foreach line $lines {
         set run "tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail --"
         switch -- $check {
             resim    { puts "\t@$run tclsh tests/resim.tcl $cell \$(B) tt=$dmg" }
-            same     { puts "\t@$run tclsh tests/same.tcl $dmg $src" }
+            same     {
+                if {$kind eq "stale"} {
+                    puts "$res: $regen tests/same.tcl"
+                    puts "\t@$run tclsh tests/same.tcl $dmg $regen"
+                } else { puts "\t@$run tclsh tests/same.tcl $dmg $src" }
+            }
             lefcheck { puts "\t@$run \$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS)" }
             pinaccess {
                 # the damaged cell alone (its 28 placements)
@@ -213,15 +231,30 @@ foreach line $lines {
                 puts "\t@$run tclsh tests/kitcurrent.tcl $dmg \$(KD)/table.md"
             }
             kitglue {
-                puts "$res: reports/block.md \$(KITFOUND) \$(ORFS_RES)/6_final.v tests/kitglue.tcl"
-                puts "\t@$run tclsh tests/kitglue.tcl reports/block.md \$(KD) block/config.mk \$(BLOCKDIR)/acc.v \$(ORFS_RES)/6_final.v $dmg"
+                puts "$res: \$(B)/reports/block.md \$(KITFOUND) \$(ORFS_RES)/6_final.v tests/kitglue.tcl"
+                puts "\t@$run tclsh tests/kitglue.tcl \$(B)/reports/block.md \$(KD) block/config.mk \$(BLOCKDIR)/acc.v \$(ORFS_RES)/6_final.v $dmg"
             }
             release  {
-                # after the gate: the targets need its CPU time
-                set tg [expr {$kind eq "tgtunreach" ? $dmg : "\$(B)/tests/targets-met.txt"}]
+                # after the gate (the targets read its work count); caught
+                # only for its reason (tests/refusal.tcl): RULE names the
+                # one open row the refusal must list, `gate` a failed gate,
+                # `others` every row this run leaves open but the damaged
+                # one, `pass` a control the release must write
+                set tg [expr {$kind in {tgtunreach tgtedge} ? $dmg : "\$(B)/tests/targets-met.txt"}]
                 set vd [expr {$kind eq "verdictfail" ? $dmg : "tests/cases/verdict-passed.txt"}]
-                puts "$res: \$(B)/tests/targets-met.txt \$(R)/gate.cpu views/release.tcl"
-                puts "\t@$run tclsh views/release.tcl 0.0.0 $tg $vd \$(B)/faults/$name.rel"
+                set sub ""
+                if {$kind eq "netadd"} { set tg tests/cases/targets.txt; set sub " build/block/results/ihp-sg13g2/acc/base/6_final.v=$dmg" }
+                set rel "tclsh views/release.tcl 0.0.0 $tg $vd \$(B)/faults/$name.rel$sub"
+                puts "$res: \$(B)/tests/targets-met.txt \$(R)/gate.work views/release.tcl tests/refusal.tcl tests/targets.tcl"
+                switch -- $rule {
+                    pass    { puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name -- $rel" }
+                    gate    { puts "\t@$run tclsh tests/refusal.tcl --says 'the gate failed' -- $rel" }
+                    others  {
+                        puts "\t@tclsh tests/targets.tcl tests/cases/targets.txt \$(B)/faults/$name.open"
+                        puts "\t@$run tclsh tests/refusal.tcl --open \$(B)/faults/$name.open --except $cell -- $rel"
+                    }
+                    default { puts "\t@$run tclsh tests/refusal.tcl --rows $rule -- $rel" }
+                }
                 lappend after $res
                 continue
             }

@@ -3,7 +3,7 @@
 # DRC of every cell alone, drc-cells.tsv; its KLayout LVS, klayout.tsv;
 # Magic + netgen, netgen.tsv) and that the block uses (any sg13g2_ cell
 # named in FILE...: block/config.mk, the block's netlists) has a row in
-# BLOCK_MD (reports/block.md) that names it and says "unclean".
+# BLOCK_MD (build/reports/block.md, this run's) that names it and says "unclean".
 set md [lindex $argv 0]; set kit [lindex $argv 1]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc need {f} { if {![file exists $f]} { puts "FAIL no $f"; exit 1 } }

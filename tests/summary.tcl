@@ -1,13 +1,15 @@
-# tclsh tests/summary.tcl RESULTS TARGETS CPU CHECK/ITEM...
+# tclsh tests/summary.tcl RESULTS TARGETS WORK CHECK/ITEM...
 # Prints the gate's table (check, items, passed, failed, time), names every
-# failure, the gate's CPU and wall time (CPU: `times` of the shell that ran
-# it, user + system of every process it waited for), the figures not yet
-# met (TARGETS, as tests/targets.tcl evaluated them), and ends with
+# failure, the gate's work (WORK, tests/cpu.tcl: the ngspice data rows it
+# simulated, the count its budget holds; beside it, as information, its CPU
+# time, user + system of every process it waited for, and its wall time),
+# the figures and deliverables not yet met (TARGETS, as tests/targets.tcl
+# evaluated them), and ends with
 # "N passed, M failed".  An expected item without a result counts as
 # failed: a check that did not run has not passed; so does a target whose
 # quantity could not be computed.  The verdict also goes to RESULTS/gate.verdict
 # (read by `make release`).
-lassign $argv resdir tfile cpufile
+lassign $argv resdir tfile workfile
 set rows [dict create]; set order {}; set fails {}
 set np 0; set nf 0
 foreach ci [lrange $argv 3 end] {
@@ -31,7 +33,7 @@ foreach r $targets {
     lassign $r name st m b unit ref
     switch -- $st {
         met     { incr np }
-        unmet   { incr np; lappend unmet [format "  %-12s %10.4g %-8s bound %.4g (%s)" $name $m $unit $b $ref] }
+        unmet   { incr np; lappend unmet [format "  %-16s %10.4g %-8s bound %.4g (%s)" $name $m $unit $b $ref] }
         default { incr nf; lappend fails "target $name: not computed: $m" }
     }
 }
@@ -45,9 +47,12 @@ foreach c $order {
 puts [format "%-14s %6d" targets [llength $targets]]
 puts [string repeat - 47]
 foreach l $fails { puts "FAILED  $l" }
-if {[file exists $cpufile]} {
-    set fh [open $cpufile]; set c [read $fh]; close $fh
-    puts [format "gate time: %.1f CPU-minutes (user + system), %.1f minutes wall" [expr {[dict get $c cpu]/60.0}] [expr {[dict get $c wall]/60.0}]]
+if {[file exists $workfile]} {
+    set fh [open $workfile]; set c [read $fh]; close $fh
+    if {[dict exists $c rows]} {
+        puts [format "gate work: %d ngspice data rows (accepted time points) in %d analyses of %d runs" [dict get $c rows] [dict get $c analyses] [dict get $c runs]]
+    }
+    puts [format "gate time: %.1f CPU-minutes (user + system), %.1f minutes wall (information: both vary with the machine's load)" [expr {[dict get $c cpu]/60.0}] [expr {[dict get $c wall]/60.0}]]
 }
 puts "figures not yet met:[expr {[llength $unmet] ? "" : " none"}]"
 foreach l $unmet { puts $l }

@@ -1,4 +1,4 @@
-# tclsh views/pinreport.tcl PADIR "CELL..." "KITCELL..." > reports/pin-access.md
+# tclsh views/pinreport.tcl PADIR "CELL..." "KITCELL..." > build/reports/pin-access.md
 # (PADIR/CELL/: one cell's run; PADIR/kit/: the kit cells' count)
 # The pin-access check's findings (views/pinaccess.tcl, run by the gate) per
 # cell: OpenROAD's access points over the 28 placements of each pin, and

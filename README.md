@@ -31,14 +31,30 @@ energy-delay plot of `make`, is installed by the Makefile into `build/venv`.
 ## Targets and releases
 
 `tests/cases/targets.txt` lists the figures the library aims at (area and
-energy-delay against the kit's cells, the gate's own CPU time), each with the
-result file and key it is computed from on every run and the reference of its
-bound. `make test` prints, before its last line, `figures not yet met:` and
-one line per unmet row (or `none`); an unmet figure does not fail the gate, a
-figure that could not be computed does. `make release VERSION=x.y.z` runs the
-gate and, only when it passed and no figure is unmet, writes
-`build/release/orvane-x.y.z.tar.gz` (every view of `dist/` with the version
-in its header) and tags `vx.y.z`; otherwise it refuses with the list.
+energy-delay against the kit's cells, the gate's own work: the ngspice time
+points it simulated, held to a budget that keeps it within 60 minutes on two
+cores), each with the result file and key it is computed from on every run
+and the reference of its bound, and one row per deliverable not built yet
+(the RCA8 macros' views, the accumulators and their energy per accumulate,
+the full-adder techmap, the 14T adders in the block, the second gate set,
+the drives), each counting what this run lacks. `make test` prints, before
+its last line, `figures not yet met:` and one line per open row (or `none`);
+an unmet row does not fail the gate, a figure that could not be computed
+does. `make release VERSION=x.y.z` runs the gate and, only when it passed and
+no row is open, writes `build/release/orvane-x.y.z.tar.gz` (every view of
+`dist/` with the version in its header) and tags `vx.y.z`; otherwise it
+refuses with the list.
+
+## Reports and a clean tree
+
+`make` writes the reports and datasheets into `build/` and copies each over
+the committed one (`reports/`, `dist/datasheets/`) when it differs; they
+hold no run times (those go to the build log), so a run on current sources
+leaves `git status` clean. `make test` writes only into `build/` and fails
+when the sign-off report, the block report or a datasheet differs from this
+run's. The other reports need runs only `make` affords: **run `make` and
+commit what it rewrites before committing a change to their inputs** (`git
+status` must be clean after it).
 
 ## The specification's values
 

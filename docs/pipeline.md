@@ -388,11 +388,15 @@ power, slack and router CPU time.
 
 `make test` runs every check and every planted fault of
 `tests/cases/faults.txt` (damaged copies in `build/faults/`, never committed),
-then `tests/summary.tcl` prints the table, the gate's CPU and wall time (bash
-`times` of the shell that ran it), the figures of `tests/cases/targets.txt`
-not yet met (evaluated by `tests/targets.tcl` on this run's results), and
-`N passed, M failed`. A check without a result counts as failed, and so does
-a target whose quantity could not be computed.
+then `tests/summary.tcl` prints the table, the gate's work (the ngspice data
+rows it simulated, below) with its CPU and wall time beside it as
+information (bash `times` of the shell that ran it), the rows of
+`tests/cases/targets.txt` not yet met (evaluated by `tests/targets.tcl` on
+this run's results), and `N passed, M failed`. A check without a result
+counts as failed, and so does a figure whose quantity could not be computed.
+The gate writes only into `build/`: it regenerates the sign-off and block
+reports and every datasheet there and compares each with the committed copy
+(`reports/same-*`, `views/same-sheet-*`), which only `make` writes.
 
 The Liberty is checked by re-simulation, not by re-reading what the
 characterizer wrote: `tests/resim.tcl` writes its own decks (ngspice `.meas`,
@@ -403,7 +407,40 @@ at three table points (both extreme corners of the table and the inner point
 slew index 4, load index 2), at all three corners, and holds delay and
 transition within 10 %. It reads the Liberty with its own parser
 (`tests/libparse.tcl`), as a tool would. The release checks run after
-the gate, since one target is the gate's own CPU time.
+the gate, since one target is the gate's own work count.
+
+### What is not built yet
+
+`tests/cases/targets.txt` holds, beside the figures, one row per deliverable
+the specification or a library goal asks for that this run may lack, each
+a count of what is missing, computed from what the run finds: the views of
+a cell or macro (its MACRO in the LEF, its cell in each corner's Liberty,
+its module in the Verilog, its datasheet), the verdicts of a routed block,
+the keys of a result file, a techmap in `dist/`, the cells a routed netlist
+instantiates. Rows: the RCA8 macros' views (the specification, Option and
+Deliverable 5), the client's accumulator built four ways and signed off, its
+energy per accumulate for each, the full-adder techmap, the 14T adders in
+the block that uses every cell (the specification, CI), every cell of the
+second gate set in each sizing (Zimmermann and Fichtner, Low-Power Logic
+Styles, Sec. III-D, Fig. 4), the CMOS XNOR2, and the `_x1`/`_x2` drives of
+the cells synthesis places. A row is met when its count is 0; `figures not
+yet met:` is empty only when every row is, and `make release` refuses while
+one is open. The names these rows expect (the cell names, the result
+folders `build/results/acc-*` and `build/acc/*/energy.res`, the techmap
+`dist/techmap/orvane_fa.v`) are the ones the work that builds them uses.
+
+### The gate's budget
+
+The gate's budget is a count, not a time: CPU and wall time grow with the
+machine's load, the work does not. Every ngspice run goes through
+`orv::ngspice` (`bench/lib.tcl`), which appends to the ledger `make test`
+names (`build/results/gate.ledger`) the run's data rows (ngspice's `No. of
+Data Rows`: the accepted time points of each transient, one per operating
+point) and its analyses; `tests/cpu.tcl` sums them into
+`build/results/gate.work`, and the row `gate-sims` holds the sum to its
+budget. The count is what this run simulated: a gate on a build that is up
+to date simulates less than one from a clean clone, which CI runs.
+BUDGETTEXT
 
 ### The specification's values
 
@@ -448,3 +485,15 @@ netlist; the block's SPEF comes from the platform's one OpenRCX model
 `dist/` and `docs/slice-template.md` are what `make` regenerates; `make test`
 fails when they differ. After an intended change, `make update` copies the
 regenerated views over the committed ones.
+
+The reports (`reports/*.md`) and the datasheets (`dist/datasheets/`) are
+written into `build/reports/` and `build/datasheets/`; `make` copies each
+over the committed one when it differs. They hold no run time or other
+figure of the machine (those go to the build log), so `make` from a clean
+clone leaves `git status` clean when they are current. The gate compares
+those whose inputs it rebuilds (the sign-off report, the block report,
+every datasheet) and fails on a stale one; the others (the logic-style
+study, the leakage study, the RCA8 study, pin access over every cell, the
+gcd side by side, the kit findings but their per-cell table, which the gate
+compares) need runs only `make` affords: run `make` and commit what it
+rewrites before a commit that changes their inputs.

@@ -14,12 +14,11 @@ from source in the same run.
 | utilisation | 15.8 % |
 | routed wire length | 3042 um |
 | router DRC violations | 0 |
-| router violations (checked) | router: 0 DRC violations, 3042 um of wire (0 s) |
-| kit DRC of the merged GDS | kit DRC (no density): 0 markers on acc (28 s) |
-| kit LVS of the merged GDS | kit LVS (deep): all 28 circuits match (12 s) |
-| gate-level simulation against RTL | 2000 cycles, gate-level equals RTL (0 s) |
-| OpenSTA, extracted parasitics | typ setup 7.110 hold 0.511 ns, slow setup 2.670 hold 0.830 ns (0 s) |
-| flow wall time (synthesis to GDS) | 112 s |
+| router violations (checked) | router: 0 DRC violations, 3042 um of wire |
+| kit DRC of the merged GDS | kit DRC (no density): 0 markers on acc |
+| kit LVS of the merged GDS | kit LVS (deep): all 28 circuits match |
+| gate-level simulation against RTL | 2000 cycles, gate-level equals RTL |
+| OpenSTA, extracted parasitics | typ setup 7.110 hold 0.511 ns, slow setup 2.670 hold 0.830 ns |
 
 ## Kit cells in the block
 

@@ -7,35 +7,35 @@ um^2/T is the area per transistor beside the kit cell it is held to; "width unde
 fraction of the cell's width where a vertical Metal2 track of the block's router (0.20 um, M2.b 0.21)
 meets the cell's own Metal2 (signoff/rowcell.tcl; the kit's cells have none).
 
-| cell | size (um) | area (um^2) | transistors | um^2/T (kit) | signal pins on Metal1 | width under own Metal2 | DRC markers | LVS | time (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| orv_fa_14t_le | 8.16 x 3.78 | 30.84 | 14 | 2.20 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 3.9 |
-| orv_fa_14t_min | 8.16 x 3.78 | 30.84 | 14 | 2.20 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 4.0 |
-| orv_fa_cmos_le | 16.80 x 3.78 | 63.50 | 40 | 1.59 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 5.9 |
-| orv_fa_cmos_min | 16.80 x 3.78 | 63.50 | 40 | 1.59 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 6.7 |
-| orv_fa_cpl_le | 19.68 x 3.78 | 74.39 | 32 | 2.32 (1.45 sg13g2_xor2_1) | 0 of 10 | 100 % | 0 | match | 68.0 |
-| orv_fa_cpl_min | 19.68 x 3.78 | 74.39 | 32 | 2.32 (1.45 sg13g2_xor2_1) | 0 of 10 | 100 % | 0 | match | 78.7 |
-| orv_fa_mirror_le | 14.88 x 3.78 | 56.25 | 28 | 2.01 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 5.7 |
-| orv_fa_mirror_min | 12.48 x 3.78 | 47.17 | 28 | 1.68 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 3.8 |
-| orv_fa_serf_le | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 3.8 |
-| orv_fa_serf_min | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 3.9 |
-| orv_fa_tg_le | 13.44 x 3.78 | 50.80 | 24 | 2.12 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 20.0 |
-| orv_fa_tg_min | 13.44 x 3.78 | 50.80 | 24 | 2.12 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match | 21.8 |
-| orv_mux2_cmos_le | 5.28 x 3.78 | 19.96 | 12 | 1.66 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match | 3.8 |
-| orv_mux2_cmos_min | 5.28 x 3.78 | 19.96 | 12 | 1.66 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match | 3.8 |
-| orv_mux2_cpl_le | 6.72 x 3.78 | 25.40 | 10 | 2.54 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match | 3.7 |
-| orv_mux2_cpl_min | 6.72 x 3.78 | 25.40 | 10 | 2.54 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match | 3.7 |
-| orv_mux2_dpl_le | 6.72 x 3.78 | 25.40 | 12 | 2.12 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match | 4.5 |
-| orv_mux2_dpl_min | 6.72 x 3.78 | 25.40 | 12 | 2.12 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match | 4.6 |
-| orv_mux2i_cmos_le | 4.32 x 3.78 | 16.33 | 10 | 1.63 (1.51 sg13g2_mux2_1) | 0 of 4 | 94 % | 0 | match | 3.7 |
-| orv_mux2i_cmos_min | 4.32 x 3.78 | 16.33 | 10 | 1.63 (1.51 sg13g2_mux2_1) | 0 of 4 | 94 % | 0 | match | 3.7 |
-| orv_mux2i_tg_le | 4.32 x 3.78 | 16.33 | 8 | 2.04 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match | 3.8 |
-| orv_mux2i_tg_min | 4.32 x 3.78 | 16.33 | 8 | 2.04 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match | 3.8 |
-| orv_xor2_cmos_le | 5.76 x 3.78 | 21.77 | 12 | 1.81 (1.45 sg13g2_xor2_1) | 0 of 3 | 100 % | 0 | match | 3.8 |
-| orv_xor2_cmos_min | 5.76 x 3.78 | 21.77 | 12 | 1.81 (1.45 sg13g2_xor2_1) | 0 of 3 | 100 % | 0 | match | 3.8 |
-| orv_xor2_cpl_le | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 6 | 100 % | 0 | match | 3.7 |
-| orv_xor2_cpl_min | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 6 | 100 % | 0 | match | 3.7 |
-| abutment array (all pairs, flipped rows, mirrored, beside sg13g2_inv_1) | | | | | | | 0 | | 3.5 |
+| cell | size (um) | area (um^2) | transistors | um^2/T (kit) | signal pins on Metal1 | width under own Metal2 | DRC markers | LVS |
+|---|---|---|---|---|---|---|---|---|
+| orv_fa_14t_le | 8.16 x 3.78 | 30.84 | 14 | 2.20 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_14t_min | 8.16 x 3.78 | 30.84 | 14 | 2.20 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_cmos_le | 16.80 x 3.78 | 63.50 | 40 | 1.59 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_cmos_min | 16.80 x 3.78 | 63.50 | 40 | 1.59 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_cpl_le | 19.68 x 3.78 | 74.39 | 32 | 2.32 (1.45 sg13g2_xor2_1) | 0 of 10 | 100 % | 0 | match |
+| orv_fa_cpl_min | 19.68 x 3.78 | 74.39 | 32 | 2.32 (1.45 sg13g2_xor2_1) | 0 of 10 | 100 % | 0 | match |
+| orv_fa_mirror_le | 14.88 x 3.78 | 56.25 | 28 | 2.01 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_mirror_min | 12.48 x 3.78 | 47.17 | 28 | 1.68 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_serf_le | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_serf_min | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_tg_le | 13.44 x 3.78 | 50.80 | 24 | 2.12 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_fa_tg_min | 13.44 x 3.78 | 50.80 | 24 | 2.12 (1.45 sg13g2_xor2_1) | 0 of 5 | 100 % | 0 | match |
+| orv_mux2_cmos_le | 5.28 x 3.78 | 19.96 | 12 | 1.66 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match |
+| orv_mux2_cmos_min | 5.28 x 3.78 | 19.96 | 12 | 1.66 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match |
+| orv_mux2_cpl_le | 6.72 x 3.78 | 25.40 | 10 | 2.54 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match |
+| orv_mux2_cpl_min | 6.72 x 3.78 | 25.40 | 10 | 2.54 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match |
+| orv_mux2_dpl_le | 6.72 x 3.78 | 25.40 | 12 | 2.12 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match |
+| orv_mux2_dpl_min | 6.72 x 3.78 | 25.40 | 12 | 2.12 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match |
+| orv_mux2i_cmos_le | 4.32 x 3.78 | 16.33 | 10 | 1.63 (1.51 sg13g2_mux2_1) | 0 of 4 | 94 % | 0 | match |
+| orv_mux2i_cmos_min | 4.32 x 3.78 | 16.33 | 10 | 1.63 (1.51 sg13g2_mux2_1) | 0 of 4 | 94 % | 0 | match |
+| orv_mux2i_tg_le | 4.32 x 3.78 | 16.33 | 8 | 2.04 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match |
+| orv_mux2i_tg_min | 4.32 x 3.78 | 16.33 | 8 | 2.04 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match |
+| orv_xor2_cmos_le | 5.76 x 3.78 | 21.77 | 12 | 1.81 (1.45 sg13g2_xor2_1) | 0 of 3 | 100 % | 0 | match |
+| orv_xor2_cmos_min | 5.76 x 3.78 | 21.77 | 12 | 1.81 (1.45 sg13g2_xor2_1) | 0 of 3 | 100 % | 0 | match |
+| orv_xor2_cpl_le | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 6 | 100 % | 0 | match |
+| orv_xor2_cpl_min | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 6 | 100 % | 0 | match |
+| abutment array (all pairs, flipped rows, mirrored, beside sg13g2_inv_1) | | | | | | | 0 | |
 
 26 of 26 slices clean in DRC and LVS.
 
