@@ -593,6 +593,13 @@ SPEC_SRC   := tests/cases/spec.txt tests/spec.tcl Makefile block/constraint.sdc 
 $(R)/spec/values.res: $(SPEC_SRC) $(SPEC_READS)
 	@tclsh tests/run.tcl $(R) spec values -- tclsh tests/spec.tcl tests/cases/spec.txt $(B)
 
+# --- the counts behind the rows of deliverables not built yet -----------------
+# (tests/targets.tcl) on rows naming what this run builds (tests/cases/built.txt)
+BUILT_READS := tests/cases/built.txt tests/built.tcl tests/targets.tcl tests/cases/fa_map.v $(VIEWS) $(CELLS:%=$(B)/datasheets/%.md) \
+               $(BLOCKCHECKS:%=$(R)/%.res) $(B)/bench/orv_xor2_cmos_min/tt_1.20.res $(ORFS_RES)/6_final.v
+$(R)/built/counts.res: $(BUILT_READS)
+	@tclsh tests/run.tcl $(R) built counts -- tclsh tests/built.tcl tests/cases/built.txt $(B)/tests/built.txt
+
 # --- every tracked file in a documented folder -----------------------------------
 $(B)/tests/tracked.txt: FORCE
 	@mkdir -p $(@D) && git ls-files > $@.tmp && mv $@.tmp $@
@@ -622,7 +629,7 @@ $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
 # --- the gate: everything `make` builds, every check, every planted fault ---------
 CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(GATEREPORTS:%=reports/same-%) $(CELLS:%=truth/%) views/slice-template $(ROWCELLS:%=pinaccess/%) \
           $(VIEWCHECKS) $(BLOCKCHECKS) $(GCDCHECKS) $(KITCHECKS) $(BADCASES:%=badinput/%) tracked/files $(LEAKCELLS:%=leak/%) $(LEAKOURS:%=leaklib/%) \
-          $(RCACHECKS) spec/values $(FAULT_ITEMS)
+          $(RCACHECKS) spec/values built/counts $(FAULT_ITEMS)
 # -k: one broken step must not hide the others; the summary counts a check
 # without a result as failed and sets the exit status.  `times` in the shell
 # that ran the gate: the CPU time of every process it started.
@@ -638,7 +645,7 @@ test:
 
 gate: cells $(B)/reports/signoff.md $(GATEREPORTS:%=$(R)/reports/same-%.res) $(R)/tracked/files.res $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
       $(VIEWCHECKS:%=$(R)/%.res) $(ROWCELLS:%=$(R)/pinaccess/%.res) $(B)/reports/block.md $(GCDCHECKS:%=$(R)/%.res) $(KITCHECKS:%=$(R)/%.res) $(BADCASES:%=$(R)/badinput/%.res) \
-      $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res
+      $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res $(R)/built/counts.res
 
 AFTERCHECKS := release/allow $(AFTER_ITEMS)
 aftergate: $(AFTERCHECKS:%=$(R)/%.res)

@@ -30,3 +30,9 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export TNS_END_PERCENT = 100
+
+# the detailed router takes the access points that the global-route step's
+# pin_access stored in the database, instead of computing them a second
+# time (OpenROAD detailed_route -no_pin_access: the same routes); the rest
+# are ORFS's own arguments of the step
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 -drc_report_iter_step 5

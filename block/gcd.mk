@@ -37,3 +37,9 @@ endif
 export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.88
 export TNS_END_PERCENT  = 100
+
+# the detailed router takes the access points that the global-route step's
+# pin_access stored in the database, instead of computing them a second
+# time (OpenROAD detailed_route -no_pin_access: the same routes); the rest
+# are ORFS's own arguments of the step
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 -drc_report_iter_step 5

@@ -127,49 +127,39 @@ switch -- $kind {
         set t [regsub {\-period \S+} $t {-period 1.0}]
         set what "clock period 1 ns"
     }
-    tgtmet - tgtunreach {
-        # (tgtunreach ARG: the row made unreachable)
-        set out_rows {}; set seen 0
-        foreach l [split $t \n] {
-            if {[string trim $l] ne "" && [string index [string trim $l] 0] ne "#"} {
-                set far [expr {[lindex $l 2] eq "<=" ? 1e300 : -1e300}]
-                if {$kind eq "tgtunreach" && [lindex $l 0] eq $arg} { set far [expr {-$far}]; set seen 1 }
-                set l [lreplace $l 3 3 $far]
-            }
-            lappend out_rows $l
-        }
-        if {$kind eq "tgtunreach" && !$seen} { puts stderr "orvane: no target row $arg in $src"; exit 1 }
-        set t [join $out_rows \n]
-        set what [expr {$kind eq "tgtmet" ? "every bound trivially met" : "bounds trivially met, $arg unreachable"}]
-    }
-    tgtedge {
-        # ARG {ROW past|inside}: every other bound trivially met, ROW's bound
-        # set at this run's value of it (inside: met with no margin) or just
-        # past it (by 1e-6 of the value and 1e-9: unmet by a hair)
+    tgtmet - tgtunreach - tgtedge {
+        # every bound trivially met but ROW's (tgtunreach ARG ROW: made
+        # unreachable; tgtedge ARG {ROW past|inside}: set at this run's value
+        # of ROW, inside: met with no margin, past: unmet by a hair, 1e-6 of
+        # the value and 1e-9)
         lassign $arg row side
-        if {$side ni {past inside}} { puts stderr "orvane: tgtedge side '$side' is not past or inside"; exit 1 }
-        set ev $out.eval
-        exec tclsh [file join [file dirname [file normalize [info script]]] targets.tcl] $src $ev
-        set fh [open $ev]; set evs [split [string trim [read $fh]] \n]; close $fh
-        set m ""
-        foreach r $evs { if {[lindex $r 0] eq $row} { set m [lindex $r 2]; set st [lindex $r 1] } }
-        if {$m eq "" || ![string is double -strict $m]} { puts stderr "orvane: target $row has no value this run ($m)"; exit 1 }
-        set out_rows {}
+        if {$kind eq "tgtedge"} {
+            if {$side ni {past inside}} { puts stderr "orvane: tgtedge side '$side' is not past or inside"; exit 1 }
+            exec tclsh [file join [file dirname [file normalize [info script]]] targets.tcl] $src $out.eval
+            set fh [open $out.eval]; set evs [split [string trim [read $fh]] \n]; close $fh
+            set m [lindex [lsearch -inline -index 0 $evs $row] 2]
+            if {![string is double -strict $m]} { puts stderr "orvane: target $row has no value this run ($m)"; exit 1 }
+        }
+        set out_rows {}; set what ""
         foreach l [split $t \n] {
             if {[string trim $l] ne "" && [string index [string trim $l] 0] ne "#"} {
                 set up [expr {[lindex $l 2] eq "<="}]
-                if {[lindex $l 0] eq $row} {
-                    set step [expr {abs($m) * 1e-6 + 1e-9}]
-                    set b [expr {$side eq "inside" ? $m : ($up ? $m - $step : $m + $step)}]
-                    set l [lreplace $l 3 3 [format %.17g $b]]
-                    set what "bounds trivially met, $row ([lindex $l 2]) bound [format %.17g $b] $side its value $m"
-                } else {
-                    set l [lreplace $l 3 3 [expr {$up ? 1e300 : -1e300}]]
+                set b [expr {$up ? 1e300 : -1e300}]
+                if {$kind ne "tgtmet" && [lindex $l 0] eq $row} {
+                    if {$kind eq "tgtunreach"} {
+                        set b [expr {-$b}]; set what "bounds trivially met, $row unreachable"
+                    } else {
+                        set step [expr {abs($m) * 1e-6 + 1e-9}]
+                        set b [format %.17g [expr {$side eq "inside" ? $m : ($up ? $m - $step : $m + $step)}]]
+                        set what "bounds trivially met, $row ([lindex $l 2]) bound $b $side its value $m"
+                    }
                 }
+                set l [lreplace $l 3 3 $b]
             }
             lappend out_rows $l
         }
-        if {![info exists what]} { puts stderr "orvane: no target row $row in $src"; exit 1 }
+        if {$kind ne "tgtmet" && $what eq ""} { puts stderr "orvane: no target row $row in $src"; exit 1 }
+        if {$kind eq "tgtmet"} { set what "every bound trivially met" }
         set t [join $out_rows \n]
     }
     netadd {

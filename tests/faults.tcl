@@ -3,7 +3,7 @@
 # build/faults/, then run the check meant for it, expecting it to fail.
 set fh [open [lindex $argv 0]]; set lines [split [read $fh] \n]; close $fh
 set drc {}; set lvs {}; set after {}
-# the files the spec faults damage: a copy of each, {file made-by}
+# the files the spec and built faults damage: a copy of each, {file made-by}
 set specsrc {
     lib-tt   {$(B)/views/orvane_$(LIBNAME_tt).lib $(B)/views/orvane_$(LIBNAME_tt).lib}
     deck-ss  {$(B)/char/orv_xor2_cmos_min/ss.char.run/circpt.0.cir $(B)/char/orv_xor2_cmos_min/ss.char}
@@ -12,12 +12,16 @@ set specsrc {
     lef      {$(B)/views/orvane.lef $(B)/views/orvane.lef}
     netlist  {$(B)/netlist/orv_xor2_cmos_min.spice $(B)/netlist/orv_xor2_cmos_min.spice}
     make     {Makefile Makefile}
+    res-sim  {$(R)/block/sim.res $(R)/block/sim.res}
+    bench-xor {$(B)/bench/orv_xor2_cmos_min/tt_1.20.res $(B)/bench/orv_xor2_cmos_min/tt_1.20.res}
+    techmap  {tests/cases/fa_map.v tests/cases/fa_map.v}
+    routed   {$(ORFS_RES)/6_final.v $(ORFS_RES)/6_final.v}
 }
 puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
     # a kit cell copied under a project name; a bad-input case that is not bad
@@ -114,9 +118,10 @@ foreach line $lines {
     # (bump), its text replaced by VALUE (respell), or VALUE is appended as
     # a line (append, no REGEX).  Caught only when that row and no other
     # fails (--planted); RULE `pass` marks a control, the same value spelled
-    # otherwise, which must pass.
+    # otherwise, which must pass.  The same kinds for the built check
+    # (tests/built.tcl): CELL the row of tests/cases/built.txt.
     if {$kind in {bump respell append}} {
-        if {$check ne "spec"} { puts stderr "orvane: $kind is a fault of the spec check, not $check"; exit 1 }
+        if {$check ni {spec built}} { puts stderr "orvane: $kind is a fault of the spec or built check, not $check"; exit 1 }
         set key [lindex $args 0]
         if {![dict exists $specsrc $key]} { puts stderr "orvane: spec fault source '$key' is none of [dict keys $specsrc]"; exit 1 }
         lassign [dict get $specsrc $key] src made
@@ -124,13 +129,18 @@ foreach line $lines {
         set dmg "\$(B)/faults/$name[file extension $src]"
         puts "$dmg: $made tests/damage.tcl"
         puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@ '[string map {$ $$} [lrange $args 1 end]]'"
-        set res "\$(R)/fault-spec/$name.res"
-        puts "$res: $dmg \$(SPEC_SRC) \$(SPEC_READS)"
-        set chk "tclsh tests/spec.tcl tests/cases/spec.txt \$(B)"
-        if {$rule eq "pass"} {
-            puts "\t@tclsh tests/run.tcl \$(R) fault-spec $name -- $chk $src=$dmg"
+        set res "\$(R)/fault-$check/$name.res"
+        if {$check eq "spec"} {
+            puts "$res: $dmg \$(SPEC_SRC) \$(SPEC_READS)"
+            set chk "tclsh tests/spec.tcl tests/cases/spec.txt \$(B)"
         } else {
-            puts "\t@tclsh tests/run.tcl \$(R) fault-spec $name --expect-fail -- $chk --planted $cell $src=$dmg"
+            puts "$res: $dmg \$(BUILT_READS)"
+            set chk "tclsh tests/built.tcl tests/cases/built.txt \$(B)/faults/$name.eval"
+        }
+        if {$rule eq "pass"} {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name -- $chk $src=$dmg"
+        } else {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail -- $chk --planted $cell $src=$dmg"
         }
         lappend lvs $res
         continue

@@ -382,7 +382,13 @@ our XOR2 instances swapped in the CDL. `make` runs `kit` too, and
 `block/gcdreport.tcl` writes `reports/gcd.md`: the cells ABC took from us
 (after synthesis and after repair) against the kit cells it takes for the
 same functions alone, and both runs' area, utilisation, wire length, typ
-power, slack and router CPU time.
+power, slack and the detailed router's iterations (the router's CPU time
+goes to the build log, as every time). Both blocks route with the access
+points the global-route step's pin access stored: the detailed router does
+not compute them again (`DETAILED_ROUTE_ARGS` with `-no_pin_access` in
+`block/config.mk` and `block/gcd.mk`; on the accumulator the same routes,
+wire and vias as with a second pin access, which took 200 of the
+detailed route's 209 CPU-seconds).
 
 ## The gate
 
@@ -428,6 +434,11 @@ yet met:` is empty only when every row is, and `make release` refuses while
 one is open. The names these rows expect (the cell names, the result
 folders `build/results/acc-*` and `build/acc/*/energy.res`, the techmap
 `dist/techmap/orvane_fa.v`) are the ones the work that builds them uses.
+The counts themselves are checked on rows of each kind that name what this
+run does build (`tests/cases/built.txt`, `tests/built.tcl`): each must count
+0, and in a damaged copy one item made missing (a cell gone from a Liberty,
+a block check failed, a result key renamed, the techmap's cell type changed,
+a cell of the routed netlist renamed) must make that row alone count 1.
 
 ### The gate's budget
 
@@ -440,7 +451,16 @@ point) and its analyses; `tests/cpu.tcl` sums them into
 `build/results/gate.work`, and the row `gate-sims` holds the sum to its
 budget. The count is what this run simulated: a gate on a build that is up
 to date simulates less than one from a clean clone, which CI runs.
-BUDGETTEXT
+The budget, 6 500 000 rows, comes from a gate from a clean clone on two
+cores (`taskset -c 0,1 bash .ci/run`): it simulated 6 094 976 rows
+(30 766 analyses in 665 runs; the count is the same on every machine) in
+WALLMIN minutes of wall time, 78 % of its CPU in ngspice. The rest of
+the gate (drawing, extraction, DRC and LVS, the two routed blocks, pin
+access) does not grow with the count, so a gate at the budget takes at most
+WALLMIN x 6 500 000 / 6 094 976 = SCALED minutes: within the 60 the
+specification (CI) allows. A change that simulates more finds the time
+elsewhere first; until it does, the row stands in the list of figures not
+yet met.
 
 ### The specification's values
 

@@ -31,16 +31,12 @@ Our cells in the `ours` run (after ABC; in the routed netlist, after repair):
 | router DRC violations | 0 | 0 |
 | total power (typ 1.20 V 25 C) | 1.514 mW | 1.601 mW |
 | worst setup slack | 0.142 ns | 0.217 ns |
-| global route (with its pin access), CPU / wall | 177 s / 177 s | 138 s / 138 s |
-| detailed route, CPU / wall | 502 s / 503 s | 389 s / 389 s |
 | detailed-route iterations (violations after the first) | 21 (395) | 5 (299) |
-| flow CPU time (all steps) | 702 s | 546 s |
-| flow wall time (synthesis to GDS) | 738 s | 582 s |
 
 Checks of the `ours` run (the gate's block/gcd-*):
 
 | check | verdict |
 |---|---|
-| router violations | router: 0 DRC violations, 10197 um of wire (0 s) |
-| kit DRC of the merged GDS | kit DRC (no density): 0 markers on gcd (44 s) |
-| kit LVS of the merged GDS | kit LVS (deep): all 41 circuits match (14 s) |
+| router violations | router: 0 DRC violations, 10197 um of wire |
+| kit DRC of the merged GDS | kit DRC (no density): 0 markers on gcd |
+| kit LVS of the merged GDS | kit LVS (deep): all 41 circuits match |

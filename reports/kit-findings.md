@@ -108,14 +108,14 @@ netgen: 83 clean; the two LVS tools disagree on 1 cell(s): sg13g2_antennanp.
 
 One DRC run (as above) over one array: per kit cell K a row K K K(MY) K S1 K S2 ... K (itself,
 its mirror image on both sides, each of our slices on both sides) and a stack K / K(MX) / K
-(flipped, sharing VDD, then VSS): 4116 abutting pairs (kit 84 slices 22). A marker belongs to the pair
+(flipped, sharing VDD, then VSS): 4788 abutting pairs (kit 84 slices 26). A marker belongs to the pair
 whose shared edge is nearest; one inside a cell, away from every shared edge, is that cell's own.
 
 | pair | DRC markers by rule |
 |---|---|
 | sg13g2_fill_1(MX) / sg13g2_fill_1 on VSS | **1** (pSD.k x1) |
 
-4115 of 4116 pairs without a marker.
+4787 of 4788 pairs without a marker.
 
 ## 3. LEF against GDS
 

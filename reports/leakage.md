@@ -58,8 +58,7 @@ whole grid; *at* columns: the law's error at the operating points of a cell's of
 | ff_100 | pmos | 1 | 1.561 | 0.0390 | 0.210 | 0.364 | 3.50 | 3.5 % | -13.2 % | 46 % | +0.0 % | -0.9 % | +0.1 % | +0.5 % | +4.3 % | +1.1 % | -61.9 % |
 | ff_100 | pmos | 1.12 | 1.554 | 0.0390 | 0.209 | 0.363 | 3.46 | 3.4 % | -13.0 % | 46 % | -0.0 % | -0.9 % | +0.1 % | +0.5 % | +4.2 % | +1.0 % | -61.7 % |
 
-VT = kT/q = 32.16 mV at 100 C. The fit's ngspice run and
-least squares take 3.1 / 2.8 / 2.8 s (tt / ss / ff).
+VT = kT/q = 32.16 mV at 100 C.
 
 ### Eqs. (4) and (6) with these parameters (tt_100, two equal devices)
 
@@ -469,33 +468,29 @@ against the three solutions.
 
 ## 7. tt 25 C: ngspice against the Liberty's leakage_power
 
-dist/lib/orvane_typ_1p20V_25C.lib against this run's DC operating points at tt 25 C, per vector: VDD x the VDD pin's current
-(what the characterizer measures, views/char.tcl) against the Liberty's value (pW, 3 digits). Must
-agree within 5 % (the gate's tests/leaklib.tcl). *inputs' part*: the share of the total that the inputs at VDD feed, which a
-leakage_power of the VDD pin leaves out.
+build/views/orvane_typ_1p20V_25C.lib against this run's DC operating points at tt 25 C, per vector: VDD x the total (the VDD pin's
+current and the inputs' held at VDD, what the characterizer measures, views/char.tcl) against the Liberty's value
+(pW, 3 digits). Must agree within 5 % (the gate's tests/leaklib.tcl). *inputs' part*: the share of the total that the
+inputs at VDD feed.
 
 | cell | 000 | 001 | 010 | 011 | 100 | 101 | 110 | 111 | largest deviation | within 5 % | inputs' part |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| orv_mux2_cmos_le | 79.1 / 79.1 | 113 / 113 | 76.2 / 76.2 | 74 / 74.0 | 89.8 / 89.8 | 86.9 / 86.9 | 110 / 110 | 71.1 / 71.1 | 0.16 % | yes | 0 .. 38 % |
-| orv_mux2_cmos_min | 14.9 / 14.9 | 15.2 / 15.2 | 16.6 / 16.6 | 12.7 / 12.7 | 12.8 / 12.8 | 14.4 / 14.4 | 11.8 / 11.8 | 9.36 / 9.36 | 0.34 % | yes | 0 .. 33 % |
-| orv_mux2_cpl_le | 36.9 / 36.9 | 47.5 / 47.5 | 47.5 / 47.5 | 36.9 / 36.9 | 36.9 / 36.9 | 47.5 / 47.5 | 47.5 / 47.5 | 36.9 / 36.9 | 0.10 % | yes | 27 .. 34 % |
-| orv_mux2_cpl_min | 11.3 / 11.3 | 14.8 / 14.8 | 14.8 / 14.8 | 11.3 / 11.3 | 11.3 / 11.3 | 14.8 / 14.8 | 14.8 / 14.8 | 11.3 / 11.3 | 0.15 % | yes | 10 .. 24 % |
-| orv_mux2_dpl_le | 29.4 / 29.4 | 29.4 / 29.4 | 29.4 / 29.4 | 29.4 / 29.4 | 29.4 / 29.4 | 29.4 / 29.4 | 29.4 / 29.4 | 29.4 / 29.4 | 0.05 % | yes | 51 .. 81 % |
-| orv_mux2_dpl_min | 6.8 / 6.80 | 6.8 / 6.80 | 6.8 / 6.80 | 6.8 / 6.80 | 6.8 / 6.80 | 6.8 / 6.80 | 6.8 / 6.80 | 6.8 / 6.80 | 0.07 % | yes | 35 .. 69 % |
-| orv_mux2i_cmos_le | 55 / 55.0 | 104 / 104 | 52.1 / 52.1 | 64.8 / 64.8 | 65.7 / 65.7 | 62.9 / 62.9 | 101 / 101 | 61.9 / 61.9 | 0.16 % | yes | 0 .. 42 % |
-| orv_mux2i_cmos_min | 11.4 / 11.4 | 10.7 / 10.7 | 13 / 13.0 | 8.25 / 8.25 | 9.26 / 9.26 | 10.9 / 10.9 | 7.39 / 7.39 | 4.91 / 4.91 | 0.29 % | yes | 0 .. 49 % |
-| orv_mux2i_tg_le | 32.7 / 32.7 | 29.7 / 29.7 | 32.2 / 32.2 | 29.2 / 29.2 | 29.4 / 29.4 | 29.3 / 29.3 | 40 / 40.0 | 39.9 / 39.9 | 0.13 % | yes | 0 .. 69 % |
-| orv_mux2i_tg_min | 10.2 / 10.2 | 6.87 / 6.87 | 10.1 / 10.1 | 6.77 / 6.77 | 6.8 / 6.80 | 6.79 / 6.79 | 4.65 / 4.65 | 4.63 / 4.63 | 0.28 % | yes | 0 .. 67 % |
-| sg13g2_mux2_1 (kit's Liberty) | 201 / 223.461 | 195 / 242.777 | 197 / 220.225 | 166 / 235.824 | 194 / 254.996 | 190 / 251.755 | 187 / 274.316 | 159 / 267.359 | 40.62 % | (not ours) | 0 .. 36 % |
+| orv_mux2_cmos_le | 79.1 / 79.1 | 127 / 127 | 89.3 / 89.3 | 101 / 101 | 93.9 / 93.9 | 104 / 104 | 141 / 141 | 115 / 115 | 0.39 % | yes | 0 .. 38 % |
+| orv_mux2_cmos_min | 14.9 / 14.9 | 16.4 / 16.4 | 17.7 / 17.7 | 15 / 15.0 | 14 / 14.0 | 16.7 / 16.7 | 15.4 / 15.4 | 14.1 / 14.1 | 0.26 % | yes | 0 .. 33 % |
+| orv_mux2_cpl_le | 50.5 / 50.5 | 71.6 / 71.6 | 71.6 / 71.6 | 50.5 / 50.5 | 50.5 / 50.5 | 71.6 / 71.6 | 71.6 / 71.6 | 50.5 / 50.5 | 0.06 % | yes | 27 .. 34 % |
+| orv_mux2_cpl_min | 12.6 / 12.6 | 19.6 / 19.6 | 19.6 / 19.6 | 12.6 / 12.6 | 12.6 / 12.6 | 19.6 / 19.6 | 19.6 / 19.6 | 12.6 / 12.6 | 0.11 % | yes | 10 .. 24 % |
+| orv_mux2_dpl_le | 59.5 / 59.5 | 156 / 156 | 156 / 156 | 59.5 / 59.5 | 59.5 / 59.5 | 156 / 156 | 156 / 156 | 59.5 / 59.5 | 0.24 % | yes | 51 .. 81 % |
+| orv_mux2_dpl_min | 10.4 / 10.4 | 22 / 22.0 | 22 / 22.0 | 10.4 / 10.4 | 10.4 / 10.4 | 22 / 22.0 | 22 / 22.0 | 10.4 / 10.4 | 0.09 % | yes | 35 .. 69 % |
+| orv_mux2i_cmos_le | 55 / 55.0 | 117 / 117 | 65.3 / 65.3 | 91.4 / 91.4 | 69.9 / 69.9 | 80.1 / 80.1 | 132 / 132 | 106 / 106 | 0.24 % | yes | 0 .. 42 % |
+| orv_mux2i_cmos_min | 11.4 / 11.4 | 11.9 / 11.9 | 14.2 / 14.2 | 10.6 / 10.6 | 10.5 / 10.5 | 13.2 / 13.2 | 11 / 11.0 | 9.62 / 9.62 | 0.46 % | yes | 0 .. 49 % |
+| orv_mux2i_tg_le | 32.7 / 32.7 | 93.8 / 93.8 | 81 / 81.0 | 45.3 / 45.3 | 47.6 / 47.6 | 95.9 / 95.9 | 109 / 109 | 60.1 / 60.1 | 0.34 % | yes | 0 .. 69 % |
+| orv_mux2i_tg_min | 10.2 / 10.2 | 14.8 / 14.8 | 16.1 / 16.1 | 9.07 / 9.07 | 9.29 / 9.29 | 15.2 / 15.2 | 13.9 / 13.9 | 8.13 / 8.13 | 0.33 % | yes | 0 .. 67 % |
+| sg13g2_mux2_1 (kit's Liberty) | 201 / 223.461 | 219 / 242.777 | 197 / 220.225 | 215 / 235.824 | 234 / 254.996 | 230 / 251.755 | 252 / 274.316 | 248 / 267.359 | 10.54 % | (not ours) | 0 .. 36 % |
 
-Each entry: ngspice / Liberty (pW). Largest deviation over our cells: 0.34 %.
+Each entry: ngspice / Liberty (pW). Largest deviation over our cells: 0.46 %.
 The kit's cell is compared with the kit's own Liberty, characterized elsewhere (its netlist, its tool):
 not a check of ours.
 
-Against our VDD pin the kit's values deviate up to 41 %; against our total (the inputs'
-part included) up to 11 %: the kit's leakage_power is nearer the whole cell's standby power than its supply pin's.
+Against our total (the inputs' part included) the kit's values deviate up to 11 %; against
+our VDD pin alone up to 41 %: the kit's leakage_power, like ours, is the whole cell's standby power, not its supply pin's.
 
-## 8. Cost
-
-ngspice operating points of 11 cells at 4 conditions: 23.1 s (wall, one core);
-the model on them at 3 conditions: 0.78 s; the fits: 8.7 s.

@@ -11,8 +11,8 @@ extracted EDP ranking at tt 1.20 V (the full-adder table of reports/logic-styles
 
 | class | macro | slice | EDP rank at tt 1.20 V | avg EDP (fJ*ns) | avg energy (fJ) | worst delay (ps) | passed over |
 |---|---|---|---|---|---|---|---|
-| complementary CMOS | orv_rca8_mirror_min | orv_fa_mirror_min | 2 of 9 | 7.983 | 15.67 | 645 | none |
-| pass-transistor | orv_rca8_tg_min | orv_fa_tg_min | 4 of 9 | 15.143 | 28.48 | 773 | none |
+| complementary CMOS | orv_rca8_mirror_min | orv_fa_mirror_min | 2 of 11 | 7.983 | 15.67 | 645 | none |
+| pass-transistor | orv_rca8_tg_min | orv_fa_tg_min | 5 of 11 | 15.143 | 28.48 | 773 | orv_fa_14t_le: no load range in its Liberty (max_capacitance = min_capacitance): it cannot drive the next slice's carry and a register |
 
 The ranking it was chosen from (average EDP at tt 1.20 V, lowest first; class `cmos`:
 complementary CMOS, `pass`: pass-transistor, `-`: a kit composition, not a candidate):
@@ -22,12 +22,16 @@ complementary CMOS, `pass`: pass-transistor, `-`: a kit composition, not a candi
 | 1 | kit_fa_xor2_mux2 | 7.133 | - | single |
 | 2 | orv_fa_mirror_min | 7.983 | cmos | single |
 | 3 | orv_fa_mirror_le | 11.716 | cmos | single |
-| 4 | orv_fa_tg_min | 15.143 | pass | single |
-| 5 | orv_fa_tg_le | 18.199 | pass | single |
-| 6 | orv_fa_cmos_le | 23.613 | cmos | single |
-| 7 | orv_fa_cmos_min | 25.098 | cmos | single |
-| 8 | orv_fa_cpl_le | 37.307 | pass | dual |
-| 9 | orv_fa_cpl_min | 43.925 | pass | dual |
+| 4 | orv_fa_14t_le | 11.918 | pass | single |
+| 5 | orv_fa_tg_min | 15.143 | pass | single |
+| 6 | orv_fa_tg_le | 18.199 | pass | single |
+| 7 | orv_fa_14t_min | 19.328 | pass | single |
+| 8 | orv_fa_cmos_le | 23.613 | cmos | single |
+| 9 | orv_fa_cmos_min | 25.098 | cmos | single |
+| 10 | orv_fa_cpl_le | 37.307 | pass | dual |
+| 11 | orv_fa_cpl_min | 43.925 | pass | dual |
+| 12 | orv_fa_serf_le | 2.706 | pass | single |
+| 13 | orv_fa_serf_min | 2.578 | pass | single |
 
 Kit compositions rank beside our cells but have no slice to tile: kit_fa_xor2_mux2 (rank 1).
 
