@@ -551,7 +551,6 @@ $(R)/views/slice-template.res: $(B)/docs/slice-template.md docs/slice-template.m
 # never writes them, it compares those whose inputs it rebuilds (the
 # sign-off, the block, every datasheet) with the committed copy, read as
 # committed (not a prerequisite, whose rule would copy over it first)
-REPORTS     := signoff logic-styles rca8 leakage pin-access gcd block kit-findings
 GATEREPORTS := signoff block
 reports/%.md: $(B)/reports/%.md
 	@cmp -s $< $@ || { cp $< $@ && echo "orvane: wrote $@"; }; touch $@

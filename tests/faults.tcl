@@ -4,7 +4,7 @@
 set fh [open [lindex $argv 0]]; set lines [split [read $fh] \n]; close $fh
 set drc {}; set lvs {}; set after {}
 # the files the spec and built faults damage: a copy of each, {file made-by}
-set specsrc {
+set copysrc {
     lib-tt   {$(B)/views/orvane_$(LIBNAME_tt).lib $(B)/views/orvane_$(LIBNAME_tt).lib}
     deck-ss  {$(B)/char/orv_xor2_cmos_min/ss.char.run/circpt.0.cir $(B)/char/orv_xor2_cmos_min/ss.char}
     sdc-acc  {$(ORFS_RES)/6_final.sdc $(ORFS_RES)/6_final.sdc}
@@ -123,8 +123,8 @@ foreach line $lines {
     if {$kind in {bump respell append}} {
         if {$check ni {spec built}} { puts stderr "orvane: $kind is a fault of the spec or built check, not $check"; exit 1 }
         set key [lindex $args 0]
-        if {![dict exists $specsrc $key]} { puts stderr "orvane: spec fault source '$key' is none of [dict keys $specsrc]"; exit 1 }
-        lassign [dict get $specsrc $key] src made
+        if {![dict exists $copysrc $key]} { puts stderr "orvane: fault source '$key' is none of [dict keys $copysrc]"; exit 1 }
+        lassign [dict get $copysrc $key] src made
         set name ${cell}__$kind[incr nspec($cell,$kind)]
         set dmg "\$(B)/faults/$name[file extension $src]"
         puts "$dmg: $made tests/damage.tcl"

@@ -451,16 +451,17 @@ point) and its analyses; `tests/cpu.tcl` sums them into
 `build/results/gate.work`, and the row `gate-sims` holds the sum to its
 budget. The count is what this run simulated: a gate on a build that is up
 to date simulates less than one from a clean clone, which CI runs.
-The budget, 6 500 000 rows, comes from a gate from a clean clone on two
-cores (`taskset -c 0,1 bash .ci/run`): it simulated 6 094 976 rows
-(30 766 analyses in 665 runs; the count is the same on every machine) in
-WALLMIN minutes of wall time, 78 % of its CPU in ngspice. The rest of
-the gate (drawing, extraction, DRC and LVS, the two routed blocks, pin
-access) does not grow with the count, so a gate at the budget takes at most
-WALLMIN x 6 500 000 / 6 094 976 = SCALED minutes: within the 60 the
-specification (CI) allows. A change that simulates more finds the time
-elsewhere first; until it does, the row stands in the list of figures not
-yet met.
+
+The budget, 7 000 000 rows, comes from a gate from a clean clone on two
+cores (`taskset -c 0,1 bash .ci/run`, the machine otherwise idle): it
+simulated 6 094 976 rows (30 766 analyses in 665 ngspice runs; the count is
+the same on every machine) and took 50.5 minutes (`.ci/run` whole; the gate
+99.9 CPU-minutes, 71 % of them in ngspice). The rest of the gate (drawing,
+extraction, DRC and LVS, the two routed blocks, pin access) does not grow
+with the count, so a gate at the budget takes at most 50.5 x 7 000 000 /
+6 094 976 = 58.0 minutes: within the 60 the specification (CI) allows. A
+change that simulates more finds the time elsewhere first; until it does,
+the row stands in the list of figures not yet met.
 
 ### The specification's values
 
