@@ -599,6 +599,10 @@ BUILT_READS := tests/cases/built.txt tests/built.tcl tests/targets.tcl tests/cas
 $(R)/built/counts.res: $(BUILT_READS)
 	@tclsh tests/run.tcl $(R) built counts -- tclsh tests/built.tcl tests/cases/built.txt $(B)/tests/built.txt
 
+# the gate's work count: orv::ledger against the points ngspice writes
+$(R)/ledger/count.res: tests/ledger.tcl bench/lib.tcl
+	@tclsh tests/run.tcl $(R) ledger count -- tclsh tests/ledger.tcl bench/lib.tcl $(B)/tests/ledger
+
 # --- every tracked file in a documented folder -----------------------------------
 $(B)/tests/tracked.txt: FORCE
 	@mkdir -p $(@D) && git ls-files > $@.tmp && mv $@.tmp $@
@@ -628,7 +632,7 @@ $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
 # --- the gate: everything `make` builds, every check, every planted fault ---------
 CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(GATEREPORTS:%=reports/same-%) $(CELLS:%=truth/%) views/slice-template $(ROWCELLS:%=pinaccess/%) \
           $(VIEWCHECKS) $(BLOCKCHECKS) $(GCDCHECKS) $(KITCHECKS) $(BADCASES:%=badinput/%) tracked/files $(LEAKCELLS:%=leak/%) $(LEAKOURS:%=leaklib/%) \
-          $(RCACHECKS) spec/values built/counts $(FAULT_ITEMS)
+          $(RCACHECKS) spec/values built/counts ledger/count $(FAULT_ITEMS)
 # -k: one broken step must not hide the others; the summary counts a check
 # without a result as failed and sets the exit status.  `times` in the shell
 # that ran the gate: the CPU time of every process it started.
@@ -644,7 +648,7 @@ test:
 
 gate: cells $(B)/reports/signoff.md $(GATEREPORTS:%=$(R)/reports/same-%.res) $(R)/tracked/files.res $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
       $(VIEWCHECKS:%=$(R)/%.res) $(ROWCELLS:%=$(R)/pinaccess/%.res) $(B)/reports/block.md $(GCDCHECKS:%=$(R)/%.res) $(KITCHECKS:%=$(R)/%.res) $(BADCASES:%=$(R)/badinput/%.res) \
-      $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res $(R)/built/counts.res
+      $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res $(R)/built/counts.res $(R)/ledger/count.res
 
 AFTERCHECKS := release/allow $(AFTER_ITEMS)
 aftergate: $(AFTERCHECKS:%=$(R)/%.res)

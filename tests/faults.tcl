@@ -16,12 +16,13 @@ set copysrc {
     bench-xor {$(B)/bench/orv_xor2_cmos_min/tt_1.20.res $(B)/bench/orv_xor2_cmos_min/tt_1.20.res}
     techmap  {tests/cases/fa_map.v tests/cases/fa_map.v}
     routed   {$(ORFS_RES)/6_final.v $(ORFS_RES)/6_final.v}
+    lib      {bench/lib.tcl bench/lib.tcl}
 }
 puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built ledger}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
     # a kit cell copied under a project name; a bad-input case that is not bad
@@ -119,9 +120,10 @@ foreach line $lines {
     # a line (append, no REGEX).  Caught only when that row and no other
     # fails (--planted); RULE `pass` marks a control, the same value spelled
     # otherwise, which must pass.  The same kinds for the built check
-    # (tests/built.tcl): CELL the row of tests/cases/built.txt.
+    # (tests/built.tcl: CELL the row of tests/cases/built.txt) and for the
+    # ledger check (tests/ledger.tcl on a damaged copy of bench/lib.tcl).
     if {$kind in {bump respell append}} {
-        if {$check ni {spec built}} { puts stderr "orvane: $kind is a fault of the spec or built check, not $check"; exit 1 }
+        if {$check ni {spec built ledger}} { puts stderr "orvane: $kind is a fault of the spec, built or ledger check, not $check"; exit 1 }
         set key [lindex $args 0]
         if {![dict exists $copysrc $key]} { puts stderr "orvane: fault source '$key' is none of [dict keys $copysrc]"; exit 1 }
         lassign [dict get $copysrc $key] src made
@@ -130,6 +132,12 @@ foreach line $lines {
         puts "$dmg: $made tests/damage.tcl"
         puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell $src \$@ '[string map {$ $$} [lrange $args 1 end]]'"
         set res "\$(R)/fault-$check/$name.res"
+        if {$check eq "ledger"} {
+            puts "$res: $dmg tests/ledger.tcl"
+            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail -- tclsh tests/ledger.tcl $dmg \$(B)/faults/$name.run --planted"
+            lappend lvs $res
+            continue
+        }
         if {$check eq "spec"} {
             puts "$res: $dmg \$(SPEC_SRC) \$(SPEC_READS)"
             set chk "tclsh tests/spec.tcl tests/cases/spec.txt \$(B)"

@@ -451,6 +451,11 @@ point) and its analyses; `tests/cpu.tcl` sums them into
 `build/results/gate.work`, and the row `gate-sims` holds the sum to its
 budget. The count is what this run simulated: a gate on a build that is up
 to date simulates less than one from a clean clone, which CI runs.
+`tests/ledger.tcl` (`ledger/count`) holds the counter to what ngspice writes:
+an operating point and a transient of an RC through `orv::ngspice`, whose
+ledger line must be the transient's written points plus one; in copies of
+the counter, one row too few, one too many and a log line no longer found
+are each caught.
 
 The budget, 7 000 000 rows, comes from a gate from a clean clone on two
 cores (`taskset -c 0,1 bash .ci/run`, the machine otherwise idle): it
