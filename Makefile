@@ -347,7 +347,8 @@ LEAKCELLS := $(filter orv_mux2%,$(CELLS)) sg13g2_mux2_1
 LEAKSIM   := tt_100 ss_100 ff_100 tt_25
 LEAKMOD   := tt_100 ss_100 ff_100
 LEAKSRC   := bench/leaklib.tcl bench/lib.tcl cells/functions.tcl
-LEAKLIB   := $(firstword $(wildcard $(B)/views/orvane_typ_1p20V_25C.lib) dist/lib/orvane_typ_1p20V_25C.lib)
+# this run's typical Liberty (the gate holds it equal to the committed one)
+LEAKLIB   := $(B)/views/orvane_$(LIBNAME_tt).lib
 
 # build/leak/fit/COND.fit
 $(B)/leak/fit/%.fit: $(LEAKCELLS:%=$(B)/pex/%.spice) bench/leakfit.tcl $(LEAKSRC)
