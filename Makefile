@@ -83,6 +83,12 @@ $(B)/lvs/%.spice: $(B)/layout/%.gds signoff/extract.tcl
 $(R)/lvs/%.res: $(B)/lvs/%.spice $(B)/netlist/%.spice signoff/lvs.tcl
 	@tclsh tests/run.tcl $(R) lvs $* -- tclsh signoff/lvs.tcl $* $(B)/lvs/$*.spice $(B)/netlist/$*.spice $(B)/lvs/$*.rpt
 
+# the drawn row cells (recipes with `face row`): the kit's KLayout LVS too,
+# each cell compared as a circuit of its own (signoff/celllvs.py)
+DRAWN := $(foreach c,$(CELLS),$(if $(shell grep -l '^face row' cells/$(call style,$(c))/recipe.tcl 2>/dev/null),$(c)))
+$(R)/klvs/%.res: $(B)/layout/%.gds $(B)/netlist/%.spice signoff/celllvs.py
+	@mkdir -p $(B)/klvs && tclsh tests/run.tcl $(R) klvs $* -- $(PYTHON) signoff/celllvs.py $(B)/klvs/$*.tsv $(B)/layout/$*.gds=$(B)/netlist/$*.spice
+
 $(R)/drc/abutment.res: $(CELLS:%=$(B)/layout/%.gds) signoff/drc.py
 	@echo "orvane: kit DRC (run_drc.py --no_density) over $(words $(CELLS)) slices and the abutment array"
 	@$(PYTHON) signoff/drc.py --out $(B)/drc --name library --results $(R) --abut $(CELLS:%=$(B)/layout/%.gds)
@@ -91,7 +97,7 @@ $(R)/drc/abutment.res: $(CELLS:%=$(B)/layout/%.gds) signoff/drc.py
 $(B)/signoff/rowcell/%.dict: $(B)/layout/%.gds $(B)/netlist/%.spice signoff/rowcell.tcl
 	@tclsh signoff/rowcell.tcl $(B)/layout/$*.geo $(B)/netlist/$*.spice $@
 
-$(B)/reports/signoff.md: $(R)/drc/abutment.res $(CELLS:%=$(R)/lvs/%.res) $(CELLS:%=$(B)/signoff/rowcell/%.dict) signoff/report.tcl
+$(B)/reports/signoff.md: $(R)/drc/abutment.res $(CELLS:%=$(R)/lvs/%.res) $(DRAWN:%=$(R)/klvs/%.res) $(CELLS:%=$(B)/signoff/rowcell/%.dict) signoff/report.tcl
 	@mkdir -p $(@D) && tclsh signoff/report.tcl $(B) $(CELLS) > $@.tmp && mv $@.tmp $@
 
 signoff: reports/signoff.md
@@ -628,10 +634,10 @@ release:
 # --- planted faults (tests/cases/faults.txt) --------------------------------------
 $(B)/faults.mk: tests/cases/faults.txt tests/faults.tcl
 	@mkdir -p $(@D) && tclsh tests/faults.tcl $< > $@.tmp && mv $@.tmp $@
--include $(B)/faults.mk
+include $(B)/faults.mk
 
 # --- the gate: everything `make` builds, every check, every planted fault ---------
-CHECKS := $(CELLS:%=lvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(GATEREPORTS:%=reports/same-%) $(CELLS:%=truth/%) views/slice-template $(ROWCELLS:%=pinaccess/%) \
+CHECKS := $(CELLS:%=lvs/%) $(DRAWN:%=klvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(GATEREPORTS:%=reports/same-%) $(CELLS:%=truth/%) views/slice-template $(ROWCELLS:%=pinaccess/%) \
           $(VIEWCHECKS) $(BLOCKCHECKS) $(GCDCHECKS) $(KITCHECKS) $(BADCASES:%=badinput/%) tracked/files $(LEAKCELLS:%=leak/%) $(LEAKOURS:%=leaklib/%) \
           $(RCACHECKS) spec/values built/counts ledger/count $(FAULT_ITEMS)
 # -k: one broken step must not hide the others; the summary counts a check
@@ -647,7 +653,7 @@ test:
 	@tclsh tests/targets.tcl tests/cases/targets.txt $(R)/targets.txt
 	@tclsh tests/summary.tcl $(R) $(R)/targets.txt $(R)/gate.work $(CHECKS) $(AFTERCHECKS)
 
-gate: cells $(B)/reports/signoff.md $(GATEREPORTS:%=$(R)/reports/same-%.res) $(R)/tracked/files.res $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
+gate: cells $(B)/reports/signoff.md $(DRAWN:%=$(R)/klvs/%.res) $(GATEREPORTS:%=$(R)/reports/same-%.res) $(R)/tracked/files.res $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
       $(VIEWCHECKS:%=$(R)/%.res) $(ROWCELLS:%=$(R)/pinaccess/%.res) $(B)/reports/block.md $(GCDCHECKS:%=$(R)/%.res) $(KITCHECKS:%=$(R)/%.res) $(BADCASES:%=$(R)/badinput/%.res) \
       $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res $(R)/built/counts.res $(R)/ledger/count.res
 

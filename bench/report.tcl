@@ -43,6 +43,22 @@ proc info_of {build cell} {
     }
     return [list $area $nt]
 }
+# how the cell's layout came about: drawn (a row cell's recipe), generated
+# (a slice), or the kit's
+proc layout_of {build cell} {
+    if {![string match orv_* $cell]} { return kit }
+    set g [slurp [file join $build layout $cell.geo]]
+    expr {[dict exists $g face] && [dict get $g face] eq "row" ? "drawn" : "generated"}
+}
+# a drawn cell's figures from the frozen report of the slices: {area wd ad ae aedp wedp}
+set sliced [dict create]
+set sf [file join $root reports slices logic-styles.md]
+if {[file exists $sf]} {
+    foreach line [split [slurp $sf] \n] {
+        set f [lmap x [split [string trim $line |] |] {string trim $x}]
+        if {[llength $f] == 12 && [string match orv_* [lindex $f 2]]} { dict set sliced [lindex $f 2] [lrange $f 6 11] }
+    }
+}
 proc style_of {cell} {
     if {[regexp {^orv_[a-z0-9]+_([a-z0-9]+)_(min|le)$} $cell -> s z]} { return [list $s $z] }
     return [list [expr {[dict exists $orv::KIT $cell parts] ? "kit cells" : "kit"}] -]
@@ -56,6 +72,8 @@ puts "wired as a buffer; each output drives [string map {{ } { }} "2 (gates) or 
 puts "inter-cell net carries the extracted load of a typical wire."
 set wf [file join $build bench wire.tcl]
 if {[file exists $wf]} { source $wf; puts "That wire is $wire_um um of Metal2 (three median gate-slice widths) = $wire_ff fF, extracted by the same Magic deck." }
+puts "The layout column says how each cell was laid out: *drawn* (a row cell painted from its recipe,"
+puts "gen/row.tcl), *generated* (a slice placed and routed by the generator) or the kit's."
 puts "Every ordered pair of input vectors is applied (12 for two inputs, 56 for three); delay is"
 puts "the 50 % delay from the last input that changes to each output that changes (dual-rail cells:"
 puts "both rails); energy is drawn from the cell's own supply and through its input pins over the"
@@ -93,8 +111,8 @@ foreach f [dict keys $orv::F] {
     puts "## [dict get $orv::F $f title] ([string toupper $f])\n"
     puts "At tt, 25 C, 1.20 V; ranked by average energy (rank by average EDP beside it); a cell whose bench fails (an output"
     puts "that does not switch or settles on the wrong side) is listed last, unranked, its averages over the edges that did switch.\n"
-    puts "| rank E | rank EDP | cell | style | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| rank E | rank EDP | cell | style | layout | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set i 0
     foreach row $byE {
         incr i
@@ -102,11 +120,23 @@ foreach f [dict keys $orv::F] {
         set j [expr {[lsearch -index 0 $byEDP $c] + 1}]
         set ri $i
         if {$j == 0} { set ri -; set j - }
-        puts "| $ri | $j | $c | $st | $sz | $nt | [format %.2f $area] | [ps $wd] | [ps $ad] | [fj $ae] | [edp $aedp] | [edp $wedp] |"
+        puts "| $ri | $j | $c | $st | [layout_of $build $c] | $sz | $nt | [format %.2f $area] | [ps $wd] | [ps $ad] | [fj $ae] | [edp $aedp] | [edp $wedp] |"
+    }
+    # the drawn cells beside their figures as generated slices
+    set was [lmap row $byE { expr {[layout_of $build [lindex $row 0]] eq "drawn" && [dict exists $sliced [lindex $row 0]] ? $row : [continue]} }]
+    if {[llength $was]} {
+        puts "\nThe drawn cells beside their figures as generated slices (reports/slices/logic-styles.md), slice -> drawn:\n"
+        puts "| cell | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |"
+        puts "|---|---|---|---|---|---|---|"
+        foreach row $was {
+            lassign $row c st sz nt area wd ad ae aedp wedp
+            set now [list [format %.2f $area] [ps $wd] [ps $ad] [fj $ae] [edp $aedp] [edp $wedp]]
+            puts "| $c | [join [lmap o [dict get $sliced $c] n $now {string cat $o " -> " $n}] { | }] |"
+        }
     }
     puts "\nWorst delay (ps) / average energy (fJ) per corner (tt 25 C, ss 125 C):\n"
-    puts "| cell | [join [lmap cv $corners {string cat [lindex $cv 0] " " [lindex $cv 1] " V"}] { | }] |"
-    puts "|---|[string repeat ---| [llength $corners]]"
+    puts "| cell | layout | [join [lmap cv $corners {string cat [lindex $cv 0] " " [lindex $cv 1] " V"}] { | }] |"
+    puts "|---|---|[string repeat ---| [llength $corners]]"
     foreach row $byE {
         set c [lindex $row 0]
         set cols {}
@@ -118,7 +148,7 @@ foreach f [dict keys $orv::F] {
                 lappend failrows [list $c "[lindex $cv 0] [lindex $cv 1] V" [dict get $r functional] [llength [dict get $r swing_fails]] [lindex [concat [dict get $r fails] [dict get $r swing_fails]] 0]]
             }
         }
-        puts "| $c | [join $cols { | }] |"
+        puts "| $c | [layout_of $build $c] | [join $cols { | }] |"
     }
     set best [lindex $byE 0 0]; set bestedp [lindex $byEDP 0 0]
     puts "\nLowest energy: **$best**; lowest EDP: **$bestedp**[expr {$broken eq "" ? "" : " (of the cells that work)"}].\n"
@@ -129,9 +159,9 @@ puts "from a rail, or when an output is logically wrong (any corner, ss 1.08 V t
 if {$failrows eq ""} {
     puts "No cell lost full swing or failed at any of the six corners."
 } else {
-    puts "| cell | corner | functional | swing violations | first finding |"
-    puts "|---|---|---|---|---|"
-    foreach fr $failrows { lassign $fr c cv fn ns first; puts "| $c | $cv | [expr {$fn ? "yes" : "**no**"}] | $ns | $first |" }
+    puts "| cell | layout | corner | functional | swing violations | first finding |"
+    puts "|---|---|---|---|---|---|"
+    foreach fr $failrows { lassign $fr c cv fn ns first; puts "| $c | [layout_of $build $c] | $cv | [expr {$fn ? "yes" : "**no**"}] | $ns | $first |" }
 }
 # per flagged cell (and every cell that states its levels): each output's
 # settled level per vector at each corner, the worst of the vector's visits
@@ -248,8 +278,8 @@ puts "not cross VDD/2); in brackets the rank of its slower output among all dela
 set adders [lmap c [concat $cells $kits] {expr {[orv::function_of $c] eq "fa" ? $c : [continue]}}]
 foreach cv {{tt 1.20} {ss 1.08}} {
     puts "At [lindex $cv 0] [lindex $cv 1] V:\n"
-    puts "| cell | delays | median (ps) | 90 % (ps) | largest (ps) | [join [dict keys $tailtr] { | }] |"
-    puts "|---|---|---|---|---|[string repeat ---| [dict size $tailtr]]"
+    puts "| cell | layout | delays | median (ps) | 90 % (ps) | largest (ps) | [join [dict keys $tailtr] { | }] |"
+    puts "|---|---|---|---|---|---|[string repeat ---| [dict size $tailtr]]"
     foreach c $adders {
         set r [res $build $c {*}$cv]
         if {$r eq ""} continue
@@ -280,7 +310,7 @@ foreach cv {{tt 1.20} {ss 1.08}} {
             set rank [expr {$worst eq "fail" ? "fail" : [lsearch -real -exact $srt $worst] + 1}]
             lappend cols "[join $parts { / }] ([expr {$rank eq "fail" ? "-" : $rank}])"
         }
-        puts "| $c | $n[expr {$nfail ? " + $nfail fail" : ""}] | [ps $med] | [ps $p90] | [ps [lindex $srt 0]] | [join $cols { | }] |"
+        puts "| $c | [layout_of $build $c] | $n[expr {$nfail ? " + $nfail fail" : ""}] | [ps $med] | [ps $p90] | [ps [lindex $srt 0]] | [join $cols { | }] |"
     }
     puts ""
 }
@@ -301,8 +331,8 @@ foreach c $adders {
 }
 if {$cinrows ne ""} {
     puts "Reference inverter input capacitance: [format %.3f [expr {[dict get [lindex $cinrows 0 1] cinv] * 1e15}]] fF.\n"
-    puts "| cell | load 1x: avg (min / max) | load 4x | load 8x | 8x over 1x |"
-    puts "|---|---|---|---|---|"
+    puts "| cell | layout | load 1x: avg (min / max) | load 4x | load 8x | 8x over 1x |"
+    puts "|---|---|---|---|---|---|"
     foreach cr $cinrows {
         lassign $cr c r
         set cols {}; set avgs {}
@@ -312,7 +342,7 @@ if {$cinrows ne ""} {
             lappend avgs $a
             lappend cols [format "%.2f (%+.1f%% / %+.1f%%)" $a [expr {100.0 * ([tcl::mathfunc::min {*}$cs] / $a - 1)}] [expr {100.0 * ([tcl::mathfunc::max {*}$cs] / $a - 1)}]]
         }
-        puts "| $c | [join $cols { | }] | [format %.2f [expr {[lindex $avgs 2] / [lindex $avgs 0]}]] |"
+        puts "| $c | [layout_of $build $c] | [join $cols { | }] | [format %.2f [expr {[lindex $avgs 2] / [lindex $avgs 0]}]] |"
     }
 }
 file mkdir [file join $build reports]

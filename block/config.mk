@@ -21,7 +21,11 @@ export DONT_USE_CELLS += orv_*
 # a small core: the platform's ring and straps need ~100 um
 export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.50
+# cells at 0.55 of the core where they stand: at 0.50 the router leaves one
+# Metal2 short beside a full-adder slice's Metal2 pin (placements shift with
+# every cell's width; 0.45 and 0.55 route clean, 0.55 the same with 2 and
+# 8 router threads)
+export PLACE_DENSITY = 0.55
 # one free site beside every cell: the full adders' carry runs reach their
 # cell edges (made to meet by abutment in a ripple stack), so no other
 # cell may touch them in a placed block

@@ -13,7 +13,6 @@ namespace eval orv {
 }
 source [file join $orv::root tech slice.tcl]
 
-proc orv::t {key} { variable T; dict get $T $key }
 proc orv::die {msg} { return -code error -errorcode ORVANE "orvane: $msg" }
 
 # Snap to the 5 nm grid; all geometry passes through here.
@@ -248,11 +247,16 @@ proc orv::diffcol {plan r c} {
 source [file join $orv::root gen route.tcl]
 source [file join $orv::root gen shapes.tcl]
 source [file join $orv::root gen magic.tcl]
+source [file join $orv::root gen row.tcl]
 
 # Whole pipeline up to shapes (pure Tcl).
 proc orv::build {cell netlist recipe sizing} {
     set nl [orv::read_netlist $netlist $cell]
     set rc [orv::load_recipe $recipe $sizing]
+    if {[dict exists $rc face]} {
+        if {[dict get $rc face] ne "row"} { orv::die "$cell: recipe face '[dict get $rc face]' is not row" }
+        return [orv::rowcell $cell $netlist $recipe $sizing]
+    }
     set plan [orv::plan $nl $rc]
     set rt [orv::route $plan]
     return [orv::shapes $plan $rt]

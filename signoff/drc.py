@@ -5,7 +5,7 @@
 Every slice is placed apart (10 um) in one top cell; with --abut the same
 GDS also holds the abutment array (every slice beside every other slice and
 itself, in rows flipped to share rails, with its mirror image and beside the
-kit's sg13g2_inv_1).  One run of run_drc.py --no_density (main and extra
+kit's sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_dfrbpq_1 on both sides).  One run of run_drc.py --no_density (main and extra
 rules) costs about what one small cell costs, so this is the cheap way to
 sign off the whole library.  Markers are given to the slice (or the array)
 whose area they fall in.  Results: DIR/NAME.tsv (item, rule, count) and
@@ -120,22 +120,28 @@ def main():
     if a.abut:
         kit = db.Layout()
         kit.read(KIT_GDS)
-        inv = kit.cell("sg13g2_inv_1")
-        invc = lay.create_cell("sg13g2_inv_1")
-        invc.copy_tree(inv)
+        # the kit's cells a row cell meets: an inverter, the XOR2 it stands
+        # in for, a flip-flop (the largest neighbour of a datapath row)
+        kits = {}
+        for k in ("sg13g2_inv_1", "sg13g2_xor2_1", "sg13g2_dfrbpq_1"):
+            kc = lay.create_cell(k)
+            kc.copy_tree(kit.cell(k))
+            kits[k] = kc
+        invc = kits["sg13g2_inv_1"]
         cells = [lay.cell(n) for n in names]
         H = frame(lay, cells[0]).height()
         y0 = 20.0
         rows = []
         seq = euler_sequence(len(cells))
         # row 0: every ordered pair, upright; row 1: the same, flipped (MX) to
-        # share VDD; row 2: upright, shares VSS with row 1: each slice beside
-        # its mirror image (MY) and beside the kit inverter on both sides
+        # share VDD; row 2: upright, shares VSS with row 1: each cell beside
+        # its mirror image (MY) and beside each of the kit cells on both sides
         rows.append([(invc, False)] + [(cells[i], False) for i in seq] + [(invc, False)])
         rows.append([(invc, False)] + [(cells[i], False) for i in reversed(seq)] + [(invc, False)])
         r2 = [(invc, False)]
         for c in cells:
-            r2 += [(c, False), (c, True), (invc, False)]
+            r2 += [(c, False), (c, True), (invc, False), (c, False), (kits["sg13g2_xor2_1"], False),
+                   (c, False), (kits["sg13g2_dfrbpq_1"], False), (c, False), (invc, False)]
         rows.append(r2)
         width = 0.0
         for ri, row in enumerate(rows):

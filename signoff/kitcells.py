@@ -225,6 +225,28 @@ def array(a, lay, cells):
         sum(sum(v.values()) for v in counts.values()), len(counts), len(edges)))
 
 
+def lvs_status(path):
+    """The LVS database at path and its circuits' status by lower-case name:
+    (status, circuit pair)."""
+    l2n = db.LayoutVsSchematic()
+    l2n.read(path)
+    status = {}
+    for cp in l2n.xref().each_circuit_pair():
+        c = cp.first() or cp.second()
+        status[c.name.lower()] = (str(cp.status()), cp)
+    return l2n, status
+
+
+def bad_nets(l2n, cp):
+    """The first nets of a circuit pair that do not match (layout/schematic)."""
+    bad = []
+    for np in l2n.xref().each_net_pair(cp):
+        if str(np.status()) != "Match":
+            na, nb = np.first(), np.second()
+            bad.append("%s/%s" % (na.expanded_name() if na else "-", nb.expanded_name() if nb else "-"))
+    return ", ".join(bad[:4]) or "-"
+
+
 def lvs(a, lay, cells):
     cdl = open(a.cdl).read() if os.path.exists(a.cdl) else sys.exit("orvane: no CDL %s" % a.cdl)
     ports = {m.group(1): m.group(2).split() for m in re.finditer(r"^\.SUBCKT\s+(\S+)[ \t]*(.*)$", cdl, re.M | re.I)}
@@ -267,12 +289,7 @@ def lvs(a, lay, cells):
     dbs = [os.path.join(run, f) for f in os.listdir(run) if f.endswith(".lvsdb")]
     if not dbs:
         sys.exit("orvane: run_lvs.py wrote no LVS database (see %s)" % os.path.join(a.dir, "lvs.log"))
-    l2n = db.LayoutVsSchematic()
-    l2n.read(dbs[0])
-    status = {}
-    for cp in l2n.xref().each_circuit_pair():
-        c = cp.first() or cp.second()
-        status[c.name.lower()] = (str(cp.status()), cp)
+    l2n, status = lvs_status(dbs[0])
     rows = []
     for n in cells:
         if n not in ports:
@@ -290,12 +307,7 @@ def lvs(a, lay, cells):
         elif st[0] == "Match":
             rows.append([n, "match", "%d/%d devices" % (ldev, sdev)])
         else:
-            bad = []
-            for np in l2n.xref().each_net_pair(st[1]):
-                if str(np.status()) != "Match":
-                    na, nb = np.first(), np.second()
-                    bad.append("%s/%s" % (na.expanded_name() if na else "-", nb.expanded_name() if nb else "-"))
-            rows.append([n, "no match", "%s; nets %s (%d/%d devices)" % (st[0], ", ".join(bad[:4]) or "-", ldev, sdev)])
+            rows.append([n, "no match", "%s; nets %s (%d/%d devices)" % (st[0], bad_nets(l2n, st[1]), ldev, sdev)])
     topst = status.get(top.name.lower(), ("missing",))[0]
     write_tsv(a.out, rows)
     ok = sum(1 for r in rows if r[1] == "match")

@@ -12,6 +12,9 @@ namespace eval orv {
         dict set T $key $value
         lappend Tdoc [list $key $value $why]
     }
+    proc t {key} { variable T; dict get $T $key }
+    # a value computed from others, to the nm (no float noise in the docs)
+    proc calc {e} { expr {round([uplevel 1 [list expr $e]] * 1000) / 1000.0} }
 }
 
 # --- frame: shared with sg13g2_stdcell rows ------------------------------
@@ -67,3 +70,37 @@ orv::param pad_h       0.29  "M1 pad under Via1 along the wire (0.19 + 2 x V1.c1
 orv::param m2_w        0.20  "M2.a"
 orv::param m2_end      0.145 "M2 end beyond a via centre (0.095 + M2.c1 0.05)"
 orv::param m2_end_short 0.19 "M2 end of a one-column run, so it meets M2.d 0.144 um2"
+
+# --- row face: cells drawn by hand as row cells (gen/row.tcl) -----------------
+# The frame above (height, rails, ties, NWell) is shared; inside it a row cell
+# packs its devices at the rules' pitches and routes on Metal1 and poly only,
+# so the block's router passes over it on Metal2.  Rows are named y levels.
+orv::param r_m1b       0.18  "M1.b Metal1 space"
+orv::param r_m1e       0.22  "M1.e Metal1 space where one shape is wider than 0.30 over a parallel run above 1.0 (the rails)"
+orv::param r_gatb      0.18  "Gat.b GatPoly space"
+orv::param r_gatd      0.07  "Gat.d GatPoly space to Activ"
+orv::param r_cnte      0.14  "Cnt.e Cont on GatPoly space to Activ"
+orv::param r_cntf      0.11  "Cnt.f Cont on Activ space to GatPoly"
+orv::param r_cntb      0.18  "Cnt.b Cont space"
+orv::param r_actb      0.21  "Act.b Activ space"
+orv::param r_m1c1      0.05  "M1.c1 Metal1 end cap over a Cont"
+orv::param r_n_max     0.48  "widest NMOS finger of a row cell (wider: fingers)"
+orv::param r_p_max     0.72  "widest PMOS finger of a row cell (wider: fingers)"
+orv::param r_cg        [orv::calc {[orv::t cont]/2 + [orv::t r_cntf] + [orv::t l_gate]/2}] "diffusion contact to gate centre: Cnt.a/2 + Cnt.f + half a gate (contacted pitch 0.51)"
+orv::param r_cg_bone   [orv::calc {[orv::t act_cont] + [orv::t r_gatd] + [orv::t l_gate]/2}] "the same beside a contact whose Activ (0.30) reaches past the gate's channel, along the gate's end cap: act_cont + Gat.d + half a gate"
+orv::param r_gg        [orv::calc {[orv::t r_gatb] + [orv::t l_gate]}] "gate to gate across a diffusion without a contact: Gat.b + a gate (uncontacted pitch 0.31)"
+orv::param r_brk       [orv::calc {[orv::t act_cont] + [orv::t r_actb]/2}] "diffusion contact to an empty gate column (a diffusion break): act_cont + Act.b/2"
+orv::param r_edge      [orv::calc {[orv::t act_cont] + [orv::t r_actb]/2}] "cell edge to the first and last diffusion column: act_cont + Act.b/2, so the cell abuts itself"
+orv::param r_m1_edge   [orv::calc {[orv::t r_m1b]/2}] "Metal1 (but the rails) to the left and right cell edge: M1.b/2"
+orv::param r_pin_h     0.21  "height of a pin bar: it holds the platform's Via1 Metal1 pad (0.29 x 0.21) anywhere along it"
+orv::param r_cpitch    [orv::calc {[orv::t cont] + [orv::t r_cntb]}] "diffusion contacts stacked in one column: Cnt.a + Cnt.b"
+orv::param r_n_top     1.00  "top of every NMOS channel of a row cell; its band reaches down to 0.52 (nd - act_cont)"
+orv::param r_nd        [orv::calc {[orv::t r_n_top] - [orv::t r_n_max] + [orv::t act_cont]}] "row nd: NMOS diffusion contacts (the widest finger's lowest contact)"
+orv::param r_ng        [orv::calc {[orv::t r_n_top] + [orv::t r_cnte] + [orv::t cont]/2}] "row ng: gate contacts next to the NMOS band (Cnt.e)"
+orv::param r_ch        [orv::calc {[orv::t r_ng] + 0.46}] "row ch: channel row for pins; 0.46 over ng keeps Gat.b between a gate pad on ng and one on ch of gates 0.395 apart, and M1.b between a contact's end cap on ng and a pin bar"
+orv::param r_pz        [orv::calc {[orv::t r_ng] + 0.48}] "row pz: poly jogs; 0.48 over ng keeps Gat.b from a gate pad on ng, and Gat.b + Gat.c below the PMOS band"
+orv::param r_pg        [orv::calc {[orv::t r_ch] + [orv::t r_pin_h]/2 + [orv::t r_m1b] + [orv::t m1_w]/2}] "row pg: gate contacts next to the PMOS band; a wire there keeps M1.b from a pin bar on ch"
+orv::param r_pd        [orv::calc {[orv::t r_pg] + [orv::t m1_w]/2 + [orv::t r_m1b] + [orv::t m1_cend]}] "row pd: PMOS diffusion contacts (more up the column at r_cpitch); a contact's end cap keeps M1.b from a wire on pg"
+orv::param r_p_bot     [orv::calc {[orv::t r_pd] - [orv::t act_cont]}] "bottom of every PMOS channel of a row cell (NWell enclosure 0.31 and pSD 0.30 are met below it)"
+orv::param r_tp        [orv::calc {[orv::t r_p_bot] + [orv::t r_p_max] + [orv::t r_cnte] + [orv::t cont]/2}] "row tp: gate contacts above the PMOS band (Cnt.e); a pin bar there keeps M1.e from the VDD rail"
+orv::param r_psd_y0    1.76  "pSD lower edge of a row cell, as in the kit's rows, so a row cell and a kit cell share one pSD edge"

@@ -32,6 +32,8 @@
 #   lefobs    CELL's first signal pin enclosed by an OBS on its own layer
 #             (the bounding box of its port's shapes on that layer, grown
 #             by 0.1 um): a pin no router can reach
+#   rowgap    ARG {COL DELTA}: in a copy of a drawn row cell's recipe, the
+#             gap before column COL moved by DELTA 5 nm steps
 #   issuenum  a line citing a bound's source by a tracker number appended
 #             to a copy of a tracked text file (tests/tracked.tcl's
 #             issue-number)
@@ -51,6 +53,15 @@
 lassign $argv kind cell src out arg
 set fh [open $src]; set t [read $fh]; close $fh
 switch -- $kind {
+    rowgap {
+        lassign $arg col delta
+        if {![regexp -indices {\ngap \{([^\}]*)\}} $t -> gi]} { puts stderr "orvane: no gap in $src"; exit 1 }
+        set g [string range $t {*}$gi]
+        if {![dict exists $g $col]} { puts stderr "orvane: $src has no gap for column $col"; exit 1 }
+        dict set g $col [expr {[dict get $g $col] + $delta}]
+        set t [string replace $t {*}$gi $g]
+        set what "gap before column $col of $cell moved by $delta steps"
+    }
     libhalve {
         set at [string first "cell ($cell)" $t]
         set g [string first "cell_rise (" $t [string first "timing ()" $t $at]]

@@ -22,7 +22,7 @@ puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built ledger}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built ledger rowgen klvs}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
     # a kit cell copied under a project name; a bad-input case that is not bad
@@ -76,6 +76,26 @@ foreach line $lines {
                 puts "\t@$run tclsh tests/rca8check.tcl \$(RCA_NGATE) \$(B)/faults/$name.tt_1.20.res"
             }
             default { puts stderr "orvane: check $check does not take a tilegap fault"; exit 1 }
+        }
+        lappend lvs $res
+        continue
+    }
+    # a drawn row cell's recipe (gen/row.tcl) with the gap before column COL
+    # moved by DELTA 5 nm steps (args {COL DELTA}): the generator must refuse
+    # it naming RULE; RULE `pass` marks a control it must draw
+    if {$kind eq "rowgap"} {
+        if {$check ne "rowgen"} { puts stderr "orvane: rowgap is a fault of the rowgen check, not $check"; exit 1 }
+        if {![regexp {^orv_(.+)_([a-z0-9]+)$} $cell -> fs sz] || ![file exists cells/$fs/recipe.tcl]} { puts stderr "orvane: rowgap: no recipe for $cell"; exit 1 }
+        set name ${cell}__rowgap_[join $args _]
+        set dmg "\$(B)/faults/$name.tcl"
+        puts "$dmg: cells/$fs/recipe.tcl tests/damage.tcl"
+        puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl rowgap $cell cells/$fs/recipe.tcl \$@ '$args'"
+        set res "\$(R)/fault-rowgen/$name.res"
+        puts "$res: $dmg \$(B)/netlist/$cell.spice tests/rowgen.tcl \$(GENSRC)"
+        if {$rule eq "pass"} {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-rowgen $name -- tclsh tests/rowgen.tcl $cell \$(B)/netlist/$cell.spice $dmg -"
+        } else {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-rowgen $name --expect-fail -- tclsh tests/rowgen.tcl $cell \$(B)/netlist/$cell.spice $dmg $rule"
         }
         lappend lvs $res
         continue
@@ -227,9 +247,17 @@ foreach line $lines {
             }
             lefcheck { puts "\t@$run \$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS)" }
             pinaccess {
-                # the damaged cell alone (its 28 placements)
+                # the damaged cell alone (its 28 placements); RULE a pin: caught
+                # only when the check names that pin and no other (a PASS line
+                # follows the checker's FAIL otherwise)
                 puts "$res: views/pinaccess.tcl"
-                puts "\t@rm -rf \$(B)/faults/$name.pa && mkdir -p \$(B)/faults/$name.pa && ORV_LEF=$dmg ORV_OUT=\$(B)/faults/$name.pa ORV_CELLS=$cell $run openroad -no_splash -exit views/pinaccess.tcl"
+                set penv "ORV_LEF=$dmg ORV_OUT=\$(B)/faults/$name.pa ORV_CELLS=$cell"
+                set pa "$penv openroad -no_splash -exit views/pinaccess.tcl"
+                if {$rule eq "-"} {
+                    puts "\t@rm -rf \$(B)/faults/$name.pa && mkdir -p \$(B)/faults/$name.pa && $penv $run openroad -no_splash -exit views/pinaccess.tcl"
+                } else {
+                    puts "\t@rm -rf \$(B)/faults/$name.pa && mkdir -p \$(B)/faults/$name.pa && $run sh -c '$pa > \$(B)/faults/$name.pa/out 2>&1; grep \"^FAIL\" \$(B)/faults/$name.pa/out; grep \"^FAIL\" \$(B)/faults/$name.pa/out | tail -n 1 | grep -q \": $cell/$rule\$\$\" || echo \"PASS the check does not name $cell/$rule alone\"'"
+                }
             }
             datasheet { puts "\t@$run tclsh tests/datasheet.tcl $cell $dmg" }
             sta      { puts "\t@ORV_LIBS=\"$dmg\" ORV_NETLIST=\$(B)/tests/allcells.v $run sta -no_splash -exit tests/sta.tcl" }
@@ -293,6 +321,11 @@ foreach line $lines {
     }
     if {$check eq "drc"} {
         lappend drc "\$(B)/faults/$name.gds=$rule"
+    } elseif {$check eq "klvs"} {
+        # the kit's KLayout LVS of a drawn row cell (signoff/celllvs.py)
+        puts "\$(R)/fault-klvs/$name.res: \$(B)/faults/$name.gds \$(B)/netlist/$cell.spice signoff/celllvs.py"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-klvs $name --expect-fail -- \$(PYTHON) signoff/celllvs.py \$(B)/faults/$name.klvs.tsv \$(B)/faults/$name.gds=\$(B)/netlist/$cell.spice=$cell"
+        lappend lvs "\$(R)/fault-klvs/$name.res"
     } elseif {$check eq "truth"} {
         # re-extracted with parasitics and run through its truth table at tt 1.20 V
         puts "\$(R)/fault-truth/$name.res: \$(B)/faults/$name.gds \$(B)/views/orvane.v bench/truth.tcl \$(B)/bench/wire.tcl tests/truth.tcl"

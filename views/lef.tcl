@@ -1,8 +1,9 @@
 # tclsh views/lef.tcl BUILD OUT CELL...
 # The LEF view: one MACRO per slice, from the slice's drawn shapes (the
 # .geo the generator painted in Magic) and the frame of tech/slice.tcl.
-# A signal pin is its labelled Metal2 run (the generator keeps Metal3 free
-# above it); everything else drawn in Metal1-3 is OBS.  Antenna areas
+# A slice's signal pin is its labelled Metal2 run (the generator keeps
+# Metal3 free above it), a drawn row cell's all Metal1 of the net;
+# everything else drawn in Metal1-3 is OBS.  Antenna areas
 # from the schematic (gate W x L) and the extraction (drain/source area).
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen orv.tcl]
@@ -50,13 +51,15 @@ foreach cell $cells {
             }
             lappend L "    ANTENNAGATEAREA [format %.4f $a] ;"
         }
-        # the port: the labelled Metal2 run (other metal of the net is OBS)
+        # the port: a drawn row cell's pin is all Metal1 of its net (as the
+        # kit's cells); a slice's, its labelled Metal2 run (other metal of the
+        # net is OBS)
         set lab [lsearch -inline -index 0 -exact [dict get $geo labels] $p]
-        lassign $lab - - lx1 ly1 lx2 ly2
-        lappend L "    PORT" "      LAYER Metal2 ;"
-        foreach r [lsearch -all -inline -index 5 -exact [lsearch -all -inline -index 0 -exact [dict get $geo shapes] m2] $p] {
+        lassign $lab - ply lx1 ly1 lx2 ly2
+        lappend L "    PORT" "      LAYER [dict get $LAYER $ply] ;"
+        foreach r [lsearch -all -inline -index 5 -exact [lsearch -all -inline -index 0 -exact [dict get $geo shapes] $ply] $p] {
             lassign $r - x1 y1 x2 y2
-            if {$x1 > $lx2 || $x2 < $lx1 || $y1 > $ly2 || $y2 < $ly1} continue
+            if {$ply eq "m2" && ($x1 > $lx2 || $x2 < $lx1 || $y1 > $ly2 || $y2 < $ly1)} continue
             lappend L "        RECT [join [lrange $r 1 4] { }] ;"
             lappend pinshapes $r
         }

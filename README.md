@@ -3,7 +3,9 @@
 Logic-style cells on the IHP SG13G2 open PDK, drawn by our own generator and
 compared after real extraction: does complementary CMOS still beat
 pass-transistor styles at 1.2 V? Every cell is an xschem schematic, generated
-into a pitch-matched slice by a Magic Tcl generator, signed off with the kit's
+into a pitch-matched slice by a Magic Tcl generator or painted by it as a
+drawn row cell (Metal1 pins, no Metal2, at the kit's density; `docs/pipeline.md`,
+'Drawn row cells'), signed off with the kit's
 KLayout DRC and netgen LVS, simulated on its extracted netlist, delivered with
 LEF, Liberty, Verilog and a datasheet beside `sg13g2_stdcell`, and placed and
 routed in a block with OpenROAD.
@@ -54,7 +56,9 @@ leaves `git status` clean. `make test` writes only into `build/` and fails
 when the sign-off report, the block report or a datasheet differs from this
 run's. The other reports need runs only `make` affords: **run `make` and
 commit what it rewrites before committing a change to their inputs** (`git
-status` must be clean after it).
+status` must be clean after it). `reports/slices/` keeps, unchanged, the
+reports as they stood while every cell was a generated slice; the logic-style
+and gcd reports set a drawn cell's figures beside them.
 
 ## The specification's values
 

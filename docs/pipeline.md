@@ -18,10 +18,15 @@ cells/*.sch --xschem--> build/netlist --gen/ (Magic)--> build/layout (.mag .gds 
    symbols, one per sizing, named `orv_<function>_<style>_<min|le>.sch`, in
    `cells/<function>_<style>/`. Label every net; put the topology's source in a
    text note. A new function also needs its entry in `cells/functions.tcl`.
-2. Write `cells/<function>_<style>/recipe.tcl`: the stick diagram of the two
-   diffusion rows (`p {...}`, `n {...}`: diffusion net, gate net, diffusion
-   net, ..., `.` for nothing). A device repeated in a row is drawn as fingers.
-   Optional: `edge {C left Co right}` (carry on the reserved row), `swing {..}`
+2. Write `cells/<function>_<style>/recipe.tcl`. A cell is either a generated
+   slice, routed by the generator from its recipe as below, or a drawn row
+   cell: a recipe that starts with `face row` and draws its own gate
+   contacts, poly jogs, Metal1 and pin bars ('Drawn row cells' below; both
+   faces in `docs/slice-template.md`). Either way the recipe holds the stick
+   diagram of the two diffusion rows (`p {...}`, `n {...}`: diffusion net,
+   gate net, diffusion net, ..., `.` for nothing). A device repeated in a row
+   is drawn as fingers. Optional: `edge {C left Co right}` (a slice's carry
+   on the reserved row), `swing {..}`
    (internal nodes stated full swing), `le {p {..} n {..}}` (a different stick
    diagram for the logical-effort sizing), `levels {tt {S {hi lo} .. wrong
    {vector output ..}} ss {..}}` (under `min`/`le` where the sizings differ:
@@ -32,7 +37,8 @@ cells/*.sch --xschem--> build/netlist --gen/ (Magic)--> build/layout (.mag .gds 
    a cell that states wrong vectors is not characterized: its Liberty marks
    it `dont_use` with the reason, untimed, and the block leaves it out.
 3. `make test`. The generator refuses a recipe that does not match the
-   schematic (a missing device, a gate between the wrong nets) with the reason.
+   schematic (a missing device, a gate between the wrong nets), or a drawn
+   row cell that breaks a rule it checks, with the reason.
 
 Nothing else: the benches, the characterization, the views and the block take
 every cell found in `cells/`. A full adder of a new style also needs its class
@@ -49,45 +55,134 @@ connects the nets on a grid of columns x rows in Metal1 (vertical, short
 horizontal bars), Metal2 and Metal3 (horizontal) by negotiated congestion: each
 net is routed alone on costs that rise where nets overlap or break a spacing
 rule, and all again until nothing conflicts. `gen/shapes.tcl` turns the result
-into rectangles, `gen/magic.tcl` paints them in Magic. Every number comes from
-`tech/slice.tcl`.
+into rectangles, `gen/magic.tcl` paints them in Magic. A recipe with `face row`
+goes to `gen/row.tcl` instead, which paints the cell as drawn (below). Every
+number comes from `tech/slice.tcl`.
 
-### The slices as row cells
+### Drawn row cells
 
-`signoff/rowcell.tcl` measures each drawn slice as a block designer meets it
-in a row of kit cells (`reports/signoff.md`): its area per transistor beside
-the kit cell it is held to (`sg13g2_xor2_1` for XOR2 and the adders,
-`sg13g2_mux2_1` for the MUX2s), how many signal pins are on Metal1 (the kit's
-row convention), and the fraction of its width where a vertical Metal2 track
-of the platform (0.20 um wide, M2.b 0.21) would meet the slice's own Metal2.
-Four rows of `tests/cases/targets.txt` hold these to the kit's own row
-cells: an adder's area per transistor at most that of `sg13g2_xor2_1` (its
-LEF SIZE over the 10 transistors of its CDL; the mirror adder's 28 at that
-rate), every signal pin on Metal1 and no Metal2 over the XOR2, MUX2 and
-MUX2I slices, as in the LEF of `sg13g2_xor2_1` and `sg13g2_mux2_1`. Today
-every pin is a Metal2 bar and Metal2 covers 94-100 % of every slice's width;
-attempts at Metal1 pins within today's recipes did not route the library
-(measured 2026-12-16):
+The column router puts a slice's pins on Metal2 and its Metal2 across most of
+its width, where the kit's row cells have Metal1 pins and leave Metal2 to the
+block. Attempts at Metal1 pins from the router (measured 2026-12-16: a denser
+grid, pin bars over 3 or 4 columns, Metal2 jumpers) routed none of the 22
+slices of the time, or the CMOS MUX2 and MUX2I only at +27 % and +33 % area.
+The crossings these topologies need take a hand layout's poly jogs, so a row
+cell is drawn.
 
-- a denser grid (diffusion-gate gap 0.255 um, 0.29 beside dog-bone contacts;
-  the CMOS XOR2 would be 4.32 um wide, 16.3 um^2), pins as Metal1 bars that
-  land Via1s from two tracks in both orientations, Metal2 a costly escape
-  never on the rail rows, no Metal3: 0 of 22 slices route. At 0.255 um two
-  nets never share neighbouring columns, and the pin bars take most of the
-  three rows between the diffusions;
-- today's grid with Metal1 pin bars over 4 columns, Metal2 kept off each
-  pin's columns on its router side, Metal2 jumpers (vertical) and Metal3 as
-  before: 0 of 22 (the CMOS XOR2 ends on one conflict; PathFinder pressure
-  1.1-1.5, history 3-30, 200-400 rounds make no difference); with pins over 3
-  columns 2 of 7 gates; with two empty columns added at each end the CMOS MUX2
-  and MUX2I route, at +27 % and +33 % area and Metal2 still over 62-66 % of
-  their width.
+`gen/row.tcl` paints a row cell as its recipe draws it. The recipe keeps the
+slice's stick diagram (`p {..} n {..}`: even columns diffusion, odd columns
+gates, `.` nothing, a repeated device as fingers; `min`/`le`, `swing` and
+`levels` as for a slice) and adds, in columns and named rows:
 
-The topologies themselves need crossings (the CMOS XOR2 with input inverters
-takes its complements across the other nets' P-N connections), so a row-cell
-face needs the hand layout's means: pins on the input's own gate contact row,
-an output's P-N connection on one column with the pin on it, poly jogs, and
-Metal2 only as short vertical jumpers where a crossing is unavoidable.
+- `face row`: the cell is drawn, not routed;
+- `gap {COL STEPS ..}`: the least distance of a contact or gate column from
+  the one before it, in 5 nm steps, where the metal needs more room than the
+  devices;
+- `poly {{NET COL ROW} ..}`: gate contacts; COL is a column, or `COLn` /
+  `COLp` for the NMOS / PMOS half of a split column;
+- `jog {{NET FROM TO ROW} ..}`: a poly run on ROW joining two gate halves of
+  NET (FROM and TO are `COLn` / `COLp`);
+- `m1 {{NET {COL ROW} {COL ROW} ..} ..}`: Metal1 wires as polylines, each
+  segment along a column or along a row;
+- `pins {{NET {COL ROW} {COL ROW}} ..}`: one pin bar per signal port (below);
+- `sites N`: the width in sites, when wider than the devices need.
+
+Columns are placed left to right at the rules' distances (contact to gate,
+the same beside a dog-bone contact, gate to gate across an uncontacted
+diffusion, the diffusion break, the cell edge: `docs/slice-template.md`,
+'Columns (x), row face'); a diffusion column without contact sits midway
+between its gates. A diffusion node that needs metal gets its contacts up
+the column over the widest neighbouring finger and a Metal1 strap over them
+(a supply's strap runs into its rail). Where a wire, a contact's end cap or
+a gate pad needs more room than the devices, `gap` widens that one column's
+distance, in 5 nm steps; say in the recipe's comment which rule each gap
+keeps. The cell is the least whole number of sites that holds the columns.
+
+Rows are the named levels `nd ng ch pz pg pd tp` (`docs/slice-template.md`,
+'Cross-section (y, bottom to top), row face'): `nd` and `pd` the diffusion
+contacts, `ng` and `pg` gate contacts next to the NMOS and PMOS bands, `ch`
+the channel between them (gate contacts, pin bars), `pz` poly jogs, `tp` gate
+contacts, wires and pin bars above the PMOS band. A gate takes its contact
+next to its band unless a neighbour's pad or the other half of a split
+column is in the way; an input whose pin bar runs on `ch` takes its contact
+there too. Wires run on any row and column where they keep M1.b from the
+other nets.
+
+A worked example, `cells/mux2i_cmos/recipe.tcl` (orv_mux2i_cmos_min/_le; its
+comments left out, its lists on fewer lines): the S inverter at the left,
+then the two tristate inverters sharing Y.
+
+```
+face row
+p {Sn S VDD A0 p0 S  Y Sn p1 A1 VDD}
+n {Sn S VSS A0 n0 Sn Y S  n1 A1 VSS}
+gap {1 78 5 79 6 68 7 68 9 79}
+poly {{S 1 pg} {A0 3 ch} {Sn 5n ng} {S 5p tp} {S 7n ng} {A1 9 ch}}
+jog {{Sn 5n 7p pz}}
+m1 {{Sn {0 nd} {0 pd}} {Sn {0 ng} {5 ng}}
+    {S {1 pg} {4 pg} {4 tp} {7 tp} {7 ng}} {Y {6 nd} {6 pd}}}
+pins {{A0 {0 ch} {6 ch}} {A1 {9 ch} {E ch}} {S {2 tp} {10 tp}} {Y {2 nd} {10 nd}}}
+```
+
+The select gates cross: Sn drives the NMOS gate of column 5 and the PMOS gate
+of column 7, S the other halves, so both columns are split. Sn, the
+inverter's output on column 0, runs along `ng` to its contact on the NMOS
+half of column 5; that gate line goes on up to `pz`, where a poly jog takes
+Sn under Y (column 6) to the PMOS half of column 7. S, from its contact on
+`pg` at column 1, runs along `pg` to column 4 (the p0/n0 node has no
+contact, so the column is free), up to `tp` above the PMOS band, along `tp`
+over the PMOS gate of column 5 (its contact is there) to column 7, and down
+column 7, over the jog, to its NMOS gate on `ng`. A0 and A1 take their
+contacts on `ch`, where their pin bars run; S's bar lies on its own wire
+along `tp`, Y's along `nd` between the VSS straps of columns 2 and 10. The
+gaps keep M1.b and Gat.b where the devices alone would sit closer. The cell
+is 7 sites, 3.36 x 3.78 um = 12.70 um^2, with Metal1 pins and no Metal2.
+
+Pins: each signal port has one horizontal Metal1 bar along one row. An end
+at a column stops M1.b short of another net's metal there, or flush with
+the net's own; `W` and `E` are the cell edges (M1.b/2 in). The LEF port is
+all Metal1 of the net, as in the kit's cells (`views/lef.tcl`). A bar holds
+the platform's Via1 Metal1 pad (0.29 x 0.21) anywhere along it, so its
+length sets how many Metal2 tracks (0.42 apart) reach it: a via lands where
+a track crosses the bar at least half the pad from both ends, and the seven
+offsets of a site against the tracks are 0.06 apart, so a bar of at least
+0.65 um is reached by one track at every offset, one of about 1.07 um by
+two. Give a bar a row that is free of other nets for that length.
+
+The generator checks its own shapes for M1.b and M1.e (Metal1 beside the
+rails), Gat.b, Gat.d, Cnt.b, Cnt.e, Cnt.f and shorts between nets; a gate
+contact's Metal1 end caps are turned across the wire where that keeps M1.b,
+and otherwise the recipe is refused, naming the rule and the two shapes. It
+also refuses a finger wider than the row face's band (draw fingers), a gate
+contact or jog on a gate of another net, a wire off the columns and rows, a
+port without a pin bar and a bar without room. A drawn cell is then checked
+like any other: kit DRC (alone and in the abutment array, where every cell
+stands beside itself in R0, MX and MY and beside sg13g2_inv_1, sg13g2_xor2_1
+and sg13g2_dfrbpq_1 on both sides), netgen LVS, the truth check, pin access
+(`views/pinaccess.tcl`, below) and the characterization; and the kit's
+KLayout LVS (`signoff/celllvs.py`, the gate's `klvs/CELL`: the cell as the
+top with its port labels only, since the deck makes every top-level label a
+port; the deck pairs nets by topology with names as a hint, so that two
+inputs' labels swapped still match, and the check also wants each port's
+net to carry the port's name). Planted faults: a copy of the MUX2I's recipe with the
+gap before column 6 one 5 nm step short (Sn's wire 0.175 from Y: refused
+naming M1.b) beside the gap as drawn (drawn); a Metal1 space cut (kit DRC),
+S and A0 swapped (netgen and kit LVS), a gate contact removed (kit LVS), and
+one pin under an OBS in a copy of the LEF (pin access, naming that pin).
+
+`signoff/rowcell.tcl` measures every cell, slice or drawn, as a block
+designer meets it in a row of kit cells (`reports/signoff.md`): its area per
+transistor beside the kit cell it is held to (`sg13g2_xor2_1` for XOR2 and
+the adders, `sg13g2_mux2_1` for the MUX2s), how many signal pins are on
+Metal1 (the kit's row convention), and the fraction of its width where a
+vertical Metal2 track of the platform (0.20 um wide, M2.b 0.21) would meet
+the cell's own Metal2. Rows of `tests/cases/targets.txt` hold these to the
+kit's own row cells: an adder's area per transistor at most that of
+`sg13g2_xor2_1` (its LEF SIZE over the 10 transistors of its CDL; the mirror
+adder's 28 at that rate), every signal pin on Metal1 and no Metal2 over the
+XOR2, MUX2 and MUX2I cells, as in the LEF of `sg13g2_xor2_1` and
+`sg13g2_mux2_1`; and the drawn MUX2I's area and pin access, each with a
+bound and a goal.
 
 ## The benches and the characterization
 
@@ -341,12 +436,16 @@ every pin that is on Metal1 alone, one Via1 landing somewhere (any x on the
 5 nm grid) whose pads and cut keep their spacing from every other shape of
 the cell, OBS included. Its planted fault (`lefobs`) is a LEF copy in which
 one pin is enclosed by an OBS on its own layer, run on that cell alone:
-caught by the router on today's Metal2 pins, by the landing on Metal1 pins. Beside the router's verdict it counts, per pin and placement,
+caught by the router on the slices' Metal2 pins, by the landing on Metal1
+pins; on the drawn MUX2I (Metal1 pins) the check must name that pin and no
+other. Beside the router's verdict it counts, per pin and placement,
 the Metal2 tracks from which one of the platform's single-cut Via1 vias lands
 with its whole Metal1 pad on the pin's Metal1 (the pads keeping the Metal1 and
 Metal2 spacing, the cut the Via1 spacing, from every other shape of the cell):
 `build/pinaccess/CELL.tracks` feeds the target `pin-m2-tracks`: at least 2
-per pin with the cell origin on a track, R0 and MY. The bound is ours, not the
+per pin with the cell origin on a track, R0 and MY; and, for the drawn row
+cells, the targets `mux2i-tracks` (at least 1 per pin at the worst of the
+seven offsets) and `mux2i-tracks-goal` (2). The bound is ours, not the
 kit's (its XOR2, XNOR2 and MUX2 reach 0 to 3): a pin that one track alone
 reaches is lost as soon as a neighbouring pin's or a passing net's wire takes
 that track, while a second track leaves the router a choice. The kit's cells of
@@ -360,8 +459,8 @@ s per XOR2/MUX2I, 60-170 s per dual-rail MUX2, 95-270 s per full adder (and
 the planted fault 70 s against 5 s on the kit-like copy). So the gate checks
 the cells synthesis places in rows (the single-rail XOR2, MUX2 and MUX2I,
 about 4 CPU-min) and `make` sweeps every cell for the report (every pin of
-the 26 slices has an access point in every placement; what fails is the
-Via1 landing on Metal1, since no pin is on Metal1 yet).
+every cell has an access point in every placement; the drawn row cells'
+Metal1 pins cost a few CPU-seconds, like the kit's).
 
 The second block is OpenROAD-flow-scripts' own gcd (`tests/fixtures/gcd/`,
 its Verilog, SDC and README unchanged, with the repository's licence), run
@@ -382,8 +481,10 @@ our XOR2 instances swapped in the CDL. `make` runs `kit` too, and
 `block/gcdreport.tcl` writes `reports/gcd.md`: the cells ABC took from us
 (after synthesis and after repair) against the kit cells it takes for the
 same functions alone, and both runs' area, utilisation, wire length, typ
-power, slack and the detailed router's iterations (the router's CPU time
-goes to the build log, as every time). Both blocks route with the access
+power, slack and the detailed router's iterations, beside the `ours` figures
+of `reports/slices/gcd.md` (the same flow when every cell of ours was a
+generated slice, kept frozen); the router's CPU time varies with the machine
+and goes to the build log. Both blocks route with the access
 points the global-route step's pin access stored: the detailed router does
 not compute them again (`DETAILED_ROUTE_ARGS` with `-no_pin_access` in
 `block/config.mk` and `block/gcd.mk`; on the accumulator the same routes,

@@ -6,6 +6,8 @@ and Fichtner: each input comes from two kit inverters (shaper) and a cell of the
 wired as a buffer; each output drives 2 (gates) or 1 (adder) cells of the same kind; every
 inter-cell net carries the extracted load of a typical wire.
 That wire is 17.280 um of Metal2 (three median gate-slice widths) = 1.279 fF, extracted by the same Magic deck.
+The layout column says how each cell was laid out: *drawn* (a row cell painted from its recipe,
+gen/row.tcl), *generated* (a slice placed and routed by the generator) or the kit's.
 Every ordered pair of input vectors is applied (12 for two inputs, 56 for three); delay is
 the 50 % delay from the last input that changes to each output that changes (dual-rail cells:
 both rails); energy is drawn from the cell's own supply and through its input pins over the
@@ -19,23 +21,23 @@ p = A^B, S = p^C, Co = p ? C : A; its internal net p carries the same typical wi
 At tt, 25 C, 1.20 V; ranked by average energy (rank by average EDP beside it); a cell whose bench fails (an output
 that does not switch or settles on the wrong side) is listed last, unranked, its averages over the edges that did switch.
 
-| rank E | rank EDP | cell | style | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 3 | orv_xor2_cmos_min | cmos | min | 12 | 21.77 | 374 | 269 | 7.56 | 2.49 | 5.31 |
-| 2 | 1 | sg13g2_xor2_1 | kit | - | 10 | 14.52 | 154 | 121 | 10.85 | 1.79 | 3.60 |
-| 3 | 2 | orv_xor2_cmos_le | cmos | le | 12 | 21.77 | 243 | 182 | 10.89 | 2.28 | 4.65 |
-| 4 | 5 | orv_xor2_cpl_min | cpl | min | 10 | 21.77 | 381 | 306 | 15.22 | 7.87 | 9.83 |
-| 5 | 4 | orv_xor2_cpl_le | cpl | le | 10 | 21.77 | 321 | 262 | 17.94 | 7.17 | 8.50 |
+| rank E | rank EDP | cell | style | layout | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 3 | orv_xor2_cmos_min | cmos | generated | min | 12 | 21.77 | 374 | 269 | 7.56 | 2.49 | 5.31 |
+| 2 | 1 | sg13g2_xor2_1 | kit | kit | - | 10 | 14.52 | 154 | 121 | 10.85 | 1.79 | 3.60 |
+| 3 | 2 | orv_xor2_cmos_le | cmos | generated | le | 12 | 21.77 | 243 | 182 | 10.89 | 2.28 | 4.65 |
+| 4 | 5 | orv_xor2_cpl_min | cpl | generated | min | 10 | 21.77 | 381 | 306 | 15.22 | 7.87 | 9.83 |
+| 5 | 4 | orv_xor2_cpl_le | cpl | generated | le | 10 | 21.77 | 321 | 262 | 17.94 | 7.17 | 8.50 |
 
 Worst delay (ps) / average energy (fJ) per corner (tt 25 C, ss 125 C):
 
-| cell | tt 1.20 V | tt 1.08 V | tt 1.32 V | ss 1.20 V | ss 1.08 V | ss 1.32 V |
-|---|---|---|---|---|---|---|
-| orv_xor2_cmos_min | 374 / 7.56 | 477 / 6.12 | 309 / 9.22 | 555 / 7.66 | 721 / 6.21 | 451 / 9.29 |
-| sg13g2_xor2_1 | 154 / 10.85 | 194 / 8.69 | 128 / 13.32 | 194 / 10.76 | 243 / 8.62 | 162 / 13.16 |
-| orv_xor2_cmos_le | 243 / 10.89 | 311 / 8.80 | 200 / 13.25 | 314 / 10.98 | 399 / 8.87 | 259 / 13.34 |
-| orv_xor2_cpl_min | 381 / 15.22 | 465 / 12.24 | 327 / 18.58 | 550 / 15.21 | 684 / 12.25 | 464 / 18.55 |
-| orv_xor2_cpl_le | 321 / 17.94 | 409 / 14.40 | 265 / 21.93 | 432 / 18.10 | 562 / 14.53 | 356 / 22.13 |
+| cell | layout | tt 1.20 V | tt 1.08 V | tt 1.32 V | ss 1.20 V | ss 1.08 V | ss 1.32 V |
+|---|---|---|---|---|---|---|---|
+| orv_xor2_cmos_min | generated | 374 / 7.56 | 477 / 6.12 | 309 / 9.22 | 555 / 7.66 | 721 / 6.21 | 451 / 9.29 |
+| sg13g2_xor2_1 | kit | 154 / 10.85 | 194 / 8.69 | 128 / 13.32 | 194 / 10.76 | 243 / 8.62 | 162 / 13.16 |
+| orv_xor2_cmos_le | generated | 243 / 10.89 | 311 / 8.80 | 200 / 13.25 | 314 / 10.98 | 399 / 8.87 | 259 / 13.34 |
+| orv_xor2_cpl_min | generated | 381 / 15.22 | 465 / 12.24 | 327 / 18.58 | 550 / 15.21 | 684 / 12.25 | 464 / 18.55 |
+| orv_xor2_cpl_le | generated | 321 / 17.94 | 409 / 14.40 | 265 / 21.93 | 432 / 18.10 | 562 / 14.53 | 356 / 22.13 |
 
 Lowest energy: **orv_xor2_cmos_min**; lowest EDP: **sg13g2_xor2_1**.
 
@@ -44,27 +46,27 @@ Lowest energy: **orv_xor2_cmos_min**; lowest EDP: **sg13g2_xor2_1**.
 At tt, 25 C, 1.20 V; ranked by average energy (rank by average EDP beside it); a cell whose bench fails (an output
 that does not switch or settles on the wrong side) is listed last, unranked, its averages over the edges that did switch.
 
-| rank E | rank EDP | cell | style | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | orv_mux2_cmos_min | cmos | min | 12 | 19.96 | 271 | 191 | 4.90 | 1.33 | 2.83 |
-| 2 | 2 | orv_mux2_cmos_le | cmos | le | 12 | 19.96 | 238 | 175 | 7.79 | 2.02 | 4.27 |
-| 3 | 5 | orv_mux2_cpl_min | cpl | min | 10 | 25.40 | 341 | 264 | 10.68 | 5.46 | 7.15 |
-| 4 | 3 | sg13g2_mux2_1 | kit | - | 12 | 18.14 | 175 | 121 | 11.38 | 2.02 | 3.58 |
-| 5 | 4 | orv_mux2_cpl_le | cpl | le | 10 | 25.40 | 299 | 228 | 12.59 | 5.05 | 7.24 |
-| 6 | 6 | orv_mux2_dpl_min | dpl | min | 12 | 25.40 | 308 | 256 | 13.05 | 6.14 | 7.56 |
-| 7 | 7 | orv_mux2_dpl_le | dpl | le | 12 | 25.40 | 292 | 250 | 17.70 | 8.12 | 9.97 |
+| rank E | rank EDP | cell | style | layout | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | orv_mux2_cmos_min | cmos | generated | min | 12 | 19.96 | 271 | 191 | 4.90 | 1.33 | 2.83 |
+| 2 | 2 | orv_mux2_cmos_le | cmos | generated | le | 12 | 19.96 | 238 | 175 | 7.79 | 2.02 | 4.27 |
+| 3 | 5 | orv_mux2_cpl_min | cpl | generated | min | 10 | 25.40 | 341 | 264 | 10.68 | 5.46 | 7.15 |
+| 4 | 3 | sg13g2_mux2_1 | kit | kit | - | 12 | 18.14 | 175 | 121 | 11.38 | 2.02 | 3.58 |
+| 5 | 4 | orv_mux2_cpl_le | cpl | generated | le | 10 | 25.40 | 299 | 228 | 12.59 | 5.05 | 7.24 |
+| 6 | 6 | orv_mux2_dpl_min | dpl | generated | min | 12 | 25.40 | 308 | 256 | 13.05 | 6.14 | 7.56 |
+| 7 | 7 | orv_mux2_dpl_le | dpl | generated | le | 12 | 25.40 | 292 | 250 | 17.70 | 8.12 | 9.97 |
 
 Worst delay (ps) / average energy (fJ) per corner (tt 25 C, ss 125 C):
 
-| cell | tt 1.20 V | tt 1.08 V | tt 1.32 V | ss 1.20 V | ss 1.08 V | ss 1.32 V |
-|---|---|---|---|---|---|---|
-| orv_mux2_cmos_min | 271 / 4.90 | 343 / 3.97 | 224 / 5.95 | 395 / 4.92 | 509 / 3.99 | 323 / 5.97 |
-| orv_mux2_cmos_le | 238 / 7.79 | 303 / 6.28 | 197 / 9.49 | 313 / 7.82 | 397 / 6.31 | 260 / 9.50 |
-| orv_mux2_cpl_min | 341 / 10.68 | 417 / 8.56 | 293 / 13.10 | 490 / 10.66 | 608 / 8.55 | 414 / 13.05 |
-| sg13g2_mux2_1 | 175 / 11.38 | 222 / 9.12 | 144 / 13.90 | 223 / 11.28 | 280 / 9.06 | 186 / 13.79 |
-| orv_mux2_cpl_le | 299 / 12.59 | 380 / 10.08 | 248 / 15.45 | 399 / 12.73 | 528 / 10.20 | 330 / 15.61 |
-| orv_mux2_dpl_min | 308 / 13.05 | 380 / 10.60 | 263 / 15.77 | 439 / 13.12 | 552 / 10.67 | 368 / 15.84 |
-| orv_mux2_dpl_le | 292 / 17.70 | 366 / 14.35 | 246 / 21.40 | 392 / 17.77 | 489 / 14.43 | 330 / 21.47 |
+| cell | layout | tt 1.20 V | tt 1.08 V | tt 1.32 V | ss 1.20 V | ss 1.08 V | ss 1.32 V |
+|---|---|---|---|---|---|---|---|
+| orv_mux2_cmos_min | generated | 271 / 4.90 | 343 / 3.97 | 224 / 5.95 | 395 / 4.92 | 509 / 3.99 | 323 / 5.97 |
+| orv_mux2_cmos_le | generated | 238 / 7.79 | 303 / 6.28 | 197 / 9.49 | 313 / 7.82 | 397 / 6.31 | 260 / 9.50 |
+| orv_mux2_cpl_min | generated | 341 / 10.68 | 417 / 8.56 | 293 / 13.10 | 490 / 10.66 | 608 / 8.55 | 414 / 13.05 |
+| sg13g2_mux2_1 | kit | 175 / 11.38 | 222 / 9.12 | 144 / 13.90 | 223 / 11.28 | 280 / 9.06 | 186 / 13.79 |
+| orv_mux2_cpl_le | generated | 299 / 12.59 | 380 / 10.08 | 248 / 15.45 | 399 / 12.73 | 528 / 10.20 | 330 / 15.61 |
+| orv_mux2_dpl_min | generated | 308 / 13.05 | 380 / 10.60 | 263 / 15.77 | 439 / 13.12 | 552 / 10.67 | 368 / 15.84 |
+| orv_mux2_dpl_le | generated | 292 / 17.70 | 366 / 14.35 | 246 / 21.40 | 392 / 17.77 | 489 / 14.43 | 330 / 21.47 |
 
 Lowest energy: **orv_mux2_cmos_min**; lowest EDP: **orv_mux2_cmos_min**.
 
@@ -73,21 +75,28 @@ Lowest energy: **orv_mux2_cmos_min**; lowest EDP: **orv_mux2_cmos_min**.
 At tt, 25 C, 1.20 V; ranked by average energy (rank by average EDP beside it); a cell whose bench fails (an output
 that does not switch or settles on the wrong side) is listed last, unranked, its averages over the edges that did switch.
 
-| rank E | rank EDP | cell | style | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1 | orv_mux2i_cmos_min | cmos | min | 10 | 16.33 | 299 | 164 | 4.15 | 0.97 | 2.89 |
-| 2 | 2 | orv_mux2i_cmos_le | cmos | le | 10 | 16.33 | 211 | 129 | 6.87 | 1.27 | 3.36 |
-| 3 | 3 | orv_mux2i_tg_min | tg | min | 8 | 16.33 | 310 | 224 | 7.35 | 2.79 | 7.08 |
-| 4 | 4 | orv_mux2i_tg_le | tg | le | 8 | 16.33 | 296 | 224 | 10.21 | 3.76 | 9.64 |
+| rank E | rank EDP | cell | style | layout | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1 | orv_mux2i_cmos_min | cmos | drawn | min | 10 | 12.70 | 229 | 157 | 3.34 | 0.83 | 1.85 |
+| 2 | 2 | orv_mux2i_cmos_le | cmos | drawn | le | 10 | 12.70 | 168 | 121 | 5.82 | 1.07 | 2.26 |
+| 3 | 3 | orv_mux2i_tg_min | tg | generated | min | 8 | 16.33 | 310 | 224 | 7.35 | 2.79 | 7.08 |
+| 4 | 4 | orv_mux2i_tg_le | tg | generated | le | 8 | 16.33 | 296 | 224 | 10.21 | 3.76 | 9.64 |
+
+The drawn cells beside their figures as generated slices (reports/slices/logic-styles.md), slice -> drawn:
+
+| cell | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
+|---|---|---|---|---|---|---|
+| orv_mux2i_cmos_min | 16.33 -> 12.70 | 299 -> 229 | 164 -> 157 | 4.15 -> 3.34 | 0.97 -> 0.83 | 2.89 -> 1.85 |
+| orv_mux2i_cmos_le | 16.33 -> 12.70 | 211 -> 168 | 129 -> 121 | 6.87 -> 5.82 | 1.27 -> 1.07 | 3.36 -> 2.26 |
 
 Worst delay (ps) / average energy (fJ) per corner (tt 25 C, ss 125 C):
 
-| cell | tt 1.20 V | tt 1.08 V | tt 1.32 V | ss 1.20 V | ss 1.08 V | ss 1.32 V |
-|---|---|---|---|---|---|---|
-| orv_mux2i_cmos_min | 299 / 4.15 | 384 / 3.37 | 245 / 5.03 | 442 / 4.18 | 577 / 3.39 | 356 / 5.06 |
-| orv_mux2i_cmos_le | 211 / 6.87 | 269 / 5.55 | 174 / 8.34 | 274 / 6.91 | 347 / 5.58 | 227 / 8.39 |
-| orv_mux2i_tg_min | 310 / 7.35 | 382 / 5.96 | 263 / 8.89 | 450 / 7.39 | 566 / 6.00 | 376 / 8.93 |
-| orv_mux2i_tg_le | 296 / 10.21 | 374 / 8.29 | 247 / 12.35 | 389 / 10.23 | 489 / 8.31 | 325 / 12.37 |
+| cell | layout | tt 1.20 V | tt 1.08 V | tt 1.32 V | ss 1.20 V | ss 1.08 V | ss 1.32 V |
+|---|---|---|---|---|---|---|---|
+| orv_mux2i_cmos_min | drawn | 229 / 3.34 | 295 / 2.69 | 187 / 4.10 | 339 / 3.37 | 445 / 2.71 | 273 / 4.11 |
+| orv_mux2i_cmos_le | drawn | 168 / 5.82 | 215 / 4.68 | 139 / 7.10 | 217 / 5.84 | 276 / 4.69 | 180 / 7.12 |
+| orv_mux2i_tg_min | generated | 310 / 7.35 | 382 / 5.96 | 263 / 8.89 | 450 / 7.39 | 566 / 6.00 | 376 / 8.93 |
+| orv_mux2i_tg_le | generated | 296 / 10.21 | 374 / 8.29 | 247 / 12.35 | 389 / 10.23 | 489 / 8.31 | 325 / 12.37 |
 
 Lowest energy: **orv_mux2i_cmos_min**; lowest EDP: **orv_mux2i_cmos_min**.
 
@@ -96,39 +105,39 @@ Lowest energy: **orv_mux2i_cmos_min**; lowest EDP: **orv_mux2i_cmos_min**.
 At tt, 25 C, 1.20 V; ranked by average energy (rank by average EDP beside it); a cell whose bench fails (an output
 that does not switch or settles on the wrong side) is listed last, unranked, its averages over the edges that did switch.
 
-| rank E | rank EDP | cell | style | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 2 | orv_fa_mirror_min | mirror | min | 28 | 47.17 | 645 | 388 | 15.67 | 7.98 | 20.15 |
-| 2 | 7 | orv_fa_14t_min | 14t | min | 14 | 30.84 | 2833 | 590 | 20.48 | 19.33 | 139.27 |
-| 3 | 4 | orv_fa_14t_le | 14t | le | 14 | 30.84 | 1021 | 327 | 23.64 | 11.92 | 66.19 |
-| 4 | 3 | orv_fa_mirror_le | mirror | le | 28 | 56.25 | 511 | 356 | 23.93 | 11.72 | 21.19 |
-| 5 | 9 | orv_fa_cmos_min | cmos | min | 40 | 63.50 | 1177 | 736 | 27.34 | 25.10 | 57.71 |
-| 6 | 5 | orv_fa_tg_min | tg | min | 24 | 50.80 | 773 | 453 | 28.48 | 15.14 | 30.82 |
-| 7 | 1 | kit_fa_xor2_mux2 | kit cells | - | 32 | 47.17 | 316 | 180 | 33.48 | 7.13 | 21.94 |
-| 8 | 6 | orv_fa_tg_le | tg | le | 24 | 50.80 | 709 | 413 | 37.35 | 18.20 | 36.34 |
-| 9 | 8 | orv_fa_cmos_le | cmos | le | 40 | 63.50 | 772 | 472 | 40.51 | 23.61 | 58.23 |
-| 10 | 11 | orv_fa_cpl_min | cpl | min | 32 | 74.39 | 1298 | 695 | 45.36 | 43.92 | 110.65 |
-| 11 | 10 | orv_fa_cpl_le | cpl | le | 32 | 74.39 | 1094 | 560 | 47.82 | 37.31 | 99.33 |
-| - | - | orv_fa_serf_min | serf (does not work) | min | 10 | 21.77 | fail | 413 | 5.72 | 2.58 | 6.61 |
-| - | - | orv_fa_serf_le | serf (does not work) | le | 10 | 21.77 | fail | 249 | 9.68 | 2.71 | 8.81 |
+| rank E | rank EDP | cell | style | layout | sizing | transistors | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2 | orv_fa_mirror_min | mirror | generated | min | 28 | 47.17 | 645 | 388 | 15.67 | 7.98 | 20.15 |
+| 2 | 7 | orv_fa_14t_min | 14t | generated | min | 14 | 30.84 | 2833 | 590 | 20.48 | 19.33 | 139.27 |
+| 3 | 4 | orv_fa_14t_le | 14t | generated | le | 14 | 30.84 | 1021 | 327 | 23.64 | 11.92 | 66.19 |
+| 4 | 3 | orv_fa_mirror_le | mirror | generated | le | 28 | 56.25 | 511 | 356 | 23.93 | 11.72 | 21.19 |
+| 5 | 9 | orv_fa_cmos_min | cmos | generated | min | 40 | 63.50 | 1177 | 736 | 27.34 | 25.10 | 57.71 |
+| 6 | 5 | orv_fa_tg_min | tg | generated | min | 24 | 50.80 | 773 | 453 | 28.48 | 15.14 | 30.82 |
+| 7 | 1 | kit_fa_xor2_mux2 | kit cells | kit | - | 32 | 47.17 | 316 | 180 | 33.48 | 7.13 | 21.94 |
+| 8 | 6 | orv_fa_tg_le | tg | generated | le | 24 | 50.80 | 709 | 413 | 37.35 | 18.20 | 36.34 |
+| 9 | 8 | orv_fa_cmos_le | cmos | generated | le | 40 | 63.50 | 772 | 472 | 40.51 | 23.61 | 58.23 |
+| 10 | 11 | orv_fa_cpl_min | cpl | generated | min | 32 | 74.39 | 1298 | 695 | 45.36 | 43.92 | 110.65 |
+| 11 | 10 | orv_fa_cpl_le | cpl | generated | le | 32 | 74.39 | 1094 | 560 | 47.82 | 37.31 | 99.33 |
+| - | - | orv_fa_serf_min | serf (does not work) | generated | min | 10 | 21.77 | fail | 413 | 5.72 | 2.58 | 6.61 |
+| - | - | orv_fa_serf_le | serf (does not work) | generated | le | 10 | 21.77 | fail | 249 | 9.68 | 2.71 | 8.81 |
 
 Worst delay (ps) / average energy (fJ) per corner (tt 25 C, ss 125 C):
 
-| cell | tt 1.20 V | tt 1.08 V | tt 1.32 V | ss 1.20 V | ss 1.08 V | ss 1.32 V |
-|---|---|---|---|---|---|---|
-| orv_fa_mirror_min | 645 / 15.67 | 814 / 12.67 | 537 / 19.10 | 945 / 16.06 | 1214 / 12.98 | 775 / 19.46 |
-| orv_fa_14t_min | 2833 / 20.48 | 5727 / 15.84 | 1628 / 24.55 | 5187 / 20.90 | 10072 / 17.29 | 3040 / 26.67 |
-| orv_fa_14t_le | 1021 / 23.64 | 1694 / 18.89 | 733 / 28.73 | 1202 / 23.98 | 1891 / 19.11 | 920 / 29.97 |
-| orv_fa_mirror_le | 511 / 23.93 | 653 / 19.23 | 421 / 29.25 | 664 / 24.00 | 842 / 19.28 | 550 / 29.32 |
-| orv_fa_cmos_min | 1177 / 27.34 | 1518 / 21.91 | 962 / 33.64 | 1754 / 27.71 | 2300 / 22.25 | 1412 / 33.95 |
-| orv_fa_tg_min | 773 / 28.48 | 973 / 23.07 | 645 / 34.56 | 1131 / 28.62 | 1448 / 23.23 | 930 / 34.67 |
-| kit_fa_xor2_mux2 | 316 / 33.48 | 401 / 26.75 | 261 / 41.13 | 397 / 33.38 | 502 / 26.70 | 330 / 40.93 |
-| orv_fa_tg_le | 709 / 37.35 | 906 / 30.17 | 584 / 45.40 | 934 / 37.50 | 1189 / 30.29 | 772 / 45.58 |
-| orv_fa_cmos_le | 772 / 40.51 | 988 / 32.31 | 633 / 49.88 | 1000 / 41.04 | 1274 / 32.68 | 823 / 50.54 |
-| orv_fa_cpl_min | 1298 / 45.36 | 1631 / 36.20 | 1088 / 55.54 | 1836 / 45.18 | 2339 / 36.30 | 1521 / 55.20 |
-| orv_fa_cpl_le | 1094 / 47.82 | 1430 / 38.57 | 885 / 58.22 | 1466 / 47.42 | 1913 / 38.20 | 1186 / 57.79 |
-| orv_fa_serf_min | fail / 5.72 | fail / 4.56 | fail / 7.05 | fail / 5.80 | fail / 4.64 | fail / 7.13 |
-| orv_fa_serf_le | fail / 9.68 | fail / 7.64 | fail / 12.03 | fail / 10.10 | fail / 8.00 | fail / 12.52 |
+| cell | layout | tt 1.20 V | tt 1.08 V | tt 1.32 V | ss 1.20 V | ss 1.08 V | ss 1.32 V |
+|---|---|---|---|---|---|---|---|
+| orv_fa_mirror_min | generated | 645 / 15.67 | 814 / 12.67 | 537 / 19.10 | 945 / 16.06 | 1214 / 12.98 | 775 / 19.46 |
+| orv_fa_14t_min | generated | 2833 / 20.48 | 5727 / 15.84 | 1628 / 24.55 | 5187 / 20.90 | 10072 / 17.29 | 3040 / 26.67 |
+| orv_fa_14t_le | generated | 1021 / 23.64 | 1694 / 18.89 | 733 / 28.73 | 1202 / 23.98 | 1891 / 19.11 | 920 / 29.97 |
+| orv_fa_mirror_le | generated | 511 / 23.93 | 653 / 19.23 | 421 / 29.25 | 664 / 24.00 | 842 / 19.28 | 550 / 29.32 |
+| orv_fa_cmos_min | generated | 1177 / 27.34 | 1518 / 21.91 | 962 / 33.64 | 1754 / 27.71 | 2300 / 22.25 | 1412 / 33.95 |
+| orv_fa_tg_min | generated | 773 / 28.48 | 973 / 23.07 | 645 / 34.56 | 1131 / 28.62 | 1448 / 23.23 | 930 / 34.67 |
+| kit_fa_xor2_mux2 | kit | 316 / 33.48 | 401 / 26.75 | 261 / 41.13 | 397 / 33.38 | 502 / 26.70 | 330 / 40.93 |
+| orv_fa_tg_le | generated | 709 / 37.35 | 906 / 30.17 | 584 / 45.40 | 934 / 37.50 | 1189 / 30.29 | 772 / 45.58 |
+| orv_fa_cmos_le | generated | 772 / 40.51 | 988 / 32.31 | 633 / 49.88 | 1000 / 41.04 | 1274 / 32.68 | 823 / 50.54 |
+| orv_fa_cpl_min | generated | 1298 / 45.36 | 1631 / 36.20 | 1088 / 55.54 | 1836 / 45.18 | 2339 / 36.30 | 1521 / 55.20 |
+| orv_fa_cpl_le | generated | 1094 / 47.82 | 1430 / 38.57 | 885 / 58.22 | 1466 / 47.42 | 1913 / 38.20 | 1186 / 57.79 |
+| orv_fa_serf_min | generated | fail / 5.72 | fail / 4.56 | fail / 7.05 | fail / 5.80 | fail / 4.64 | fail / 7.13 |
+| orv_fa_serf_le | generated | fail / 9.68 | fail / 7.64 | fail / 12.03 | fail / 10.10 | fail / 8.00 | fail / 12.52 |
 
 Lowest energy: **orv_fa_mirror_min**; lowest EDP: **kit_fa_xor2_mux2** (of the cells that work).
 
@@ -137,21 +146,21 @@ Lowest energy: **orv_fa_mirror_min**; lowest EDP: **kit_fa_xor2_mux2** (of the c
 A cell is flagged when an output or a node it states as full swing settles farther than 10 %
 from a rail, or when an output is logically wrong (any corner, ss 1.08 V the hardest).
 
-| cell | corner | functional | swing violations | first finding |
-|---|---|---|---|---|
-| orv_fa_14t_min | tt 1.08 V | yes | 1 | S = 0.963 V at vector 1 |
-| orv_fa_serf_min | tt 1.20 V | **no** | 30 | vector 110: Co = 0.486 V, expected 1 |
-| orv_fa_serf_min | tt 1.08 V | **no** | 30 | vector 110: Co = 0.465 V, expected 1 |
-| orv_fa_serf_min | tt 1.32 V | **no** | 29 | vector 110: Co = 0.536 V, expected 1 |
-| orv_fa_serf_min | ss 1.20 V | **no** | 30 | vector 110: Co = 0.495 V, expected 1 |
-| orv_fa_serf_min | ss 1.08 V | **no** | 30 | vector 110: Co = 0.451 V, expected 1 |
-| orv_fa_serf_min | ss 1.32 V | **no** | 30 | vector 110: Co = 0.578 V, expected 1 |
-| orv_fa_serf_le | tt 1.20 V | **no** | 33 | vector 110: Co = 0.483 V, expected 1 |
-| orv_fa_serf_le | tt 1.08 V | **no** | 33 | vector 110: Co = 0.441 V, expected 1 |
-| orv_fa_serf_le | tt 1.32 V | **no** | 32 | vector 110: Co = 0.569 V, expected 1 |
-| orv_fa_serf_le | ss 1.20 V | **no** | 32 | vector 110: Co = 0.549 V, expected 1 |
-| orv_fa_serf_le | ss 1.08 V | **no** | 33 | vector 110: Co = 0.452 V, expected 1 |
-| orv_fa_serf_le | ss 1.32 V | **no** | 31 | vector 110: Co = 0.651 V, expected 1 |
+| cell | layout | corner | functional | swing violations | first finding |
+|---|---|---|---|---|---|
+| orv_fa_14t_min | generated | tt 1.08 V | yes | 1 | S = 0.963 V at vector 1 |
+| orv_fa_serf_min | generated | tt 1.20 V | **no** | 30 | vector 110: Co = 0.486 V, expected 1 |
+| orv_fa_serf_min | generated | tt 1.08 V | **no** | 30 | vector 110: Co = 0.465 V, expected 1 |
+| orv_fa_serf_min | generated | tt 1.32 V | **no** | 29 | vector 110: Co = 0.536 V, expected 1 |
+| orv_fa_serf_min | generated | ss 1.20 V | **no** | 30 | vector 110: Co = 0.495 V, expected 1 |
+| orv_fa_serf_min | generated | ss 1.08 V | **no** | 30 | vector 110: Co = 0.451 V, expected 1 |
+| orv_fa_serf_min | generated | ss 1.32 V | **no** | 30 | vector 110: Co = 0.578 V, expected 1 |
+| orv_fa_serf_le | generated | tt 1.20 V | **no** | 33 | vector 110: Co = 0.483 V, expected 1 |
+| orv_fa_serf_le | generated | tt 1.08 V | **no** | 33 | vector 110: Co = 0.441 V, expected 1 |
+| orv_fa_serf_le | generated | tt 1.32 V | **no** | 32 | vector 110: Co = 0.569 V, expected 1 |
+| orv_fa_serf_le | generated | ss 1.20 V | **no** | 32 | vector 110: Co = 0.549 V, expected 1 |
+| orv_fa_serf_le | generated | ss 1.08 V | **no** | 33 | vector 110: Co = 0.452 V, expected 1 |
+| orv_fa_serf_le | generated | ss 1.32 V | **no** | 31 | vector 110: Co = 0.651 V, expected 1 |
 
 ### orv_fa_14t_min: settled output levels (V) per vector
 
@@ -267,39 +276,39 @@ not cross VDD/2); in brackets the rank of its slower output among all delays (1 
 
 At tt 1.20 V:
 
-| cell | delays | median (ps) | 90 % (ps) | largest (ps) | R10 | 1R0 | R1R | 1RR |
-|---|---|---|---|---|---|---|---|---|
-| orv_fa_14t_le | 64 | 332 | 837 | 1021 | 435 / 495 (19) | 399 / 443 (24) | - / 162 (41) | - / 124 (51) |
-| orv_fa_14t_min | 64 | 406 | 1620 | 2833 | 569 / 746 (23) | 499 / 649 (25) | - / 249 (43) | - / 178 (55) |
-| orv_fa_cmos_le | 64 | 454 | 728 | 772 | 318 / 566 (13) | 325 / 548 (18) | - / 438 (42) | - / 445 (36) |
-| orv_fa_cmos_min | 64 | 729 | 1082 | 1177 | 642 / 882 (18) | 630 / 840 (21) | - / 564 (55) | - / 568 (54) |
-| orv_fa_cpl_le | 128 | 571 | 803 | 1094 | 619 / 939 (5) | 733 / 1054 (2) | - / 727 (26) | - / 789 (15) |
-| orv_fa_cpl_min | 128 | 719 | 999 | 1298 | 649 / 1064 (8) | 882 / 1298 (1) | - / 820 (38) | - / 786 (46) |
-| orv_fa_mirror_le | 64 | 344 | 468 | 511 | 511 / 369 (1) | 483 / 342 (5) | - / 254 (58) | - / 231 (61) |
-| orv_fa_mirror_min | 64 | 378 | 566 | 645 | 568 / 402 (6) | 516 / 355 (12) | - / 257 (57) | - / 227 (61) |
-| orv_fa_serf_le | 60 + 4 fail | 173 | 452 | 2152 | 507 / **fail** (-) | 579 / **fail** (-) | - / 2152 (1) | - / 1033 (2) |
-| orv_fa_serf_min | 59 + 5 fail | 274 | 678 | 5277 | 416 / **fail** (-) | 559 / **fail** (-) | - / **fail** (-) | - / 5277 (1) |
-| orv_fa_tg_le | 64 | 398 | 561 | 709 | 526 / 646 (2) | 406 / 525 (12) | - / 515 (15) | - / 438 (22) |
-| orv_fa_tg_min | 64 | 433 | 627 | 773 | 549 / 688 (3) | 437 / 580 (10) | - / 562 (14) | - / 489 (21) |
-| kit_fa_xor2_mux2 | 64 | 150 | 283 | 316 | 240 / 285 (6) | 231 / 278 (8) | - / 217 (25) | - / 231 (20) |
+| cell | layout | delays | median (ps) | 90 % (ps) | largest (ps) | R10 | 1R0 | R1R | 1RR |
+|---|---|---|---|---|---|---|---|---|---|
+| orv_fa_14t_le | generated | 64 | 332 | 837 | 1021 | 435 / 495 (19) | 399 / 443 (24) | - / 162 (41) | - / 124 (51) |
+| orv_fa_14t_min | generated | 64 | 406 | 1620 | 2833 | 569 / 746 (23) | 499 / 649 (25) | - / 249 (43) | - / 178 (55) |
+| orv_fa_cmos_le | generated | 64 | 454 | 728 | 772 | 318 / 566 (13) | 325 / 548 (18) | - / 438 (42) | - / 445 (36) |
+| orv_fa_cmos_min | generated | 64 | 729 | 1082 | 1177 | 642 / 882 (18) | 630 / 840 (21) | - / 564 (55) | - / 568 (54) |
+| orv_fa_cpl_le | generated | 128 | 571 | 803 | 1094 | 619 / 939 (5) | 733 / 1054 (2) | - / 727 (26) | - / 789 (15) |
+| orv_fa_cpl_min | generated | 128 | 719 | 999 | 1298 | 649 / 1064 (8) | 882 / 1298 (1) | - / 820 (38) | - / 786 (46) |
+| orv_fa_mirror_le | generated | 64 | 344 | 468 | 511 | 511 / 369 (1) | 483 / 342 (5) | - / 254 (58) | - / 231 (61) |
+| orv_fa_mirror_min | generated | 64 | 378 | 566 | 645 | 568 / 402 (6) | 516 / 355 (12) | - / 257 (57) | - / 227 (61) |
+| orv_fa_serf_le | generated | 60 + 4 fail | 173 | 452 | 2152 | 507 / **fail** (-) | 579 / **fail** (-) | - / 2152 (1) | - / 1033 (2) |
+| orv_fa_serf_min | generated | 59 + 5 fail | 274 | 678 | 5277 | 416 / **fail** (-) | 559 / **fail** (-) | - / **fail** (-) | - / 5277 (1) |
+| orv_fa_tg_le | generated | 64 | 398 | 561 | 709 | 526 / 646 (2) | 406 / 525 (12) | - / 515 (15) | - / 438 (22) |
+| orv_fa_tg_min | generated | 64 | 433 | 627 | 773 | 549 / 688 (3) | 437 / 580 (10) | - / 562 (14) | - / 489 (21) |
+| kit_fa_xor2_mux2 | kit | 64 | 150 | 283 | 316 | 240 / 285 (6) | 231 / 278 (8) | - / 217 (25) | - / 231 (20) |
 
 At ss 1.08 V:
 
-| cell | delays | median (ps) | 90 % (ps) | largest (ps) | R10 | 1R0 | R1R | 1RR |
-|---|---|---|---|---|---|---|---|---|
-| orv_fa_14t_le | 64 | 558 | 1511 | 1891 | 740 / 822 (23) | 673 / 733 (26) | - / 275 (46) | - / 217 (51) |
-| orv_fa_14t_min | 64 | 1066 | 4237 | 10072 | 1074 / 1418 (24) | 926 / 1224 (27) | - / 475 (51) | - / 338 (58) |
-| orv_fa_cmos_le | 64 | 757 | 1202 | 1274 | 522 / 943 (13) | 546 / 915 (18) | - / 740 (37) | - / 757 (32) |
-| orv_fa_cmos_min | 64 | 1357 | 2156 | 2300 | 1228 / 1738 (18) | 1217 / 1660 (21) | - / 1122 (51) | - / 1147 (48) |
-| orv_fa_cpl_le | 128 | 967 | 1421 | 1913 | 1149 / 1670 (5) | 1255 / 1779 (3) | - / 1295 (19) | - / 1335 (17) |
-| orv_fa_cpl_min | 128 | 1305 | 1746 | 2339 | 1159 / 1912 (9) | 1585 / 2339 (1) | - / 1476 (39) | - / 1568 (27) |
-| orv_fa_mirror_le | 64 | 572 | 781 | 842 | 842 / 604 (1) | 805 / 567 (4) | - / 413 (58) | - / 378 (63) |
-| orv_fa_mirror_min | 64 | 720 | 1055 | 1214 | 1054 / 737 (8) | 966 / 659 (13) | - / 476 (59) | - / 421 (61) |
-| orv_fa_serf_le | 60 + 4 fail | 336 | 922 | 3578 | 1057 / **fail** (-) | 1187 / **fail** (-) | - / 3578 (1) | - / 1870 (2) |
-| orv_fa_serf_min | 59 + 5 fail | 522 | 2184 | 12654 | 1070 / **fail** (-) | 1540 / **fail** (-) | - / **fail** (-) | - / 12654 (1) |
-| orv_fa_tg_le | 64 | 673 | 928 | 1189 | 899 / 1103 (2) | 685 / 884 (12) | - / 882 (13) | - / 739 (21) |
-| orv_fa_tg_min | 64 | 810 | 1183 | 1448 | 1007 / 1275 (3) | 810 / 1084 (10) | - / 1060 (14) | - / 924 (21) |
-| kit_fa_xor2_mux2 | 64 | 238 | 453 | 502 | 389 / 461 (6) | 372 / 448 (8) | - / 359 (22) | - / 377 (19) |
+| cell | layout | delays | median (ps) | 90 % (ps) | largest (ps) | R10 | 1R0 | R1R | 1RR |
+|---|---|---|---|---|---|---|---|---|---|
+| orv_fa_14t_le | generated | 64 | 558 | 1511 | 1891 | 740 / 822 (23) | 673 / 733 (26) | - / 275 (46) | - / 217 (51) |
+| orv_fa_14t_min | generated | 64 | 1066 | 4237 | 10072 | 1074 / 1418 (24) | 926 / 1224 (27) | - / 475 (51) | - / 338 (58) |
+| orv_fa_cmos_le | generated | 64 | 757 | 1202 | 1274 | 522 / 943 (13) | 546 / 915 (18) | - / 740 (37) | - / 757 (32) |
+| orv_fa_cmos_min | generated | 64 | 1357 | 2156 | 2300 | 1228 / 1738 (18) | 1217 / 1660 (21) | - / 1122 (51) | - / 1147 (48) |
+| orv_fa_cpl_le | generated | 128 | 967 | 1421 | 1913 | 1149 / 1670 (5) | 1255 / 1779 (3) | - / 1295 (19) | - / 1335 (17) |
+| orv_fa_cpl_min | generated | 128 | 1305 | 1746 | 2339 | 1159 / 1912 (9) | 1585 / 2339 (1) | - / 1476 (39) | - / 1568 (27) |
+| orv_fa_mirror_le | generated | 64 | 572 | 781 | 842 | 842 / 604 (1) | 805 / 567 (4) | - / 413 (58) | - / 378 (63) |
+| orv_fa_mirror_min | generated | 64 | 720 | 1055 | 1214 | 1054 / 737 (8) | 966 / 659 (13) | - / 476 (59) | - / 421 (61) |
+| orv_fa_serf_le | generated | 60 + 4 fail | 336 | 922 | 3578 | 1057 / **fail** (-) | 1187 / **fail** (-) | - / 3578 (1) | - / 1870 (2) |
+| orv_fa_serf_min | generated | 59 + 5 fail | 522 | 2184 | 12654 | 1070 / **fail** (-) | 1540 / **fail** (-) | - / **fail** (-) | - / 12654 (1) |
+| orv_fa_tg_le | generated | 64 | 673 | 928 | 1189 | 899 / 1103 (2) | 685 / 884 (12) | - / 882 (13) | - / 739 (21) |
+| orv_fa_tg_min | generated | 64 | 810 | 1183 | 1448 | 1007 / 1275 (3) | 810 / 1084 (10) | - / 1060 (14) | - / 924 (21) |
+| kit_fa_xor2_mux2 | kit | 64 | 238 | 453 | 502 | 389 / 461 (6) | 372 / 448 (8) | - / 359 (22) | - / 377 (19) |
 
 ## Carry-in capacitance against the output load
 
@@ -312,20 +321,20 @@ average over the eight edges (smallest / largest as a deviation from it; bench/c
 
 Reference inverter input capacitance: 1.206 fF.
 
-| cell | load 1x: avg (min / max) | load 4x | load 8x | 8x over 1x |
-|---|---|---|---|---|
-| orv_fa_14t_le | 9.01 (-14.0% / +11.3%) | 12.00 (-11.4% / +8.7%) | 15.96 (-9.6% / +6.9%) | 1.77 |
-| orv_fa_14t_min | 6.37 (-9.1% / +7.1%) | 9.35 (-7.1% / +5.3%) | 13.25 (-6.0% / +4.6%) | 2.08 |
-| orv_fa_cmos_le | 9.53 (-4.0% / +4.2%) | 9.53 (-4.0% / +4.2%) | 9.53 (-4.0% / +4.2%) | 1.00 |
-| orv_fa_cmos_min | 6.98 (-2.9% / +3.0%) | 6.98 (-2.9% / +3.0%) | 6.98 (-2.8% / +3.1%) | 1.00 |
-| orv_fa_cpl_le | 9.57 (-21.1% / +41.3%) | 9.57 (-21.2% / +41.4%) | 9.58 (-21.2% / +41.4%) | 1.00 |
-| orv_fa_cpl_min | 8.52 (-21.1% / +42.0%) | 8.52 (-21.2% / +42.2%) | 8.52 (-21.2% / +42.2%) | 1.00 |
-| orv_fa_mirror_le | 9.13 (-0.9% / +1.1%) | 9.13 (-0.9% / +1.1%) | 9.13 (-0.9% / +1.1%) | 1.00 |
-| orv_fa_mirror_min | 4.53 (-2.2% / +2.1%) | 4.53 (-2.2% / +2.1%) | 4.53 (-2.2% / +2.1%) | 1.00 |
-| orv_fa_serf_le | 5.13 (-39.3% / +35.1%) | 6.92 (-60.9% / +45.1%) | 9.04 (-42.2% / +56.2%) | 1.76 |
-| orv_fa_serf_min | 3.42 (-34.9% / +32.2%) | 4.97 (-44.1% / +52.4%) | 6.65 (-50.0% / +74.8%) | 1.95 |
-| orv_fa_tg_le | 9.23 (-29.2% / +29.2%) | 9.23 (-29.2% / +29.2%) | 9.23 (-29.2% / +29.2%) | 1.00 |
-| orv_fa_tg_min | 7.61 (-25.9% / +25.9%) | 7.61 (-25.9% / +25.9%) | 7.61 (-25.9% / +25.9%) | 1.00 |
-| kit_fa_xor2_mux2 | 6.58 (-12.3% / +11.0%) | 6.58 (-12.3% / +11.0%) | 6.58 (-12.3% / +11.0%) | 1.00 |
+| cell | layout | load 1x: avg (min / max) | load 4x | load 8x | 8x over 1x |
+|---|---|---|---|---|---|
+| orv_fa_14t_le | generated | 9.01 (-14.0% / +11.3%) | 12.00 (-11.4% / +8.7%) | 15.96 (-9.6% / +6.9%) | 1.77 |
+| orv_fa_14t_min | generated | 6.37 (-9.1% / +7.1%) | 9.35 (-7.1% / +5.3%) | 13.25 (-6.0% / +4.6%) | 2.08 |
+| orv_fa_cmos_le | generated | 9.53 (-4.0% / +4.2%) | 9.53 (-4.0% / +4.2%) | 9.53 (-4.0% / +4.2%) | 1.00 |
+| orv_fa_cmos_min | generated | 6.98 (-2.9% / +3.0%) | 6.98 (-2.9% / +3.0%) | 6.98 (-2.8% / +3.1%) | 1.00 |
+| orv_fa_cpl_le | generated | 9.57 (-21.1% / +41.3%) | 9.57 (-21.2% / +41.4%) | 9.58 (-21.2% / +41.4%) | 1.00 |
+| orv_fa_cpl_min | generated | 8.52 (-21.1% / +42.0%) | 8.52 (-21.2% / +42.2%) | 8.52 (-21.2% / +42.2%) | 1.00 |
+| orv_fa_mirror_le | generated | 9.13 (-0.9% / +1.1%) | 9.13 (-0.9% / +1.1%) | 9.13 (-0.9% / +1.1%) | 1.00 |
+| orv_fa_mirror_min | generated | 4.53 (-2.2% / +2.1%) | 4.53 (-2.2% / +2.1%) | 4.53 (-2.2% / +2.1%) | 1.00 |
+| orv_fa_serf_le | generated | 5.13 (-39.3% / +35.1%) | 6.92 (-60.9% / +45.1%) | 9.04 (-42.2% / +56.2%) | 1.76 |
+| orv_fa_serf_min | generated | 3.42 (-34.9% / +32.2%) | 4.97 (-44.1% / +52.4%) | 6.65 (-50.0% / +74.8%) | 1.95 |
+| orv_fa_tg_le | generated | 9.23 (-29.2% / +29.2%) | 9.23 (-29.2% / +29.2%) | 9.23 (-29.2% / +29.2%) | 1.00 |
+| orv_fa_tg_min | generated | 7.61 (-25.9% / +25.9%) | 7.61 (-25.9% / +25.9%) | 7.61 (-25.9% / +25.9%) | 1.00 |
+| kit_fa_xor2_mux2 | kit | 6.58 (-12.3% / +11.0%) | 6.58 (-12.3% / +11.0%) | 6.58 (-12.3% / +11.0%) | 1.00 |
 
 Energy against delay per style: `build/reports/energy-delay.png` (made by `make`).

@@ -9,7 +9,7 @@ Topology: full adder, 14 transistors (XOR, inverter, transmission-gate sum and c
 | function | `Co = ((A&B)|(C&(A|B)))` |
 | transistors | 14 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 8.16 x 3.78 um = 30.84 um^2 (17 CoreSites) |
-| pins | A, B, C, S, Co; power VDD, VSS (Metal1 rails) |
+| pins | A, B, C, S, Co on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | A | B | C | S | Co |
 |---|---|---|---|---|

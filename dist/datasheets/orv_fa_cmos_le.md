@@ -9,7 +9,7 @@ Topology: full adder, 40-transistor conventional CMOS (the count of Zimmermann &
 | function | `Co = ((A&B)|(C&(A|B)))` |
 | transistors | 40 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 16.80 x 3.78 um = 63.50 um^2 (35 CoreSites) |
-| pins | A, B, C, S, Co; power VDD, VSS (Metal1 rails) |
+| pins | A, B, C, S, Co on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | A | B | C | S | Co |
 |---|---|---|---|---|

@@ -9,7 +9,7 @@ Topology: full adder in complementary pass-transistor logic (CPL), 32 transistor
 | function | `Co = ((A&B)|(C&(A|B)))`, `Con = !Co` |
 | transistors | 32 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 19.68 x 3.78 um = 74.39 um^2 (41 CoreSites) |
-| pins | A, An, B, Bn, C, Cn, S, Sn, Co, Con; power VDD, VSS (Metal1 rails) |
+| pins | A, An, B, Bn, C, Cn, S, Sn, Co, Con on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | A | B | C | S | Co |
 |---|---|---|---|---|

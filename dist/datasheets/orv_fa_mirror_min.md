@@ -9,7 +9,7 @@ Topology: full adder, 28-transistor mirror CMOS adder (Zimmermann & Fichtner, Fi
 | function | `Co = ((A&B)|(C&(A|B)))` |
 | transistors | 28 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 12.48 x 3.78 um = 47.17 um^2 (26 CoreSites) |
-| pins | A, B, C, S, Co; power VDD, VSS (Metal1 rails) |
+| pins | A, B, C, S, Co on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | A | B | C | S | Co |
 |---|---|---|---|---|

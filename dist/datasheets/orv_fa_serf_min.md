@@ -9,7 +9,7 @@ Topology: full adder, 10-transistor SERF (static energy recovery full adder): tw
 | function | `Co = ((A&B)|(C&(A|B)))` |
 | transistors | 10 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 5.76 x 3.78 um = 21.77 um^2 (12 CoreSites) |
-| pins | A, B, C, S, Co; power VDD, VSS (Metal1 rails) |
+| pins | A, B, C, S, Co on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | A | B | C | S | Co |
 |---|---|---|---|---|

@@ -9,7 +9,7 @@ Topology: full adder, pure pass-gate (transmission gate) version, 24 transistors
 | function | `Co = ((A&B)|(C&(A|B)))` |
 | transistors | 24 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 13.44 x 3.78 um = 50.80 um^2 (28 CoreSites) |
-| pins | A, B, C, S, Co; power VDD, VSS (Metal1 rails) |
+| pins | A, B, C, S, Co on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | A | B | C | S | Co |
 |---|---|---|---|---|

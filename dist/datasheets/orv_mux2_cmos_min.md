@@ -8,7 +8,7 @@ Topology: MUX2 in complementary CMOS, 12 transistors (Zimmermann & Fichtner, JSS
 | function | `Y = ((S&A1)|((!S)&A0))` |
 | transistors | 12 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 5.28 x 3.78 um = 19.96 um^2 (11 CoreSites) |
-| pins | A0, A1, S, Y; power VDD, VSS (Metal1 rails) |
+| pins | A0, A1, S, Y on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | S | A1 | A0 | Y |
 |---|---|---|---|

@@ -8,7 +8,7 @@ Topology: MUX2 in double pass-transistor logic (DPL), 12 transistors (Zimmermann
 | function | `Y = ((S&A1)|((!S)&A0))`, `Yn = !Y` |
 | transistors | 12 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 6.72 x 3.78 um = 25.40 um^2 (14 CoreSites) |
-| pins | A0, A0n, A1, A1n, S, Sn, Y, Yn; power VDD, VSS (Metal1 rails) |
+| pins | A0, A0n, A1, A1n, S, Sn, Y, Yn on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | S | A1 | A0 | Y |
 |---|---|---|---|

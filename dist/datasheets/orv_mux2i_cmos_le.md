@@ -7,8 +7,8 @@ Topology: inverting MUX2 in complementary CMOS without the output inverter, 10 t
 |---|---|
 | function | `Y = (!((S&A1)|((!S)&A0)))` |
 | transistors | 10 (sg13_lv_nmos/pmos, L 0.13 um) |
-| size | 4.32 x 3.78 um = 16.33 um^2 (9 CoreSites) |
-| pins | A0, A1, S, Y; power VDD, VSS (Metal1 rails) |
+| size | 3.36 x 3.78 um = 12.70 um^2 (7 CoreSites) |
+| pins | A0, A1, S, Y on Metal1 (a drawn row cell, gen/row.tcl; no Metal2); power VDD, VSS (Metal1 rails) |
 
 | S | A1 | A0 | Y |
 |---|---|---|---|
@@ -35,16 +35,16 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 | corner | arc | rise / fall delay | worst condition | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y non | 0.303 / 0.254 |  | 6.38 / 4.93 | 0.09 | 5.91 |
-|  | A1->Y negative | 0.287 / 0.224 |  | 6.04 / 0.31 |  |  |
-|  | A0->Y negative | 0.284 / 0.229 |  | 4.71 / 1.70 |  |  |
-| slow_1p08V_125C | S->Y non | 0.462 / 0.399 |  | 5.28 / 4.18 | 0.459 | 5.8 |
-|  | A1->Y negative | 0.439 / 0.356 |  | 4.84 / 0.41 |  |  |
-|  | A0->Y negative | 0.434 / 0.363 |  | 3.81 / 1.49 |  |  |
-| fast_1p32V_m40C | S->Y non | 0.201 / 0.179 |  | 7.71 / 5.88 | 0.196 | 6.03 |
-|  | A1->Y negative | 0.188 / 0.159 |  | 7.48 / 0.20 |  |  |
-|  | A0->Y negative | 0.186 / 0.161 |  | 5.80 / 1.96 |  |  |
+| typ_1p20V_25C | S->Y non | 0.291 / 0.238 |  | 5.61 / 3.17 | 0.09 | 5.32 |
+|  | A1->Y negative | 0.284 / 0.222 |  | 6.08 / -0.01 |  |  |
+|  | A0->Y negative | 0.283 / 0.226 |  | 5.23 / 0.95 |  |  |
+| slow_1p08V_125C | S->Y non | 0.443 / 0.373 |  | 4.56 / 2.66 | 0.459 | 5.2 |
+|  | A1->Y negative | 0.434 / 0.352 |  | 4.85 / 0.12 |  |  |
+|  | A0->Y negative | 0.431 / 0.357 |  | 4.21 / 0.85 |  |  |
+| fast_1p32V_m40C | S->Y non | 0.192 / 0.169 |  | 6.89 / 3.89 | 0.196 | 5.44 |
+|  | A1->Y negative | 0.186 / 0.158 |  | 7.54 / -0.16 |  |  |
+|  | A0->Y negative | 0.185 / 0.160 |  | 6.43 / 1.07 |  |  |
 
-Negative internal energy: some table entries of S->Y are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
+Negative internal energy: some table entries of A1->Y, S->Y are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
 
-Extracted bench (chain arrangement, tt 1.20 V): 6.87 fJ per transition, worst delay 211 ps; rank 2 of 4 by energy, 2 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 5.82 fJ per transition, worst delay 168 ps; rank 2 of 4 by energy, 2 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.

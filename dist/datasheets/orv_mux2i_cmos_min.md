@@ -7,8 +7,8 @@ Topology: inverting MUX2 in complementary CMOS without the output inverter, 10 t
 |---|---|
 | function | `Y = (!((S&A1)|((!S)&A0)))` |
 | transistors | 10 (sg13_lv_nmos/pmos, L 0.13 um) |
-| size | 4.32 x 3.78 um = 16.33 um^2 (9 CoreSites) |
-| pins | A0, A1, S, Y; power VDD, VSS (Metal1 rails) |
+| size | 3.36 x 3.78 um = 12.70 um^2 (7 CoreSites) |
+| pins | A0, A1, S, Y on Metal1 (a drawn row cell, gen/row.tcl; no Metal2); power VDD, VSS (Metal1 rails) |
 
 | S | A1 | A0 | Y |
 |---|---|---|---|
@@ -35,16 +35,16 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 | corner | arc | rise / fall delay | worst condition | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y non | 0.723 / 0.409 |  | 4.10 / 3.30 | 0.012 | 4.18 |
-|  | A1->Y negative | 0.709 / 0.369 |  | 2.71 / 0.17 |  |  |
-|  | A0->Y negative | 0.708 / 0.371 |  | 2.17 / 0.74 |  |  |
-| slow_1p08V_125C | S->Y non | 1.327 / 0.688 |  | 3.45 / 2.81 | 0.086 | 4.14 |
-|  | A1->Y negative | 1.310 / 0.614 |  | 2.20 / 0.18 |  |  |
-|  | A0->Y negative | 1.307 / 0.619 |  | 1.78 / 0.62 |  |  |
-| fast_1p32V_m40C | S->Y non | 0.463 / 0.283 |  | 4.94 / 4.00 | 0.016 | 4.23 |
-|  | A1->Y negative | 0.452 / 0.254 |  | 3.32 / 0.17 |  |  |
-|  | A0->Y negative | 0.451 / 0.255 |  | 2.64 / 0.88 |  |  |
+| typ_1p20V_25C | S->Y non | 0.709 / 0.387 |  | 3.28 / 1.78 | 0.012 | 3.38 |
+|  | A1->Y negative | 0.707 / 0.368 |  | 2.79 / 0.04 |  |  |
+|  | A0->Y negative | 0.708 / 0.370 |  | 2.70 / 0.20 |  |  |
+| slow_1p08V_125C | S->Y non | 1.305 / 0.645 |  | 2.70 / 1.48 | 0.086 | 3.34 |
+|  | A1->Y negative | 1.305 / 0.613 |  | 2.27 / 0.07 |  |  |
+|  | A0->Y negative | 1.308 / 0.616 |  | 2.21 / 0.18 |  |  |
+| fast_1p32V_m40C | S->Y non | 0.453 / 0.267 |  | 4.08 / 2.29 | 0.016 | 3.43 |
+|  | A1->Y negative | 0.450 / 0.253 |  | 3.41 / 0.02 |  |  |
+|  | A0->Y negative | 0.451 / 0.254 |  | 3.28 / 0.24 |  |  |
 
 Negative internal energy: some table entries of S->Y are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
 
-Extracted bench (chain arrangement, tt 1.20 V): 4.15 fJ per transition, worst delay 299 ps; rank 1 of 4 by energy, 1 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 3.34 fJ per transition, worst delay 229 ps; rank 1 of 4 by energy, 1 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.

@@ -8,7 +8,7 @@ Topology: MUX2 in CMOS with pass gates (CMOS+), 8 transistors (Zimmermann & Fich
 | function | `Y = (!((S&A1)|((!S)&A0)))` |
 | transistors | 8 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 4.32 x 3.78 um = 16.33 um^2 (9 CoreSites) |
-| pins | A0, A1, S, Y; power VDD, VSS (Metal1 rails) |
+| pins | A0, A1, S, Y on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | S | A1 | A0 | Y |
 |---|---|---|---|

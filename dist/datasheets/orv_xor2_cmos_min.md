@@ -8,7 +8,7 @@ Topology: XOR2 in complementary CMOS, 12 transistors (Zimmermann & Fichtner, JSS
 | function | `Y = (A^B)` |
 | transistors | 12 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 5.76 x 3.78 um = 21.77 um^2 (12 CoreSites) |
-| pins | A, B, Y; power VDD, VSS (Metal1 rails) |
+| pins | A, B, Y on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | A | B | Y |
 |---|---|---|

@@ -8,7 +8,7 @@ Topology: XOR2 in complementary pass-transistor logic (CPL), 10 transistors (Zim
 | function | `Y = (A^B)`, `Yn = !Y` |
 | transistors | 10 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 5.76 x 3.78 um = 21.77 um^2 (12 CoreSites) |
-| pins | A, An, B, Bn, Y, Yn; power VDD, VSS (Metal1 rails) |
+| pins | A, An, B, Bn, Y, Yn on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
 
 | A | B | Y |
 |---|---|---|
