@@ -84,13 +84,13 @@ $(R)/lvs/%.res: $(B)/lvs/%.spice $(B)/netlist/%.spice signoff/lvs.tcl
 	@tclsh tests/run.tcl $(R) lvs $* -- tclsh signoff/lvs.tcl $* $(B)/lvs/$*.spice $(B)/netlist/$*.spice $(B)/lvs/$*.rpt
 
 # the drawn row cells (recipes with `face row`): the kit's KLayout LVS too,
-# each cell compared as a circuit of its own (signoff/celllvs.py)
+# the cell as the top, its port names checked (signoff/celllvs.py)
 DRAWN := $(foreach c,$(CELLS),$(if $(shell grep -l '^face row' cells/$(call style,$(c))/recipe.tcl 2>/dev/null),$(c)))
 $(R)/klvs/%.res: $(B)/layout/%.gds $(B)/netlist/%.spice signoff/celllvs.py
 	@mkdir -p $(B)/klvs && tclsh tests/run.tcl $(R) klvs $* -- $(PYTHON) signoff/celllvs.py $(B)/klvs/$*.tsv $(B)/layout/$*.gds=$(B)/netlist/$*.spice
 
 $(R)/drc/abutment.res: $(CELLS:%=$(B)/layout/%.gds) signoff/drc.py
-	@echo "orvane: kit DRC (run_drc.py --no_density) over $(words $(CELLS)) slices and the abutment array"
+	@echo "orvane: kit DRC (run_drc.py --no_density) over $(words $(CELLS)) cells and the abutment array"
 	@$(PYTHON) signoff/drc.py --out $(B)/drc --name library --results $(R) --abut $(CELLS:%=$(B)/layout/%.gds)
 
 # each slice as a row cell: area per transistor, pins on Metal1, Metal2 over it

@@ -47,8 +47,7 @@ proc info_of {build cell} {
 # (a slice), or the kit's
 proc layout_of {build cell} {
     if {![string match orv_* $cell]} { return kit }
-    set g [slurp [file join $build layout $cell.geo]]
-    expr {[dict exists $g face] && [dict get $g face] eq "row" ? "drawn" : "generated"}
+    orv::layout_of [slurp [file join $build layout $cell.geo]]
 }
 # a drawn cell's figures from the frozen report of the slices: {area wd ad ae aedp wedp}
 set sliced [dict create]

@@ -243,6 +243,12 @@ proc orv::diffcol {plan r c} {
     return [list [orv::g $lo] [orv::g $hi] $rowsok]
 }
 
+# A cell's layout as a report names it: drawn (a row cell painted from its
+# recipe, gen/row.tcl) or generated (a slice), from its painted shapes (.geo).
+proc orv::layout_of {geo} {
+    expr {[dict exists $geo face] && [dict get $geo face] eq "row" ? "drawn" : "generated"}
+}
+
 # ---------------------------------------------------------------- stages ----
 source [file join $orv::root gen route.tcl]
 source [file join $orv::root gen shapes.tcl]

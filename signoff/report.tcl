@@ -55,7 +55,7 @@ foreach c $cells {
         set g [slurp $geo]
         set W [dict get $g W]; set H [dict get $g H]
         set size [format "%.2f x %.2f" $W $H]; set area [format %.2f [expr {$W*$H}]]
-        set how [expr {[dict exists $g face] && [dict get $g face] eq "row" ? "drawn" : "generated"}]
+        set how [orv::layout_of $g]
     } else { set size "not drawn"; set area -; set how - }
     set nt -
     set nlf [file join $build netlist $c.spice]

@@ -24,7 +24,7 @@ lappend L "| | |" "|---|---|"
 dict for {o e} [dict get $fd outputs] { lappend L "| function | `$o = $e`[expr {$dual ? ", `${o}n = !$o`" : ""}] |" }
 lappend L "| transistors | [dict size [dict get $nl devs]] (sg13_lv_nmos/pmos, L 0.13 um) |"
 lappend L "| size | [format %.2f [dict get $geo W]] x [format %.2f [dict get $geo H]] um = [format %.2f [expr {[dict get $geo W]*[dict get $geo H]}]] um^2 ([expr {int(round([dict get $geo W]/[orv::t site_w]))}] CoreSites) |"
-set drawn [expr {[dict exists $geo face] && [dict get $geo face] eq "row"}]
+set drawn [expr {[orv::layout_of $geo] eq "drawn"}]
 lappend L "| pins | [join [lsearch -all -inline -not -regexp $ports {^V(DD|SS)$}] {, }] [expr {$drawn ? "on Metal1 (a drawn row cell, gen/row.tcl; no Metal2)" : "on Metal2 (a generated slice, gen/orv.tcl)"}]; power VDD, VSS (Metal1 rails) |" ""
 # truth table
 set outs [dict keys [dict get $fd outputs]]
