@@ -18,7 +18,7 @@ proc orv::draw {cell geo} {
     }
     set W [dict get $geo W]; set H [dict get $geo H]
     orv::labels $geo
-    orv::props $W $H [expr {[dict exists $geo psd] ? [dict get $geo psd] : [list [orv::t psd_y0] [orv::t psd_y1]]}]
+    orv::props $geo
     box values 0 0 $W $H
 }
 
@@ -43,7 +43,10 @@ proc orv::labels {geo} {
 # mask hint) so any slice abuts any other slice or kit cell without a pSD
 # gap below pSD.b.  Magic keeps the hint only in memory: whoever writes GDS
 # from a reloaded .mag calls this again.
-proc orv::props {W H psd} {
+proc orv::props {geo} {
+    set W [dict get $geo W]; set H [dict get $geo H]
+    # a row cell's pSD edge is its own (the kit's rows'); a slice's the template's
+    set psd [expr {[dict exists $geo psd] ? [dict get $geo psd] : [list [orv::t psd_y0] [orv::t psd_y1]]}]
     # Magic reads these in the current units (microns)
     property FIXED_BBOX "0 0 $W $H"
     property LEFclass CORE

@@ -261,7 +261,7 @@ proc orv::build {cell netlist recipe sizing} {
     set rc [orv::load_recipe $recipe $sizing]
     if {[dict exists $rc face]} {
         if {[dict get $rc face] ne "row"} { orv::die "$cell: recipe face '[dict get $rc face]' is not row" }
-        return [orv::rowcell $cell $netlist $recipe $sizing]
+        return [orv::rowcell $nl $rc]
     }
     set plan [orv::plan $nl $rc]
     set rt [orv::route $plan]

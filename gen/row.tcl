@@ -108,9 +108,9 @@ proc orv::rgate {cell tok} {
     return [list $c $h]
 }
 
-proc orv::rowcell {cell netlist recipe sizing} {
-    set nl [orv::read_netlist $netlist $cell]
-    set rc [orv::load_recipe $recipe $sizing]
+# A row cell from its netlist and recipe (orv::read_netlist, orv::load_recipe).
+proc orv::rowcell {nl rc} {
+    set cell [dict get $nl cell]
     set plan [orv::plan $nl $rc]
     set nc [dict get $plan nc]; set gates [dict get $plan gates]; set rows [dict get $plan rows]
     dict for {k v} $gates {

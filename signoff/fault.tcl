@@ -102,7 +102,7 @@ if {[catch {
         }
         default { error "orvane: unknown fault kind '$kind'" }
     }
-    orv::props [dict get $geo W] [dict get $geo H] [expr {[dict exists $geo psd] ? [dict get $geo psd] : [list [orv::t psd_y0] [orv::t psd_y1]]}]
+    orv::props $geo
     file delete -force $tmp
     file mkdir $tmp
     set here [pwd]
