@@ -478,6 +478,11 @@ $(R)/block/gcd-drc.res: $(call gcd_res,ours)/6_final.gds signoff/kit.py
 $(R)/block/gcd-lvs.res: $(call gcd_res,ours)/6_final.gds $(GCD)/gcd_lvs.cdl signoff/kit.py
 	@tclsh tests/run.tcl $(R) block gcd-lvs -- $(PYTHON) signoff/kit.py lvs $< gcd $(GCD)/lvs $(GCD)/gcd_lvs.cdl
 
+# each run's figures for the targets (wire, area, power, router iterations
+# of `ours` against `kit`): the gate runs both
+$(GCD)/%.res: $$(call gcd_logs,$$*)/5_2_route.json $$(call gcd_logs,$$*)/6_report.json block/gcdfig.tcl
+	@tclsh block/gcdfig.tcl $(B) $* $@
+
 # the gate checks `ours`; `make` compares it with `kit` (reports/gcd.md)
 GCDCHECKS  := block/gcd-route block/gcd-drc block/gcd-lvs
 $(B)/reports/gcd.md: $(GCDCHECKS:%=$(R)/%.res) block/gcdreport.tcl \
@@ -487,7 +492,7 @@ $(B)/reports/gcd.md: $(GCDCHECKS:%=$(R)/%.res) block/gcdreport.tcl \
 BLOCKCHECKS := block/route block/drc block/lvs block/sim block/sta
 $(B)/reports/block.md: $(BLOCKCHECKS:%=$(R)/%.res) block/report.tcl $(KITFOUND) $(BLOCKDIR)/acc_lvs.cdl
 	@mkdir -p $(@D) && tclsh block/report.tcl $(B) > $@.tmp && mv $@.tmp $@
-block: reports/block.md reports/gcd.md
+block: reports/block.md reports/gcd.md $(GCD)/ours.res $(GCD)/kit.res
 
 # --- findings on the kit's own cells, measured with our flow (the specification,
 # Acceptance: findings on the kit's cells) ---------------------------------------
@@ -580,7 +585,7 @@ $(R)/signoff/kitxor.res: $(CELLS:%=$(B)/layout/%.gds) signoff/kitxor.py
 	@tclsh tests/run.tcl $(R) signoff kitxor -- $(PYTHON) signoff/kitxor.py $(KIT_GDS) $(CELLS:%=$(B)/layout/%.gds)
 
 BADCASES := $(shell sed -n 's/^\([a-z][a-z-]*\) .*/\1/p' tests/cases/badinput.txt | grep -v '^control-')
-$(R)/badinput/%.res: tests/badinput.tcl tests/cases/badinput.txt $(B)/netlist/orv_xor2_cmos_min.spice
+$(R)/badinput/%.res: tests/badinput.tcl tests/cases/badinput.txt $(B)/netlist/orv_xor2_cmos_min.spice $(B)/netlist/orv_mux2i_cmos_min.spice $(B)/netlist/orv_mux2i_tg_min.spice
 	@tclsh tests/run.tcl $(R) badinput $* -- tclsh tests/badinput.tcl tests/cases/badinput.txt $* $(B)
 
 # --- the specification's values where the flow uses them ---------------------------
@@ -655,7 +660,8 @@ test:
 
 gate: cells $(B)/reports/signoff.md $(DRAWN:%=$(R)/klvs/%.res) $(GATEREPORTS:%=$(R)/reports/same-%.res) $(R)/tracked/files.res $(R)/signoff/kitxor.res $(CELLS:%=$(R)/truth/%.res) $(FAULT_RESULTS) $(R)/views/slice-template.res \
       $(VIEWCHECKS:%=$(R)/%.res) $(ROWCELLS:%=$(R)/pinaccess/%.res) $(B)/reports/block.md $(GCDCHECKS:%=$(R)/%.res) $(KITCHECKS:%=$(R)/%.res) $(BADCASES:%=$(R)/badinput/%.res) \
-      $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res $(R)/built/counts.res $(R)/ledger/count.res
+      $(LEAKCELLS:%=$(R)/leak/%.res) $(LEAKOURS:%=$(R)/leaklib/%.res) $(RCACHECKS:%=$(R)/%.res) $(R)/spec/values.res $(R)/built/counts.res $(R)/ledger/count.res \
+      $(GCD)/ours.res $(GCD)/kit.res
 
 AFTERCHECKS := release/allow $(AFTER_ITEMS)
 aftergate: $(AFTERCHECKS:%=$(R)/%.res)

@@ -50,12 +50,15 @@ proc layout_of {build cell} {
     orv::layout_of [slurp [file join $build layout $cell.geo]]
 }
 # a drawn cell's figures from the frozen report of the slices: {area wd ad ae aedp wedp}
-set sliced [dict create]
+set sliced [dict create]; set slicedc [dict create]
 set sf [file join $root reports slices logic-styles.md]
 if {[file exists $sf]} {
     foreach line [split [slurp $sf] \n] {
         set f [lmap x [split [string trim $line |] |] {string trim $x}]
         if {[llength $f] == 12 && [string match orv_* [lindex $f 2]]} { dict set sliced [lindex $f 2] [lrange $f 6 11] }
+        # its corner table: worst delay / average energy at the six corners
+        if {[llength $f] == 7 && [string match orv_* [lindex $f 0]] && [string match "* / *" [lindex $f 1]]} { dict set slicedc [lindex $f 0] [lrange $f 1 6] }
+        regexp {^That wire is ([0-9.]+) um} $line -> slicewire
     }
 }
 proc style_of {cell} {
@@ -81,6 +84,48 @@ puts "transition. The kit's cells are benched the same way (their own kind as dr
 puts "kit_fa_xor2_mux2 is the full adder a kit user composes (two sg13g2_xor2_1 and one sg13g2_mux2_1,"
 puts "p = A^B, S = p^C, Co = p ? C : A; its internal net p carries the same typical wire).\n"
 
+# the typical wire of the slice figures, where it differs from this run's
+# (it is three median gate widths: drawing the gates shortens it)
+proc wirenote {} {
+    global slicewire wire_um
+    if {![info exists slicewire] || ![info exists wire_um] || $slicewire == $wire_um} { return "" }
+    return " (their inter-cell wire was $slicewire um, three median widths of the gates as slices; this run's is $wire_um um, which alone moves a cell's energy by about 1 %)"
+}
+# The rankings of cells and of styles (a style by its best cell; the kit
+# one style) by average energy and EDP, with the drawn cells' slice figures
+# in place of their own; what differs from this run's, as phrases
+proc rankings {rows} {
+    set out {}
+    foreach k {7 8} what {energy EDP} {
+        set cells [lmap r [lsort -real -index $k $rows] {lindex $r 0}]
+        set styles {}
+        foreach r [lsort -real -index $k $rows] { set st [lindex $r 1]; if {$st ni $styles} { lappend styles $st } }
+        lappend out $what $cells $styles
+    }
+    return $out
+}
+proc drawn_moves {ok sliced drawn} {
+    set was {}
+    foreach row $ok {
+        set c [lindex $row 0]
+        if {$c in $drawn} {
+            lassign [dict get $sliced $c] - - - ae aedp
+            set row [lreplace $row 7 8 [expr {$ae * 1e-15}] [expr {$aedp * 1e-24}]]
+        }
+        lappend was $row
+    }
+    set moved {}
+    foreach {what cn sn} [rankings $ok] {- cw sw} [rankings $was] {
+        if {$sn ne $sw} { lappend moved "by $what the style order would be [join $sw {, }] where it is [join $sn {, }]" }
+        if {$cn ne $cw} {
+            set ch {}
+            foreach c $cn { set i [lsearch -exact $cw $c]; set j [lsearch -exact $cn $c]; if {$i != $j} { lappend ch "$c [incr i] -> [incr j]" } }
+            lappend moved "by $what the cells would rank otherwise (as slice -> drawn: [join $ch {, }])"
+        }
+    }
+    return $moved
+}
+set movedby [dict create]
 set points {}
 set failrows {}
 foreach f [dict keys $orv::F] {
@@ -124,13 +169,26 @@ foreach f [dict keys $orv::F] {
     # the drawn cells beside their figures as generated slices
     set was [lmap row $byE { expr {[layout_of $build [lindex $row 0]] eq "drawn" && [dict exists $sliced [lindex $row 0]] ? $row : [continue]} }]
     if {[llength $was]} {
-        puts "\nThe drawn cells beside their figures as generated slices (reports/slices/logic-styles.md), slice -> drawn:\n"
+        puts "\nThe drawn cells beside their figures as generated slices (reports/slices/logic-styles.md), slice -> drawn[wirenote]:\n"
         puts "| cell | area (um^2) | worst delay (ps) | avg delay (ps) | avg energy (fJ) | avg EDP (fJ*ns) | worst EDP (fJ*ns) |"
         puts "|---|---|---|---|---|---|---|"
         foreach row $was {
             lassign $row c st sz nt area wd ad ae aedp wedp
             set now [list [format %.2f $area] [ps $wd] [ps $ad] [fj $ae] [edp $aedp] [edp $wedp]]
             puts "| $c | [join [lmap o [dict get $sliced $c] n $now {string cat $o " -> " $n}] { | }] |"
+        }
+        puts "\nWorst delay (ps) / average energy (fJ) per corner, slice -> drawn:\n"
+        puts "| cell | [join [lmap cv $corners {string cat [lindex $cv 0] " " [lindex $cv 1] " V"}] { | }] |"
+        puts "|---|[string repeat ---| [llength $corners]]"
+        foreach row $was {
+            set c [lindex $row 0]
+            if {![dict exists $slicedc $c]} continue
+            set cols {}
+            foreach cv $corners o [dict get $slicedc $c] {
+                set r [res $build $c {*}$cv]
+                lappend cols [expr {$r eq "" ? "$o -> -" : "$o -> [ps [dict get $r worst_delay]] / [fj [dict get $r avg_energy]]"}]
+            }
+            puts "| $c | [join $cols { | }] |"
         }
     }
     puts "\nWorst delay (ps) / average energy (fJ) per corner (tt 25 C, ss 125 C):\n"
@@ -151,6 +209,17 @@ foreach f [dict keys $orv::F] {
     }
     set best [lindex $byE 0 0]; set bestedp [lindex $byEDP 0 0]
     puts "\nLowest energy: **$best**; lowest EDP: **$bestedp**[expr {$broken eq "" ? "" : " (of the cells that work)"}].\n"
+    # the same rankings had the drawn cells stayed slices: the study
+    # compares styles, so say whether the drawing moved one
+    if {[llength $was]} {
+        set moved [drawn_moves $ok $sliced [lmap row $was {lindex $row 0}]]
+        dict set movedby $f $moved
+        if {$moved eq ""} {
+            puts "Had the drawn cells stayed slices (their slice figures above), both rankings, of cells and of styles, would be the same: the drawing moved no ranking here.\n"
+        } else {
+            puts "Had the drawn cells stayed slices (their slice figures above), the rankings would differ: [join $moved {; }].\n"
+        }
+    }
 }
 puts "## Swing and low-supply failures\n"
 puts "A cell is flagged when an output or a node it states as full swing settles farther than 10 %"
@@ -349,4 +418,22 @@ set fh [open [file join $build reports points.tsv] w]
 puts $fh "function\tcell\tstyle\tsizing\tavg_delay_s\tavg_energy_J"
 foreach p $points { puts $fh [join $p \t] }
 close $fh
+# the conclusion on the layouts: where drawing a cell, rather than its
+# style, moved a ranking
+if {[dict size $movedby]} {
+    puts "\n## What the drawing changed\n"
+    puts "The study compares styles; some cells are now drawn row cells while the others are still generated"
+    puts "slices, so each function's rankings are also taken with the drawn cells' slice figures"
+    puts "(reports/slices/logic-styles.md, tt 1.20 V) in place of their own:\n"
+    dict for {f moved} $movedby {
+        set t [dict get $orv::F $f title]
+        if {$moved eq ""} {
+            puts "- $t: no ranking moved; the order of the styles is the style's, not the drawing's."
+        } elseif {[lsearch -glob $moved "*style order*"] >= 0} {
+            puts "- $t: [join $moved {; }]: here the drawing, not the style, moved the order of the styles."
+        } else {
+            puts "- $t: [join $moved {; }]: the drawing moved cells within the rankings; the order of the styles is the same as with the slices."
+        }
+    }
+}
 puts "\nEnergy against delay per style: `build/reports/energy-delay.png` (made by `make`)."

@@ -42,10 +42,10 @@ if {[catch {
     puts $fh "set wire_um $L"
     puts $fh "set wire_ff [format %.3f $c]"
     close $fh
-    file rename -force $out.tmp $out
+    set new [orv::settle $out.tmp $out]
     cd /
     file delete -force $work
-    puts "orvane: inter-cell wire $L um of Metal2 = [format %.2f $c] fF"
+    puts "orvane: inter-cell wire $L um of Metal2 = [format %.2f $c] fF[expr {$new ? "" : " (as before: $out kept)"}]"
 } err]} {
     puts stderr [expr {[string match "orvane:*" $err] ? $err : "orvane: wire: $err"}]
     exit 1

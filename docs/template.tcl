@@ -68,8 +68,9 @@ set items [list \
     [list [orv::t r_nd] "row `nd`: NMOS diffusion contacts (the widest finger's lowest; more up the column every [orv::t r_cpitch]); Metal1 wires and pin bars between the contact columns"] \
     [list [orv::t r_n_top] "top of every NMOS channel"] \
     [list [orv::t r_ng] "row `ng`: gate contacts next to the NMOS band (Cnt.e [orv::t r_cnte] from Activ); Metal1 wires"] \
+    [list [orv::t r_nj] "row `nj`: poly jogs just above a gate pad on `ng` (Gat.b [orv::t r_gatb]), clear of a gate pad on `pg` in the column above"] \
     [list [orv::t r_ch] "row `ch`: the channel between the bands: gate contacts and pin bars"] \
-    [list [orv::t r_pz] "row `pz`: poly jogs, each joining two gate halves of one net (Gat.b [orv::t r_gatb] from a gate pad on `ng`)"] \
+    [list [orv::t r_pz] "row `pz`: poly jogs, each joining two gates of one net (Gat.b [orv::t r_gatb] from a gate pad on `ng`)"] \
     [list [orv::t nwell_y] "NWell lower edge, as the slice face"] \
     [list [orv::t r_psd_y0] "pSD lower edge of a row cell (as in the kit's rows), full cell width, up to [orv::t psd_y1]"] \
     [list [orv::t r_pg] "row `pg`: gate contacts next to the PMOS band; Metal1 wires (M1.b [orv::t r_m1b] from a pin bar on `ch`)"] \
@@ -77,6 +78,7 @@ set items [list \
     [list [orv::t r_pd] "row `pd`: PMOS diffusion contacts (more up the column every [orv::t r_cpitch])"] \
     [list $phi "highest PMOS channel edge (widest finger [orv::t r_p_max])"] \
     [list [orv::t r_tp] "row `tp`: gate contacts above the PMOS band (Cnt.e [orv::t r_cnte] from Activ); Metal1 wires and pin bars (M1.e [orv::t r_m1e] from the VDD rail)"] \
+    [list [orv::t r_tz] "row `tz`: poly runs above the PMOS band, joining gate lines over the gates between (Gat.b [orv::t r_gatb] over the widest gate's end, Gat.d [orv::t r_gatd] under the ntap Activ); no gate contact on `tp` where one passes"] \
     [list $H "VDD rail and ntap strip, as the slice face"]]
 section $items
 puts "\n## Columns (x), row face\n"
@@ -90,7 +92,7 @@ puts "the metal needs more room than the devices, a recipe's `gap` sets a larger
 puts "a contact or gate column from the one before it, in [orv::t grid] um steps. A diffusion column"
 puts "without contact sits midway between its gates. The cell is the least whole number of"
 puts "[orv::t site_w] um sites that holds its columns (or the recipe's `sites`). Wiring is Metal1 (along"
-puts "columns and rows) and GatPoly (gate lines, jogs) only; pins are horizontal Metal1 bars"
+puts "columns and rows) and GatPoly (gate lines, jogs, bridges on a diffusion break) only; pins are horizontal Metal1 bars"
 puts "[orv::t r_pin_h] high along a row, each holding the platform's Via1 Metal1 pad ([orv::t pad_h] x [orv::t pad_w])"
 puts "anywhere along it.\n"
 puts "## Abutment, row face\n"

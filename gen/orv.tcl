@@ -15,6 +15,20 @@ source [file join $orv::root tech slice.tcl]
 
 proc orv::die {msg} { return -code error -errorcode ORVANE "orvane: $msg" }
 
+# TMP in place of OUT, unless OUT already holds the same text: a result
+# that did not change keeps its time, so make rebuilds nothing after it.
+# Returns 1 when OUT was replaced.
+proc orv::settle {tmp out} {
+    if {[file exists $out]} {
+        set a [open $tmp]; set b [open $out]
+        set same [expr {[read $a] eq [read $b]}]
+        close $a; close $b
+        if {$same} { file delete $tmp; return 0 }
+    }
+    file rename -force $tmp $out
+    return 1
+}
+
 # Snap to the 5 nm grid; all geometry passes through here.
 proc orv::g {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
 

@@ -9,16 +9,22 @@
 #                  room than the devices (a diffusion column without contact
 #                  sits midway between its gates)
 #   poly {{NET COL ROW} ..}  gate contacts; COL is a column, COLn / COLp
-#                  the NMOS / PMOS half of a split column
+#                  the NMOS / PMOS half of a split column; on an empty gate
+#                  column, a contact on NET's poly run over it (a jog on a
+#                  row beside ROW)
 #   jog {{NET FROM TO ROW} ..}  a poly run on ROW joining two gates of NET
+#                  (COLn / COLp a gate half, COL a whole gate line)
+#   bridge {{NET COL ROW ROW} ..}  a poly line on an empty gate column (a
+#                  diffusion break) with a contact on each row: Metal1 of
+#                  other nets crosses NET between them
 #   m1 {{NET {COL ROW} {COL ROW} ..} ..}  Metal1 wires as polylines
 #   pins {{NET {COL ROW} {COL ROW}} ..}  one pin bar per signal port, along
 #                  a row; an end at a column stops M1.b short of another
 #                  net's metal there and flush with its own; W / E are the
 #                  cell edges
 #   sites N        the width in sites, when wider than the devices need
-# Rows are the named levels of tech/slice.tcl (row face): nd ng ch pz pg pd
-# tp.  Columns sit at the rules' pitches; diffusion contacts fill their
+# Rows are the named levels of tech/slice.tcl (row face): nd ng nj ch pz pg
+# pd tp tz.  Columns sit at the rules' pitches; diffusion contacts fill their
 # column at r_cpitch; every Cont gets its Metal1 end caps, turned across the
 # wire where along it would break M1.b.  Nothing is routed, and a recipe
 # that breaks a rule the generator knows (M1.b/M1.e, Gat.b, Gat.d, Cnt.b,
@@ -26,7 +32,7 @@
 
 proc orv::rowy_named {cell name} {
     set k r_$name
-    if {$name ni {nd ng ch pz pg pd tp} } { orv::die "$cell: recipe names row '$name'; rows are nd ng ch pz pg pd tp" }
+    if {$name ni {nd ng nj ch pz pg pd tp tz} } { orv::die "$cell: recipe names row '$name'; rows are nd ng nj ch pz pg pd tp tz" }
     return [orv::t $k]
 }
 
@@ -119,7 +125,7 @@ proc orv::rowcell {nl rc} {
         if {[lindex $v 1] > $wmax + 1e-9} { orv::die "$cell: [lindex $v 0] finger width [lindex $v 1] above the row cell's [string toupper $r]MOS band ($wmax); split it into fingers in the recipe" }
     }
     foreach k [dict keys $rc] {
-        if {$k ni {face p n gap poly jog m1 pins sites min le swing levels}} { orv::die "$cell: recipe key '$k' is not part of a row cell" }
+        if {$k ni {face p n gap poly jog bridge m1 pins sites min le swing levels}} { orv::die "$cell: recipe key '$k' is not part of a row cell" }
     }
     set gap [expr {[dict exists $rc gap] ? [dict get $rc gap] : {}}]
     set X [orv::rcols $plan $gap]
@@ -132,30 +138,58 @@ proc orv::rowcell {nl rc} {
     set W [orv::g [expr {$sites * [orv::t site_w]}]]
     dict set plan X $X; dict set plan W $W
     # gate contacts and jogs, checked against the stick diagram
-    set pcs {}
-    foreach e [expr {[dict exists $rc poly] ? [dict get $rc poly] : {}}] {
-        lassign $e net tok row
-        lassign [orv::rgate $cell $tok] c h
-        set halves [expr {$h eq "" ? {n p} : [list $h]}]
-        set ok 0
-        foreach r $halves { if {[dict exists $gates "$r,$c"] && [lindex [dict get $rows $r] $c] eq $net} { set ok 1 } }
-        if {!$ok} { orv::die "$cell: recipe puts a gate contact of $net on column $tok, whose gate is not $net" }
-        lappend pcs [list $net $c $h [orv::rowy_named $cell $row]]
-    }
     set jogs {}
     foreach e [expr {[dict exists $rc jog] ? [dict get $rc jog] : {}}] {
         lassign $e net a b row
         set ends {}
         foreach tok [list $a $b] {
             lassign [orv::rgate $cell $tok] c h
-            if {$h eq "" || ![dict exists $gates "$h,$c"] || [lindex [dict get $rows $h] $c] ne $net} {
-                orv::die "$cell: recipe jog of $net from $a to $b: $tok is not a $net gate half (COLn or COLp)"
+            set ok 1
+            foreach r [expr {$h eq "" ? {n p} : [list $h]}] {
+                if {![dict exists $gates "$r,$c"] || [lindex [dict get $rows $r] $c] ne $net} { set ok 0 }
             }
+            if {!$ok} { orv::die "$cell: recipe jog of $net from $a to $b: $tok is not a $net gate (COL a whole gate line, COLn or COLp a half)" }
             lappend ends [list $c $h]
         }
         lappend jogs [list $net {*}$ends [orv::rowy_named $cell $row]]
     }
-    dict set plan pcs $pcs; dict set plan jogs $jogs
+    # gate contacts; on an empty gate column (a diffusion break) a contact
+    # on a poly run of the net that passes over it, its pad touching the run
+    set pcs {}
+    foreach e [expr {[dict exists $rc poly] ? [dict get $rc poly] : {}}] {
+        lassign $e net tok row
+        lassign [orv::rgate $cell $tok] c h
+        set y [orv::rowy_named $cell $row]
+        if {$h eq "" && ![dict exists $gates "n,$c"] && ![dict exists $gates "p,$c"]} {
+            set ok 0
+            foreach j $jogs {
+                lassign $j jn ja jb jy
+                set lo [expr {min([lindex $ja 0], [lindex $jb 0])}]; set hi [expr {max([lindex $ja 0], [lindex $jb 0])}]
+                if {$jn eq $net && $lo < $c && $c < $hi && abs($jy - $y) <= ([orv::t pc_pad] + [orv::t l_gate]) / 2.0 + 1e-9} { set ok 1 }
+            }
+            if {!$ok} { orv::die "$cell: recipe puts a contact of $net on column $tok, which has no gate and no poly run of $net beside that row" }
+            lappend pcs [list $net $c run $y]
+            continue
+        }
+        set halves [expr {$h eq "" ? {n p} : [list $h]}]
+        set ok 0
+        foreach r $halves { if {[dict exists $gates "$r,$c"] && [lindex [dict get $rows $r] $c] eq $net} { set ok 1 } }
+        if {!$ok} { orv::die "$cell: recipe puts a gate contact of $net on column $tok, whose gate is not $net" }
+        lappend pcs [list $net $c $h $y]
+    }
+    # bridges: a poly line on an empty gate column (a diffusion break), a
+    # contact at each end, so Metal1 crosses the net between them
+    set bridges {}
+    foreach e [expr {[dict exists $rc bridge] ? [dict get $rc bridge] : {}}] {
+        lassign $e net c ra rb
+        if {![string is integer -strict $c] || $c % 2 != 1 || $c >= $nc || [dict exists $gates "n,$c"] || [dict exists $gates "p,$c"]} {
+            orv::die "$cell: recipe bridge of $net on column $c: a bridge stands on an empty gate column (a diffusion break)"
+        }
+        set ya [orv::rowy_named $cell $ra]; set yb [orv::rowy_named $cell $rb]
+        if {$ya == $yb} { orv::die "$cell: recipe bridge of $net on column $c runs from row $ra to row $rb: it needs two rows" }
+        lappend bridges [list $net $c $ya $yb]
+    }
+    dict set plan pcs $pcs; dict set plan jogs $jogs; dict set plan bridges $bridges
     # Metal1: pads turn across their wire where M1.b asks for it
     set turned {}
     for {set round 0} {$round < 8} {incr round} {
@@ -170,7 +204,10 @@ proc orv::rowcell {nl rc} {
         if {![llength $flip]} break
         lappend turned {*}[lsort -unique $flip]
     }
-    lassign [lindex $bad 0] rule a b what
+    # a short between two nets first: a spacing beside it may only follow
+    # from a pad turned away from it
+    set shorts [lsearch -all -inline -index 0 -exact $bad short]
+    lassign [lindex [expr {[llength $shorts] ? $shorts : $bad}] 0] rule a b what
     orv::die "$cell: the drawn recipe breaks $rule ($what) between [orv::rdesc $a] and [orv::rdesc $b]"
 }
 
@@ -243,6 +280,7 @@ proc orv::rowshapes {plan rc turned} {
     }}
     foreach e $pcs {
         lassign $e net c h y
+        if {$h eq "run"} continue
         set k [apply $key $c $h]
         lassign [dict get $ext $k] n lo hi
         dict set ext $k [list $n [expr {min($lo, $y-$hp)}] [expr {max($hi, $y+$hp)}]]
@@ -269,6 +307,16 @@ proc orv::rowshapes {plan rc turned} {
         orv::rect poly [expr {$x-$hp}] [expr {$y-$hp}] [expr {$x+$hp}] [expr {$y+$hp}] $net
         orv::rect pc [expr {$x-$hc}] [expr {$y-$hc}] [expr {$x+$hc}] [expr {$y+$hc}] $net
         dict set pcon "$c,$y" $net
+    }
+    foreach e [dict get $plan bridges] {
+        lassign $e net c ya yb
+        set x [dict get $X $c]
+        orv::rect poly [expr {$x-$hg}] [expr {min($ya,$yb)}] [expr {$x+$hg}] [expr {max($ya,$yb)}] $net
+        foreach y [list $ya $yb] {
+            orv::rect poly [expr {$x-$hp}] [expr {$y-$hp}] [expr {$x+$hp}] [expr {$y+$hp}] $net
+            orv::rect pc [expr {$x-$hc}] [expr {$y-$hc}] [expr {$x+$hc}] [expr {$y+$hc}] $net
+            dict set pcon "$c,$y" $net
+        }
     }
     # Metal1 wires; each gate contact gets its end caps along the wire (or
     # across it, when turned)

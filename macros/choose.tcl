@@ -79,5 +79,6 @@ set res [dict create class $class title [dict get $TITLE $class] slice $c style 
     skipped $skipped]
 file mkdir [file dirname $out]
 set fh [open $out.tmp w]; puts $fh $res; close $fh
-file rename -force $out.tmp $out
+# the same choice as before keeps its file: the macros are not rebuilt
+orv::settle $out.tmp $out
 puts "orvane: rca8 [dict get $TITLE $class]: $c (EDP rank $rank of [dict get $res of] at tt 1.20 V) -> orv_rca8_${style}_$sizing"

@@ -9,7 +9,9 @@
 #   nocont [NET [n|p]]  the only contact of a node removed: with no NET the
 #                    first gate contact; with NET one of its diffusion contacts
 #   swap A B         the labels of two pins exchanged
-#   cut NET          a Metal2 run of NET cut in the middle (between its vias)
+#   cut NET          a Metal2 run of NET cut in the middle (between its vias);
+#                    in a drawn row cell (no Metal2) its longest Metal1 run,
+#                    across its length
 source [file join [file dirname [file normalize [info script]]] .. gen orv.tcl]
 lassign $argv cell laydir kind args outdir
 set name ${cell}__[join [concat $kind $args] _]
@@ -94,11 +96,27 @@ if {[catch {
         cut {
             set net [lindex $args 0]
             set runs [lsort -real -decreasing -index 0 [lmap s [shapes_of $geo m2 $net] {list [expr {[lindex $s 3]-[lindex $s 1]}] $s}]]
-            if {$runs eq ""} { error "orvane: $cell has no Metal2 of net $net to cut" }
-            lassign [lindex $runs 0 1] l x1 y1 x2 y2
-            set xm [orv::g [expr {($x1+$x2)/2.0}]]
-            erasebox m2 [orv::g [expr {$xm-0.12}]] $y1 [orv::g [expr {$xm+0.12}]] $y2
-            set what "cut Metal2 of $net at x=$xm"
+            if {$runs ne ""} {
+                lassign [lindex $runs 0 1] l x1 y1 x2 y2
+                set xm [orv::g [expr {($x1+$x2)/2.0}]]
+                erasebox m2 [orv::g [expr {$xm-0.12}]] $y1 [orv::g [expr {$xm+0.12}]] $y2
+                set what "cut Metal2 of $net at x=$xm"
+            } elseif {[orv::layout_of $geo] eq "drawn"} {
+                set runs [lsort -real -decreasing -index 0 [lmap s [shapes_of $geo m1 $net] {list [expr {max([lindex $s 3]-[lindex $s 1], [lindex $s 4]-[lindex $s 2])}] $s}]]
+                if {$runs eq ""} { error "orvane: $cell has no Metal1 of net $net to cut" }
+                lassign [lindex $runs 0 1] l x1 y1 x2 y2
+                if {$x2 - $x1 >= $y2 - $y1} {
+                    set xm [orv::g [expr {($x1+$x2)/2.0}]]
+                    erasebox m1 [orv::g [expr {$xm-0.12}]] $y1 [orv::g [expr {$xm+0.12}]] $y2
+                    set what "cut Metal1 of $net at x=$xm"
+                } else {
+                    set ym [orv::g [expr {($y1+$y2)/2.0}]]
+                    erasebox m1 $x1 [orv::g [expr {$ym-0.12}]] $x2 [orv::g [expr {$ym+0.12}]]
+                    set what "cut Metal1 of $net at y=$ym"
+                }
+            } else {
+                error "orvane: $cell has no Metal2 of net $net to cut"
+            }
         }
         default { error "orvane: unknown fault kind '$kind'" }
     }

@@ -34,6 +34,9 @@
 #             by 0.1 um): a pin no router can reach
 #   rowgap    ARG {COL DELTA}: in a copy of a drawn row cell's recipe, the
 #             gap before column COL moved by DELTA 5 nm steps
+#   rowswap   ARG {A B}: in a copy of a drawn row cell's recipe, two input
+#             ports exchanged in its pins (each bar drawn where the other's
+#             was, on the other net's metal)
 #   issuenum  a line citing a bound's source by a tracker number appended
 #             to a copy of a tracked text file (tests/tracked.tcl's
 #             issue-number)
@@ -53,6 +56,23 @@
 lassign $argv kind cell src out arg
 set fh [open $src]; set t [read $fh]; close $fh
 switch -- $kind {
+    rowswap {
+        lassign $arg a b
+        # the pins list: from its opening brace to the one that closes it
+        set at [string first "\npins \{" $t]
+        if {$at < 0} { puts stderr "orvane: no pins in $src"; exit 1 }
+        set open [expr {$at + 6}]
+        set end $open
+        while {$end < [string length $t] && ![info complete [string range $t $open $end]]} { incr end }
+        if {$end >= [string length $t]} { puts stderr "orvane: the pins of $src do not close"; exit 1 }
+        set pi [list [expr {$open + 1}] [expr {$end - 1}]]
+        set pl [string range $t {*}$pi]
+        set nets [lmap e $pl {lindex $e 0}]
+        foreach n [list $a $b] { if {$n ni $nets} { puts stderr "orvane: $src has no pin bar of $n"; exit 1 } }
+        set pl [lmap e $pl {lreplace $e 0 0 [string map [list $a $b $b $a] [lindex $e 0]]}]
+        set t [string replace $t {*}$pi "\n    [join [lmap e $pl {list $e}] "\n    "]\n"]
+        set what "pins $a and $b of $cell exchanged in its recipe"
+    }
     rowgap {
         lassign $arg col delta
         if {![regexp -indices {\ngap \{([^\}]*)\}} $t -> gi]} { puts stderr "orvane: no gap in $src"; exit 1 }

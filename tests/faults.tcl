@@ -81,15 +81,17 @@ foreach line $lines {
         continue
     }
     # a drawn row cell's recipe (gen/row.tcl) with the gap before column COL
-    # moved by DELTA 5 nm steps (args {COL DELTA}): the generator must refuse
-    # it naming RULE; RULE `pass` marks a control it must draw
-    if {$kind eq "rowgap"} {
-        if {$check ne "rowgen"} { puts stderr "orvane: rowgap is a fault of the rowgen check, not $check"; exit 1 }
-        if {![regexp {^orv_(.+)_([a-z0-9]+)$} $cell -> fs sz] || ![file exists cells/$fs/recipe.tcl]} { puts stderr "orvane: rowgap: no recipe for $cell"; exit 1 }
-        set name ${cell}__rowgap_[join $args _]
+    # moved by DELTA 5 nm steps (rowgap, args {COL DELTA}), or with two
+    # input ports exchanged in its pin bars (rowswap, args {A B}): the
+    # generator must refuse it naming RULE; RULE `pass` marks a control it
+    # must draw
+    if {$kind in {rowgap rowswap}} {
+        if {$check ne "rowgen"} { puts stderr "orvane: $kind is a fault of the rowgen check, not $check"; exit 1 }
+        if {![regexp {^orv_(.+)_([a-z0-9]+)$} $cell -> fs sz] || ![file exists cells/$fs/recipe.tcl]} { puts stderr "orvane: $kind: no recipe for $cell"; exit 1 }
+        set name ${cell}__${kind}_[join $args _]
         set dmg "\$(B)/faults/$name.tcl"
         puts "$dmg: cells/$fs/recipe.tcl tests/damage.tcl"
-        puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl rowgap $cell cells/$fs/recipe.tcl \$@ '$args'"
+        puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl $kind $cell cells/$fs/recipe.tcl \$@ '$args'"
         set res "\$(R)/fault-rowgen/$name.res"
         puts "$res: $dmg \$(B)/netlist/$cell.spice tests/rowgen.tcl \$(GENSRC)"
         if {$rule eq "pass"} {
@@ -245,7 +247,11 @@ foreach line $lines {
                     puts "\t@$run tclsh tests/same.tcl $dmg $regen"
                 } else { puts "\t@$run tclsh tests/same.tcl $dmg $src" }
             }
-            lefcheck { puts "\t@$run \$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS)" }
+            lefcheck {
+                # caught only for the moved shape: one pin shape off, of CELL
+                # (a PASS line follows the checker's FAIL otherwise)
+                puts "\t@$run sh -c '\$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS) > \$(B)/faults/$name.out; cat \$(B)/faults/$name.out; grep -q \"^FAIL 1 of \[0-9\]* pin shapes: $cell\\.\" \$(B)/faults/$name.out || echo \"PASS not one shape of $cell alone\"'"
+            }
             pinaccess {
                 # the damaged cell alone (its 28 placements); RULE a pin: caught
                 # only when the check names that pin and no other (a PASS line

@@ -2,8 +2,8 @@
 # The LEF view: one MACRO per slice, from the slice's drawn shapes (the
 # .geo the generator painted in Magic) and the frame of tech/slice.tcl.
 # A slice's signal pin is its labelled Metal2 run (the generator keeps
-# Metal3 free above it), a drawn row cell's all Metal1 of the net;
-# everything else drawn in Metal1-3 is OBS.  Antenna areas
+# Metal3 free above it), a drawn row cell's Metal1 of the net that its pin
+# bar reaches in Metal1; everything else drawn in Metal1-3 is OBS.  Antenna areas
 # from the schematic (gate W x L) and the extraction (drain/source area).
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root gen orv.tcl]
@@ -16,6 +16,23 @@ proc um2 {v} {
     expr {$n * [dict get {p 1.0 f 1e-3 a 1e-6 {} 1e12} $u]}
 }
 set LAYER {m1 Metal1 m2 Metal2 m3 Metal3}
+# the shapes of SHAPES joined to the rect SEED by touching each other
+proc touching {shapes seed} {
+    set in {}; set grow [list [list - {*}$seed]]
+    while {[llength $grow]} {
+        set next {}
+        foreach g $grow {
+            lassign $g - gx1 gy1 gx2 gy2
+            foreach r $shapes {
+                if {$r in $in} continue
+                lassign $r - x1 y1 x2 y2
+                if {$x1 <= $gx2 && $x2 >= $gx1 && $y1 <= $gy2 && $y2 >= $gy1} { lappend in $r; lappend next $r }
+            }
+        }
+        set grow $next
+    }
+    return $in
+}
 set L {}
 lappend L "# Orvane cell library: abstract views, written by views/lef.tcl from the drawn slices."
 lappend L "# Site and layers: the kit's sg13g2_tech.lef (CoreSite [orv::t site_w] x [orv::t height])."
@@ -51,15 +68,21 @@ foreach cell $cells {
             }
             lappend L "    ANTENNAGATEAREA [format %.4f $a] ;"
         }
-        # the port: a drawn row cell's pin is all Metal1 of its net (as the
-        # kit's cells); a slice's, its labelled Metal2 run (other metal of the
-        # net is OBS)
+        # the port: a drawn row cell's pin is the Metal1 of its net that its
+        # pin bar reaches in Metal1 (as the kit's cells; metal of the net
+        # joined to it only through poly, a bridge, is OBS); a slice's, its
+        # labelled Metal2 run (other metal of the net is OBS)
         set lab [lsearch -inline -index 0 -exact [dict get $geo labels] $p]
         lassign $lab - ply lx1 ly1 lx2 ly2
         lappend L "    PORT" "      LAYER [dict get $LAYER $ply] ;"
-        foreach r [lsearch -all -inline -index 5 -exact [lsearch -all -inline -index 0 -exact [dict get $geo shapes] $ply] $p] {
-            lassign $r - x1 y1 x2 y2
-            if {$ply eq "m2" && ($x1 > $lx2 || $x2 < $lx1 || $y1 > $ly2 || $y2 < $ly1)} continue
+        set net [lsearch -all -inline -index 5 -exact [lsearch -all -inline -index 0 -exact [dict get $geo shapes] $ply] $p]
+        if {$ply eq "m2"} {
+            set port [lmap r $net { lassign $r - x1 y1 x2 y2; expr {$x1 > $lx2 || $x2 < $lx1 || $y1 > $ly2 || $y2 < $ly1 ? [continue] : $r} }]
+        } else {
+            set comp [touching $net [list $lx1 $ly1 $lx2 $ly2]]
+            set port [lmap r $net {expr {$r in $comp ? $r : [continue]}}]
+        }
+        foreach r $port {
             lappend L "        RECT [join [lrange $r 1 4] { }] ;"
             lappend pinshapes $r
         }

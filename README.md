@@ -76,7 +76,7 @@ any difference ([docs/pipeline.md](docs/pipeline.md), "The specification's value
 | `dist/lib/orvane_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` | Liberty, characterized by our own ngspice runs on the extracted cells, the kit's corner names; every `when` is a simulated condition, every pin's capacitance measured; dual-rail cells are `dont_use` (instantiate them by hand) |
 | `dist/lef/orvane.lef`, `dist/verilog/orvane.v` | abstracts on the kit's CoreSite; functional models with `specify` |
 | `dist/datasheets/` | one page per cell |
-| `reports/logic-styles.md` | the answer: styles ranked by energy and EDP after extraction, tt/ss at 1.20 V +-10 %, kit cells beside |
+| `reports/logic-styles.md` | the answer: styles ranked by energy and EDP after extraction, tt/ss at 1.20 V +-10 %, kit cells beside; each drawn cell beside its figures as a generated slice, and whether the drawing, rather than the style, moved a ranking |
 | `reports/leakage.md` | standby leakage of every MUX2 style per input vector at 100 C, corners tt, ss and ff; the stack-leakage model against ngspice ([docs/leakage.md](docs/leakage.md)) |
 | `reports/signoff.md`, `reports/block.md` | sizes and sign-off per cell; the routed accumulator in figures |
 | `reports/gcd.md` | ORFS's own gcd synthesized by Yosys/ABC onto our single-rail cells, routed and signed off, against the same design on the kit alone |

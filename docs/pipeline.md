@@ -79,9 +79,15 @@ gates, `.` nothing, a repeated device as fingers; `min`/`le`, `swing` and
   the one before it, in 5 nm steps, where the metal needs more room than the
   devices;
 - `poly {{NET COL ROW} ..}`: gate contacts; COL is a column, or `COLn` /
-  `COLp` for the NMOS / PMOS half of a split column;
-- `jog {{NET FROM TO ROW} ..}`: a poly run on ROW joining two gate halves of
-  NET (FROM and TO are `COLn` / `COLp`);
+  `COLp` for the NMOS / PMOS half of a split column; on an empty gate column
+  (a diffusion break, no gate near) a contact on NET's poly run over it, the
+  pad touching the run (a `tz` run takes one on `tp`);
+- `jog {{NET FROM TO ROW} ..}`: a poly run on ROW joining two gates of NET
+  (FROM and TO are `COLn` / `COLp` for a gate half, `COL` for a whole gate
+  line);
+- `bridge {{NET COL ROW ROW} ..}`: a poly line on an empty gate column (a
+  diffusion break) with a contact on each of the two rows, so that Metal1 of
+  other nets crosses NET between them;
 - `m1 {{NET {COL ROW} {COL ROW} ..} ..}`: Metal1 wires as polylines, each
   segment along a column or along a row;
 - `pins {{NET {COL ROW} {COL ROW}} ..}`: one pin bar per signal port (below);
@@ -98,11 +104,14 @@ a gate pad needs more room than the devices, `gap` widens that one column's
 distance, in 5 nm steps; say in the recipe's comment which rule each gap
 keeps. The cell is the least whole number of sites that holds the columns.
 
-Rows are the named levels `nd ng ch pz pg pd tp` (`docs/slice-template.md`,
-'Cross-section (y, bottom to top), row face'): `nd` and `pd` the diffusion
-contacts, `ng` and `pg` gate contacts next to the NMOS and PMOS bands, `ch`
-the channel between them (gate contacts, pin bars), `pz` poly jogs, `tp` gate
-contacts, wires and pin bars above the PMOS band. A gate takes its contact
+Rows are the named levels `nd ng nj ch pz pg pd tp tz`
+(`docs/slice-template.md`, 'Cross-section (y, bottom to top), row face'):
+`nd` and `pd` the diffusion contacts, `ng` and `pg` gate contacts next to the
+NMOS and PMOS bands, `ch` the channel between them (gate contacts, pin bars),
+`nj` and `pz` poly jogs (`nj` just above a gate pad on `ng`, clear of one on
+`pg`), `tp` gate contacts, wires and pin bars above the PMOS band, `tz` poly
+runs above the PMOS band that join gate lines over the gates between them
+(no gate contact on `tp` where one passes). A gate takes its contact
 next to its band unless a neighbour's pad or the other half of a split
 column is in the way; an input whose pin bar runs on `ch` takes its contact
 there too. Wires run on any row and column where they keep M1.b from the
@@ -138,16 +147,46 @@ along `tp`, Y's along `nd` between the VSS straps of columns 2 and 10. The
 gaps keep M1.b and Gat.b where the devices alone would sit closer. The cell
 is 7 sites, 3.36 x 3.78 um = 12.70 um^2, with Metal1 pins and no Metal2.
 
+Two more cells are drawn so, each taking one of the new means:
+
+- `cells/xor2_cmos/recipe.tcl` (orv_xor2_cmos_min/_le, 12 transistors): the
+  A inverter at the left, the B inverter at the right, the complex gate
+  between them with Y in the middle. Its A/An pair crosses around Y as the
+  MUX2I's select does (a jog on `nj` takes A under Y; An reaches its other
+  half on Metal1 over Y's strap on `tp`), and its outer gates B and Bn are
+  whole lines. B's two lines (columns 3 and 11) are joined by a poly run on
+  `tz`, under the An wire, because Metal1 has no third way over Y. 8 sites,
+  3.84 x 3.78 um = 14.52 um^2, the area of `sg13g2_xor2_1` (10 transistors).
+- `cells/mux2i_tg/recipe.tcl` (orv_mux2i_tg_min/_le, 8 transistors): the
+  output inverter, the two transmission gates and the S inverter, set apart
+  by two diffusion breaks. Every net that has NMOS and PMOS diffusion (Y, m,
+  A0, A1, Sn) is a Metal1 strap from bottom to top, five of them in one
+  row. S runs on poly (`tz` from its inverter, a jog on `nj` between the
+  pass gates), its contact on the `tz` run over the second break, where no
+  gate is near; Sn on Metal1 along `ch` and over m's strap on `tp`; m and Sn
+  cross the A1 and A0 straps where a `bridge` on each break carries the
+  input under them. No order with one break was found: there m's gate and
+  m's strap lie two straps apart and the select pair needs the row over m's
+  strap. With two breaks the minimum sizing's devices alone need 3.81 um of
+  the 3.84 of 8 sites (every contact beside a 0.15 um finger is a
+  dog-bone, 0.285 from its gate), so the cell is 9 sites, 4.32 x 3.78 um =
+  16.33 um^2, the area it had as a slice: drawing it moved its pins to
+  Metal1 and took its Metal2 away, not its area (rows mux2i-tg-area and
+  mux2i-tg-area-goal stay open).
+
 Pins: each signal port has one horizontal Metal1 bar along one row. An end
 at a column stops M1.b short of another net's metal there, or flush with
 the net's own; `W` and `E` are the cell edges (M1.b/2 in). The LEF port is
-all Metal1 of the net, as in the kit's cells (`views/lef.tcl`). A bar holds
+the Metal1 of the net that the bar reaches in Metal1, as in the kit's cells
+(`views/lef.tcl`; metal of the net joined to it only through poly, a
+bridge, is OBS: a router must not connect there). A bar holds
 the platform's Via1 Metal1 pad (0.29 x 0.21) anywhere along it, so its
 length sets how many Metal2 tracks (0.42 apart) reach it: a via lands where
-a track crosses the bar at least half the pad from both ends, and the seven
-offsets of a site against the tracks are 0.06 apart, so a bar of at least
-0.65 um is reached by one track at every offset, one of about 1.07 um by
-two. Give a bar a row that is free of other nets for that length.
+a track crosses the bar at least half the pad from both ends, so a bar of
+at least 0.71 um (0.29 + 0.42) is reached by one track wherever the cell
+sits, one of 1.13 um by two; a shorter bar may be missed at some offsets
+(a usable stretch shorter than 0.42 um can fall between two tracks).
+Give a bar a row that is free of other nets for that length.
 
 The generator checks its own shapes for M1.b and M1.e (Metal1 beside the
 rails), Gat.b, Gat.d, Cnt.b, Cnt.e, Cnt.f and shorts between nets; a gate
@@ -169,6 +208,14 @@ gap before column 6 one 5 nm step short (Sn's wire 0.175 from Y: refused
 naming M1.b) beside the gap as drawn (drawn); a Metal1 space cut (kit DRC),
 S and A0 swapped (netgen and kit LVS), a gate contact removed (kit LVS), and
 one pin under an OBS in a copy of the LEF (pin access, naming that pin).
+On the XOR2: a copy of its recipe with the pin bars of A and B exchanged,
+which the generator refuses naming the short (A's bar lies on B's metal:
+the generator checks its shapes' nets before any LVS sees them, and names a
+short before a spacing a turned pad may have caused); A and B exchanged on
+the drawn layout (netgen and kit LVS); a Metal1 space cut (kit DRC); a gate
+contact removed and An's longest Metal1 run cut (netgen). On the pass-gate
+MUX2I: one pin (A0) under an OBS in a copy of the LEF (pin access, naming
+that pin alone).
 
 `signoff/rowcell.tcl` measures every cell, slice or drawn, as a block
 designer meets it in a row of kit cells (`reports/signoff.md`): its area per
@@ -181,7 +228,7 @@ kit's own row cells: an adder's area per transistor at most that of
 `sg13g2_xor2_1` (its LEF SIZE over the 10 transistors of its CDL; the mirror
 adder's 28 at that rate), every signal pin on Metal1 and no Metal2 over the
 XOR2, MUX2 and MUX2I cells, as in the LEF of `sg13g2_xor2_1` and
-`sg13g2_mux2_1`; and the drawn MUX2I's area and pin access, each with a
+`sg13g2_mux2_1`; and each drawn cell's area and pin access, each with a
 bound and a goal.
 
 ## The benches and the characterization
@@ -444,8 +491,8 @@ with its whole Metal1 pad on the pin's Metal1 (the pads keeping the Metal1 and
 Metal2 spacing, the cut the Via1 spacing, from every other shape of the cell):
 `build/pinaccess/CELL.tracks` feeds the target `pin-m2-tracks`: at least 2
 per pin with the cell origin on a track, R0 and MY; and, for the drawn row
-cells, the targets `mux2i-tracks` (at least 1 per pin at the worst of the
-seven offsets) and `mux2i-tracks-goal` (2). The bound is ours, not the
+cells, the targets `mux2i-tracks`, `xor2-tracks` and `mux2i-tg-tracks` (at
+least 1 per pin at the worst of the seven offsets) and their goals (2). The bound is ours, not the
 kit's (its XOR2, XNOR2 and MUX2 reach 0 to 3): a pin that one track alone
 reaches is lost as soon as a neighbouring pin's or a passing net's wire takes
 that track, while a second track leaves the router a choice. The kit's cells of
@@ -484,7 +531,12 @@ same functions alone, and both runs' area, utilisation, wire length, typ
 power, slack and the detailed router's iterations, beside the `ours` figures
 of `reports/slices/gcd.md` (the same flow when every cell of ours was a
 generated slice, kept frozen); the router's CPU time varies with the machine
-and goes to the build log. Both blocks route with the access
+and goes to the build log. The gate runs `kit` too: `block/gcdfig.tcl`
+writes each run's routed wire, standard-cell area, typical power and
+detailed-route iterations (`build/gcd/ours.res`, `kit.res`), and the
+targets `gcd-wire`, `gcd-area`, `gcd-power` and `gcd-route-iters` hold
+`ours` to at most the kit's. The router's work enters as its iterations, a
+count: its CPU time is a run time, printed in the build log, never a limit. Both blocks route with the access
 points the global-route step's pin access stored: the detailed router does
 not compute them again (`DETAILED_ROUTE_ARGS` with `-no_pin_access` in
 `block/config.mk` and `block/gcd.mk`; on the accumulator the same routes,

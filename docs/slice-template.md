@@ -60,8 +60,9 @@ their contact on a row of the gap between the diffusions.
 | 0.670 | row `nd`: NMOS diffusion contacts (the widest finger's lowest; more up the column every 0.34); Metal1 wires and pin bars between the contact columns |
 | 1.000 | top of every NMOS channel |
 | 1.220 | row `ng`: gate contacts next to the NMOS band (Cnt.e 0.14 from Activ); Metal1 wires |
+| 1.615 | row `nj`: poly jogs just above a gate pad on `ng` (Gat.b 0.18), clear of a gate pad on `pg` in the column above |
 | 1.680 | row `ch`: the channel between the bands: gate contacts and pin bars |
-| 1.700 | row `pz`: poly jogs, each joining two gate halves of one net (Gat.b 0.18 from a gate pad on `ng`) |
+| 1.700 | row `pz`: poly jogs, each joining two gates of one net (Gat.b 0.18 from a gate pad on `ng`) |
 | 1.750 | NWell lower edge, as the slice face |
 | 1.760 | pSD lower edge of a row cell (as in the kit's rows), full cell width, up to 3.60 |
 | 2.045 | row `pg`: gate contacts next to the PMOS band; Metal1 wires (M1.b 0.18 from a pin bar on `ch`) |
@@ -69,6 +70,7 @@ their contact on a row of the gap between the diffusions.
 | 2.435 | row `pd`: PMOS diffusion contacts (more up the column every 0.34) |
 | 3.005 | highest PMOS channel edge (widest finger 0.72) |
 | 3.225 | row `tp`: gate contacts above the PMOS band (Cnt.e 0.14 from Activ); Metal1 wires and pin bars (M1.e 0.22 from the VDD rail) |
+| 3.430 | row `tz`: poly runs above the PMOS band, joining gate lines over the gates between (Gat.b 0.18 over the widest gate's end, Gat.d 0.07 under the ntap Activ); no gate contact on `tp` where one passes |
 | 3.780 | VDD rail and ntap strip, as the slice face |
 
 ## Columns (x), row face
@@ -83,7 +85,7 @@ the metal needs more room than the devices, a recipe's `gap` sets a larger least
 a contact or gate column from the one before it, in 0.005 um steps. A diffusion column
 without contact sits midway between its gates. The cell is the least whole number of
 0.48 um sites that holds its columns (or the recipe's `sites`). Wiring is Metal1 (along
-columns and rows) and GatPoly (gate lines, jogs) only; pins are horizontal Metal1 bars
+columns and rows) and GatPoly (gate lines, jogs, bridges on a diffusion break) only; pins are horizontal Metal1 bars
 0.21 high along a row, each holding the platform's Via1 Metal1 pad (0.29 x 0.21)
 anywhere along it.
 
@@ -169,9 +171,11 @@ anywhere along it.
 | `r_nd` | 0.67 | row nd: NMOS diffusion contacts (the widest finger's lowest contact) |
 | `r_ng` | 1.22 | row ng: gate contacts next to the NMOS band (Cnt.e) |
 | `r_ch` | 1.68 | row ch: channel row for pins; 0.46 over ng keeps Gat.b between a gate pad on ng and one on ch of gates 0.395 apart, and M1.b between a contact's end cap on ng and a pin bar |
+| `r_nj` | 1.615 | row nj: poly jogs just above a gate pad on ng (Gat.b), where a gate pad on pg in the column above keeps Gat.b too |
 | `r_pz` | 1.7 | row pz: poly jogs; 0.48 over ng keeps Gat.b from a gate pad on ng, and Gat.b + Gat.c below the PMOS band |
 | `r_pg` | 2.045 | row pg: gate contacts next to the PMOS band; a wire there keeps M1.b from a pin bar on ch |
 | `r_pd` | 2.435 | row pd: PMOS diffusion contacts (more up the column at r_cpitch); a contact's end cap keeps M1.b from a wire on pg |
 | `r_p_bot` | 2.285 | bottom of every PMOS channel of a row cell (NWell enclosure 0.31 and pSD 0.30 are met below it) |
 | `r_tp` | 3.225 | row tp: gate contacts above the PMOS band (Cnt.e); a pin bar there keeps M1.e from the VDD rail |
+| `r_tz` | 3.43 | row tz: poly runs above the PMOS band, Gat.b over the end of the widest gate; Gat.d 0.07 under the ntap Activ |
 | `r_psd_y0` | 1.76 | pSD lower edge of a row cell, as in the kit's rows, so a row cell and a kit cell share one pSD edge |

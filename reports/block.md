@@ -10,15 +10,15 @@ from source in the same run.
 | figure | value |
 |---|---|
 | die / core area | 22500 / 11583 um^2 |
-| cell area (standard cells, ours and the kit's) | 1812.6 um^2 |
-| utilisation | 15.6 % |
-| routed wire length | 2987 um |
+| cell area (standard cells, ours and the kit's) | 1798.1 um^2 |
+| utilisation | 15.5 % |
+| routed wire length | 2899 um |
 | router DRC violations | 0 |
-| router violations (checked) | router: 0 DRC violations, 2987 um of wire |
+| router violations (checked) | router: 0 DRC violations, 2899 um of wire |
 | kit DRC of the merged GDS | kit DRC (no density): 0 markers on acc |
 | kit LVS of the merged GDS | kit LVS (deep): all 28 circuits match |
 | gate-level simulation against RTL | 2000 cycles, gate-level equals RTL |
-| OpenSTA, extracted parasitics | typ setup 7.045 hold 0.507 ns, slow setup 2.715 hold 0.825 ns |
+| OpenSTA, extracted parasitics | typ setup 7.209 hold 0.513 ns, slow setup 2.984 hold 0.834 ns |
 
 ## Kit cells in the block
 
@@ -31,8 +31,8 @@ the kit's DRC, KLayout LVS, Magic + netgen):
 | sg13g2_buf_1 | 26 | clean |
 | sg13g2_buf_4 | 1 | clean |
 | sg13g2_dfrbpq_1 | 10 | clean |
-| sg13g2_fill_1 | 33 | **unclean**: DRC pSD.k x1 alone |
-| sg13g2_fill_2 | 2676 | clean |
+| sg13g2_fill_1 | 47 | **unclean**: DRC pSD.k x1 alone |
+| sg13g2_fill_2 | 2673 | clean |
 | sg13g2_inv_1 | 20 | clean |
 | sg13g2_xor2_1 | 6 | clean |
 

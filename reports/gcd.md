@@ -12,34 +12,34 @@ Our cells in the `ours` run (after ABC; in the routed netlist, after repair):
 
 | cell | layout | after ABC | routed |
 |---|---|---|---|
-| orv_mux2i_cmos_le | drawn | 15 | 15 |
-| orv_mux2i_cmos_min | drawn | 13 | 13 |
-| orv_xor2_cmos_le | generated | 2 | 2 |
-| orv_xor2_cmos_min | generated | 7 | 7 |
-| **all of ours** | | **37** | **37** |
+| orv_mux2i_cmos_le | drawn | 19 | 19 |
+| orv_mux2i_cmos_min | drawn | 9 | 9 |
+| orv_xor2_cmos_le | drawn | 1 | 1 |
+| orv_xor2_cmos_min | drawn | 22 | 22 |
+| **all of ours** | | **51** | **51** |
 
-(of 494 cells in the routed `ours` netlist, fillers and decaps not counted)
+(of 477 cells in the routed `ours` netlist, fillers and decaps not counted)
 
 Beside them, the `ours` run of reports/slices/gcd.md: the same flow when every cell of ours was a
 generated slice (layout column above: *drawn* a row cell painted from its recipe, *generated* a slice).
 
 | figure | ours + kit | kit alone | ours + kit, as slices |
 |---|---|---|---|
-| XOR2, XNOR2, MUX2 (MUX2I) cells after ABC | 37 (7 orv_xor2_cmos_min, 2 orv_xor2_cmos_le, 15 orv_mux2i_cmos_le, 13 orv_mux2i_cmos_min) | 64 (19 sg13g2_xnor2_1, 5 sg13g2_xor2_1, 40 sg13g2_mux2_1) | 36 (7 orv_xor2_cmos_min, 1 orv_xor2_cmos_le, 15 orv_mux2i_tg_le, 13 orv_mux2i_cmos_min) |
-| area after ABC (Yosys) | 5285.0 um^2 | 5295.9 um^2 | 5517.2 um^2 |
-| core area | 8448 um^2 | 8491 um^2 | 8666 um^2 |
-| standard-cell area | 5911.3 um^2 | 5989.3 um^2 | 6029.2 um^2 |
-| utilisation | 70.0 % | 70.5 % | 69.6 % |
-| routed wire length | 10235 um | 9771 um | 10197 um |
+| XOR2, XNOR2, MUX2 (MUX2I) cells after ABC | 51 (22 orv_xor2_cmos_min, 1 orv_xor2_cmos_le, 19 orv_mux2i_cmos_le, 9 orv_mux2i_cmos_min) | 64 (19 sg13g2_xnor2_1, 5 sg13g2_xor2_1, 40 sg13g2_mux2_1) | 36 (7 orv_xor2_cmos_min, 1 orv_xor2_cmos_le, 15 orv_mux2i_tg_le, 13 orv_mux2i_cmos_min) |
+| area after ABC (Yosys) | 4940.2 um^2 | 5295.9 um^2 | 5517.2 um^2 |
+| core area | 7845 um^2 | 8491 um^2 | 8666 um^2 |
+| standard-cell area | 5778.9 um^2 | 5989.3 um^2 | 6029.2 um^2 |
+| utilisation | 73.7 % | 70.5 % | 69.6 % |
+| routed wire length | 9480 um | 9771 um | 10197 um |
 | router DRC violations | 0 | 0 | 0 |
-| total power (typ 1.20 V 25 C) | 1.504 mW | 1.601 mW | 1.514 mW |
-| worst setup slack | 0.202 ns | 0.217 ns | 0.142 ns |
-| detailed-route iterations (violations after the first) | 5 (438) | 5 (299) | 21 (395) |
+| total power (typ 1.20 V 25 C) | 1.480 mW | 1.601 mW | 1.514 mW |
+| worst setup slack | 0.268 ns | 0.217 ns | 0.142 ns |
+| detailed-route iterations (violations after the first) | 4 (290) | 5 (299) | 21 (395) |
 
 Checks of the `ours` run (the gate's block/gcd-*):
 
 | check | verdict |
 |---|---|
-| router violations | router: 0 DRC violations, 10235 um of wire |
+| router violations | router: 0 DRC violations, 9480 um of wire |
 | kit DRC of the merged GDS | kit DRC (no density): 0 markers on gcd |
-| kit LVS of the merged GDS | kit LVS (deep): all 38 circuits match |
+| kit LVS of the merged GDS | kit LVS (deep): all 37 circuits match |

@@ -38,10 +38,10 @@ at least 2 per pin (docs/pipeline.md, 'Pin access and a design from elsewhere').
 | orv_mux2_dpl_min | A0 A0n A1 A1n S Sn Y Yn | 0 | Metal2 x224 | A0 0, A0n 0, A1 0, A1n 0, S 0, Sn 0, Y 0, Yn 0 (**0**) | **0** |
 | orv_mux2i_cmos_le | A0 A1 S Y | 0 | Metal1 x112 | A0 2, A1 1, S 2, Y 2 (**1**) | **1** |
 | orv_mux2i_cmos_min | A0 A1 S Y | 0 | Metal1 x112 | A0 2, A1 1, S 3, Y 3 (**1**) | **1** |
-| orv_mux2i_tg_le | A0 A1 S Y | 0 | Metal2 x112 | A0 0, A1 0, S 0, Y 0 (**0**) | **0** |
-| orv_mux2i_tg_min | A0 A1 S Y | 0 | Metal2 x112 | A0 0, A1 0, S 0, Y 0 (**0**) | **0** |
-| orv_xor2_cmos_le | A B Y | 0 | Metal2 x84 | A 0, B 0, Y 0 (**0**) | **0** |
-| orv_xor2_cmos_min | A B Y | 0 | Metal2 x84 | A 0, B 0, Y 0 (**0**) | **0** |
+| orv_mux2i_tg_le | A0 A1 S Y | 0 | Metal1 x112 | A0 1, A1 1, S 2, Y 1 (**1**) | **1** |
+| orv_mux2i_tg_min | A0 A1 S Y | 0 | Metal1 x112 | A0 1, A1 1, S 2, Y 1 (**1**) | **1** |
+| orv_xor2_cmos_le | A B Y | 0 | Metal1 x84 | A 2, B 1, Y 3 (**1**) | **1** |
+| orv_xor2_cmos_min | A B Y | 0 | Metal1 x84 | A 2, B 1, Y 3 (**1**) | **1** |
 | orv_xor2_cpl_le | A An B Bn Y Yn | 0 | Metal2 x168 | A 0, An 0, B 0, Bn 0, Y 0, Yn 0 (**0**) | **0** |
 | orv_xor2_cpl_min | A An B Bn Y Yn | 0 | Metal2 x168 | A 0, An 0, B 0, Bn 0, Y 0, Yn 0 (**0**) | **0** |
 

@@ -11,27 +11,27 @@ extracted EDP ranking at tt 1.20 V (the full-adder table of reports/logic-styles
 
 | class | macro | slice | EDP rank at tt 1.20 V | avg EDP (fJ*ns) | avg energy (fJ) | worst delay (ps) | passed over |
 |---|---|---|---|---|---|---|---|
-| complementary CMOS | orv_rca8_mirror_min | orv_fa_mirror_min | 2 of 11 | 7.983 | 15.67 | 645 | none |
-| pass-transistor | orv_rca8_tg_min | orv_fa_tg_min | 5 of 11 | 15.143 | 28.48 | 773 | orv_fa_14t_le: no load range in its Liberty (max_capacitance = min_capacitance): it cannot drive the next slice's carry and a register |
+| complementary CMOS | orv_rca8_mirror_min | orv_fa_mirror_min | 2 of 11 | 7.905 | 15.61 | 643 | none |
+| pass-transistor | orv_rca8_tg_min | orv_fa_tg_min | 5 of 11 | 15.032 | 28.39 | 772 | orv_fa_14t_le: no load range in its Liberty (max_capacitance = min_capacitance): it cannot drive the next slice's carry and a register |
 
 The ranking it was chosen from (average EDP at tt 1.20 V, lowest first; class `cmos`:
 complementary CMOS, `pass`: pass-transistor, `-`: a kit composition, not a candidate):
 
 | rank | cell | avg EDP (fJ*ns) | class | rails |
 |---|---|---|---|---|
-| 1 | kit_fa_xor2_mux2 | 7.133 | - | single |
-| 2 | orv_fa_mirror_min | 7.983 | cmos | single |
-| 3 | orv_fa_mirror_le | 11.716 | cmos | single |
-| 4 | orv_fa_14t_le | 11.918 | pass | single |
-| 5 | orv_fa_tg_min | 15.143 | pass | single |
-| 6 | orv_fa_tg_le | 18.199 | pass | single |
-| 7 | orv_fa_14t_min | 19.328 | pass | single |
-| 8 | orv_fa_cmos_le | 23.613 | cmos | single |
-| 9 | orv_fa_cmos_min | 25.098 | cmos | single |
-| 10 | orv_fa_cpl_le | 37.307 | pass | dual |
-| 11 | orv_fa_cpl_min | 43.925 | pass | dual |
-| 12 | orv_fa_serf_le | 2.706 | pass | single |
-| 13 | orv_fa_serf_min | 2.578 | pass | single |
+| 1 | kit_fa_xor2_mux2 | 7.061 | - | single |
+| 2 | orv_fa_mirror_min | 7.905 | cmos | single |
+| 3 | orv_fa_mirror_le | 11.634 | cmos | single |
+| 4 | orv_fa_14t_le | 11.797 | pass | single |
+| 5 | orv_fa_tg_min | 15.032 | pass | single |
+| 6 | orv_fa_tg_le | 18.095 | pass | single |
+| 7 | orv_fa_14t_min | 19.090 | pass | single |
+| 8 | orv_fa_cmos_le | 23.478 | cmos | single |
+| 9 | orv_fa_cmos_min | 24.880 | cmos | single |
+| 10 | orv_fa_cpl_le | 37.074 | pass | dual |
+| 11 | orv_fa_cpl_min | 43.617 | pass | dual |
+| 12 | orv_fa_serf_le | 2.656 | pass | single |
+| 13 | orv_fa_serf_min | 2.501 | pass | single |
 
 Kit compositions rank beside our cells but have no slice to tile: kit_fa_xor2_mux2 (rank 1).
 
@@ -50,7 +50,7 @@ complement from outside and a Metal3 complement carry. Dual-rail here: orv_fa_cp
 
 ngspice on the Magic extraction of the whole macro (all parasitic capacitances, `pre_layout=0`).
 Every input from an ideal source through two kit inverters and a typical wire; every output
-drives a typical wire (1.279 fF) and the D pin of sg13g2_dfrbp_1 (its Liberty
+drives a typical wire (1.174 fF) and the D pin of sg13g2_dfrbp_1 (its Liberty
 capacitance at the corner, 1.5495 fF at tt). Energy: the macro's supply and every input pin.
 Carry-propagate delays (50 % to 50 % at the macro's pins, the worse of rise and fall) from the
 all-carry-chain vectors: Ci toggling with every bit propagating (Ci -> Co, Ci -> S7), A0
@@ -64,18 +64,18 @@ at Ci or at any bit A0..A6). tt at 25 C, ss at 125 C.
 
 | macro | corner | Ci -> Co (ps) | Ci -> S7 (ps) | A0 -> S7 (ps) | A0 -> Co (ps) | worst of all chains (ps) | energy per add, random (fJ) | largest add (fJ) | all-propagate add (fJ) | add step (ns) | vectors checked |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| orv_rca8_mirror_min | tt 1.20 V | 3027 | 3227 | 3318 | 3118 | 3318 | 113.4 | 379.6 | 139.8 | 5.2 | 2024, all right |
-| orv_rca8_mirror_min | tt 1.08 V | 3850 | 4101 | 4215 | 3964 | 4215 | 92.0 | 265.3 | 113.0 | 6.6 | 1025, all right |
-| orv_rca8_mirror_min | tt 1.32 V | 2502 | 2669 | 2744 | 2577 | 2744 | 138.8 | 400.2 | 169.8 | 4.4 | 1025, all right |
-| orv_rca8_mirror_min | ss 1.20 V | 4493 | 4791 | 4927 | 4629 | 4927 | 115.2 | 331.5 | 140.7 | 7.6 | 1025, all right |
-| orv_rca8_mirror_min | ss 1.08 V | 5812 | 6192 | 6367 | 5988 | 6367 | 91.8 | 309.0 | 113.9 | 9.8 | 2024, all right |
-| orv_rca8_mirror_min | ss 1.32 V | 3660 | 3905 | 4016 | 3771 | 4016 | 139.5 | 401.9 | 170.8 | 6.3 | 1025, all right |
-| orv_rca8_tg_min | tt 1.20 V | 3803 | 3553 | 3855 | 4104 | 4104 | 191.3 | 409.0 | 167.1 | 6.4 | 2024, all right |
-| orv_rca8_tg_min | tt 1.08 V | 4813 | 4490 | 4885 | 5208 | 5208 | 154.4 | 331.7 | 135.5 | 8.1 | 1025, all right |
-| orv_rca8_tg_min | tt 1.32 V | 3155 | 2952 | 3194 | 3396 | 3396 | 234.6 | 500.2 | 202.3 | 5.3 | 1025, all right |
-| orv_rca8_tg_min | ss 1.20 V | 5644 | 5267 | 5709 | 6086 | 6086 | 194.0 | 413.8 | 169.3 | 9.4 | 1025, all right |
-| orv_rca8_tg_min | ss 1.08 V | 7269 | 6770 | 7358 | 7857 | 7857 | 155.5 | 334.9 | 137.5 | 12.0 | 2024, all right |
-| orv_rca8_tg_min | ss 1.32 V | 4611 | 4311 | 4660 | 4961 | 4961 | 235.7 | 502.6 | 204.8 | 7.7 | 1025, all right |
+| orv_rca8_mirror_min | tt 1.20 V | 3025 | 3226 | 3316 | 3116 | 3316 | 112.8 | 377.6 | 139.1 | 5.2 | 2024, all right |
+| orv_rca8_mirror_min | tt 1.08 V | 3848 | 4099 | 4213 | 3962 | 4213 | 91.6 | 264.5 | 112.4 | 6.6 | 1025, all right |
+| orv_rca8_mirror_min | tt 1.32 V | 2500 | 2668 | 2743 | 2576 | 2743 | 138.2 | 397.6 | 169.0 | 4.4 | 1025, all right |
+| orv_rca8_mirror_min | ss 1.20 V | 4490 | 4789 | 4925 | 4627 | 4925 | 114.7 | 329.8 | 140.0 | 7.6 | 1025, all right |
+| orv_rca8_mirror_min | ss 1.08 V | 5809 | 6189 | 6364 | 5984 | 6364 | 91.4 | 307.9 | 113.4 | 9.8 | 2024, all right |
+| orv_rca8_mirror_min | ss 1.32 V | 3657 | 3903 | 4014 | 3768 | 4014 | 138.9 | 399.7 | 170.0 | 6.3 | 1025, all right |
+| orv_rca8_tg_min | tt 1.20 V | 3802 | 3552 | 3853 | 4103 | 4103 | 190.7 | 408.0 | 166.4 | 6.4 | 2024, all right |
+| orv_rca8_tg_min | tt 1.08 V | 4811 | 4488 | 4883 | 5206 | 5206 | 154.0 | 329.3 | 135.0 | 8.1 | 1025, all right |
+| orv_rca8_tg_min | tt 1.32 V | 3154 | 2951 | 3192 | 3395 | 3395 | 233.9 | 497.9 | 201.5 | 5.3 | 1025, all right |
+| orv_rca8_tg_min | ss 1.20 V | 5642 | 5264 | 5706 | 6084 | 6084 | 193.4 | 412.5 | 168.6 | 9.4 | 1025, all right |
+| orv_rca8_tg_min | ss 1.08 V | 7266 | 6767 | 7355 | 7854 | 7854 | 155.0 | 333.6 | 136.9 | 12.0 | 2024, all right |
+| orv_rca8_tg_min | ss 1.32 V | 4610 | 4309 | 4658 | 4959 | 4959 | 235.0 | 500.4 | 203.9 | 7.7 | 1025, all right |
 
 ## Random check
 

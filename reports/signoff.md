@@ -30,10 +30,10 @@ cell painted from its recipe, gen/row.tcl) or *generated* (a slice placed and ro
 | orv_mux2_dpl_min | generated | 6.72 x 3.78 | 25.40 | 12 | 2.12 (1.51 sg13g2_mux2_1) | 0 of 8 | 100 % | 0 | match |
 | orv_mux2i_cmos_le | drawn | 3.36 x 3.78 | 12.70 | 10 | 1.27 (1.51 sg13g2_mux2_1) | 4 of 4 | 0 % | 0 | match; kit LVS match |
 | orv_mux2i_cmos_min | drawn | 3.36 x 3.78 | 12.70 | 10 | 1.27 (1.51 sg13g2_mux2_1) | 4 of 4 | 0 % | 0 | match; kit LVS match |
-| orv_mux2i_tg_le | generated | 4.32 x 3.78 | 16.33 | 8 | 2.04 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match |
-| orv_mux2i_tg_min | generated | 4.32 x 3.78 | 16.33 | 8 | 2.04 (1.51 sg13g2_mux2_1) | 0 of 4 | 100 % | 0 | match |
-| orv_xor2_cmos_le | generated | 5.76 x 3.78 | 21.77 | 12 | 1.81 (1.45 sg13g2_xor2_1) | 0 of 3 | 100 % | 0 | match |
-| orv_xor2_cmos_min | generated | 5.76 x 3.78 | 21.77 | 12 | 1.81 (1.45 sg13g2_xor2_1) | 0 of 3 | 100 % | 0 | match |
+| orv_mux2i_tg_le | drawn | 4.32 x 3.78 | 16.33 | 8 | 2.04 (1.51 sg13g2_mux2_1) | 4 of 4 | 0 % | 0 | match; kit LVS match |
+| orv_mux2i_tg_min | drawn | 4.32 x 3.78 | 16.33 | 8 | 2.04 (1.51 sg13g2_mux2_1) | 4 of 4 | 0 % | 0 | match; kit LVS match |
+| orv_xor2_cmos_le | drawn | 3.84 x 3.78 | 14.52 | 12 | 1.21 (1.45 sg13g2_xor2_1) | 3 of 3 | 0 % | 0 | match; kit LVS match |
+| orv_xor2_cmos_min | drawn | 3.84 x 3.78 | 14.52 | 12 | 1.21 (1.45 sg13g2_xor2_1) | 3 of 3 | 0 % | 0 | match; kit LVS match |
 | orv_xor2_cpl_le | generated | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 6 | 100 % | 0 | match |
 | orv_xor2_cpl_min | generated | 5.76 x 3.78 | 21.77 | 10 | 2.18 (1.45 sg13g2_xor2_1) | 0 of 6 | 100 % | 0 | match |
 | abutment array (all pairs, flipped rows, mirrored, beside sg13g2_inv_1) | | | | | | | | 0 | |

@@ -57,4 +57,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 Negative internal energy: some table entries of A->Co, A->S, B->Co, B->S, C->Co, C->S are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
 
-Extracted bench (chain arrangement, tt 1.20 V): 20.48 fJ per transition, worst delay 2833 ps; rank 2 of 11 by energy, 7 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 20.33 fJ per transition, worst delay 2783 ps; rank 2 of 11 by energy, 7 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.

@@ -55,4 +55,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | C->S non | 0.420 / 0.250 |  | 21.02 / 20.96 |  |  |
 |  | C->Co positive | 0.308 / 0.287 |  | 10.18 / 23.82 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 40.51 fJ per transition, worst delay 772 ps; rank 9 of 11 by energy, 8 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 40.40 fJ per transition, worst delay 770 ps; rank 9 of 11 by energy, 8 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.

@@ -26,8 +26,8 @@ Output levels (V, settled; extracted truth-table run, each output on the inter-c
 
 | corner | S | Co | wrong |
 |---|---|---|---|
-| typ_1p20V_25C | 1.149 / 0.001 | 1.198 / 0.002 | - |
-| slow_1p08V_125C | 1.058 / 0.000 | 1.079 / 0.001 | - |
+| typ_1p20V_25C | 1.151 / 0.001 | 1.198 / 0.002 | - |
+| slow_1p08V_125C | 1.059 / 0.000 | 1.079 / 0.001 | - |
 | fast_1p32V_m40C | 1.318 / 0.000 | 1.320 / 0.000 | - |
 
 Stated swing, held by the gate's truth check at tt 1.20 V and ss 1.08 V: tt full swing (within 10 % of the rails). ss full swing (within 10 % of the rails).
@@ -55,4 +55,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | C->S non | 0.856 / 0.477 |  | 11.44 / 13.63 |  |  |
 |  | C->Co positive | 0.623 / 0.407 |  | 6.37 / 15.42 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 27.34 fJ per transition, worst delay 1177 ps; rank 5 of 11 by energy, 9 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 27.24 fJ per transition, worst delay 1172 ps; rank 5 of 11 by energy, 9 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.

@@ -55,4 +55,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | C->S non | 0.235 / 0.255 |  | 8.83 / 8.48 |  |  |
 |  | C->Co positive | 0.225 / 0.246 |  | 7.84 / 7.82 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 47.82 fJ per transition, worst delay 1094 ps; rank 11 of 11 by energy, 10 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 47.65 fJ per transition, worst delay 1093 ps; rank 11 of 11 by energy, 10 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.

@@ -55,4 +55,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | C->S non | 0.378 / 0.297 |  | 7.95 / 7.53 |  |  |
 |  | C->Co positive | 0.353 / 0.270 |  | 7.07 / 6.96 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 45.36 fJ per transition, worst delay 1298 ps; rank 10 of 11 by energy, 11 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 45.16 fJ per transition, worst delay 1295 ps; rank 10 of 11 by energy, 11 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.

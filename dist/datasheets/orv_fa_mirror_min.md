@@ -55,4 +55,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | C->S non | 0.433 / 0.359 |  | 6.44 / 6.74 |  |  |
 |  | C->Co positive | 0.363 / 0.344 |  | 4.43 / 8.54 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 15.67 fJ per transition, worst delay 645 ps; rank 1 of 11 by energy, 2 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 15.61 fJ per transition, worst delay 643 ps; rank 1 of 11 by energy, 2 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.

@@ -27,8 +27,8 @@ Output levels (V, settled; extracted truth-table run, each output on the inter-c
 | corner | S | Co | wrong |
 |---|---|---|---|
 | typ_1p20V_25C | 0.760 / 0.001 | 1.200 / 0.396 | Co at 110 (0.48 V) |
-| slow_1p08V_125C | 0.689 / 0.001 | 1.080 / 0.333 | Co at 110 (0.45 V) |
-| fast_1p32V_m40C | 0.886 / 0.001 | 1.320 / 0.401 | Co at 110 (0.58 V) |
+| slow_1p08V_125C | 0.690 / 0.001 | 1.080 / 0.332 | Co at 110 (0.45 V) |
+| fast_1p32V_m40C | 0.886 / 0.001 | 1.320 / 0.400 | Co at 110 (0.58 V) |
 
 Stated swing, held by the gate's truth check at tt 1.20 V and ss 1.08 V: tt S high >= 0.70, low <= 0.05; Co high >= 1.15, low <= 0.45; wrong: Co at 110. ss S high >= 0.65, low <= 0.05; Co high >= 1.05, low <= 0.40; wrong: Co at 110.
 **Does not work** (at tt 1.20 V Co wrong at vector 110; at ss 1.08 V Co wrong at vector 110): not characterized; `dont_use : true` in every Liberty corner.
@@ -41,4 +41,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 | slow_1p08V_125C | not characterized: does not work | | | | | |
 | fast_1p32V_m40C | not characterized: does not work | | | | | |
 
-Extracted bench (chain arrangement, tt 1.20 V): 9.68 fJ per transition over the edges that switched; it fails (an output does not switch or settles on the wrong side), so it is not ranked among the 11 FA cells that work (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 9.62 fJ per transition over the edges that switched; it fails (an output does not switch or settles on the wrong side), so it is not ranked among the 11 FA cells that work (kit included), see reports/logic-styles.md.

@@ -26,8 +26,8 @@ Output levels (V, settled; extracted truth-table run, each output on the inter-c
 
 | corner | S | Co | wrong |
 |---|---|---|---|
-| typ_1p20V_25C | 0.740 / 0.001 | 1.103 / 0.454 | Co at 110 (0.49 V) |
-| slow_1p08V_125C | 0.643 / 0.000 | 0.921 / 0.431 | Co at 110 (0.46 V) |
+| typ_1p20V_25C | 0.740 / 0.001 | 1.105 / 0.454 | Co at 110 (0.49 V) |
+| slow_1p08V_125C | 0.643 / 0.000 | 0.922 / 0.431 | Co at 110 (0.46 V) |
 | fast_1p32V_m40C | 0.888 / 0.001 | 1.320 / 0.415 | Co at 110 (0.57 V) |
 
 Stated swing, held by the gate's truth check at tt 1.20 V and ss 1.08 V: tt S high >= 0.70, low <= 0.05; Co high >= 1.05, low <= 0.50; wrong: Co at 110. ss S high >= 0.60, low <= 0.05; Co high >= 0.90, low <= 0.50; wrong: Co at 110.
@@ -41,4 +41,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 | slow_1p08V_125C | not characterized: does not work | | | | | |
 | fast_1p32V_m40C | not characterized: does not work | | | | | |
 
-Extracted bench (chain arrangement, tt 1.20 V): 5.72 fJ per transition over the edges that switched; it fails (an output does not switch or settles on the wrong side), so it is not ranked among the 11 FA cells that work (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 5.66 fJ per transition over the edges that switched; it fails (an output does not switch or settles on the wrong side), so it is not ranked among the 11 FA cells that work (kit included), see reports/logic-styles.md.

@@ -55,4 +55,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | C->S non | 0.237 / 0.226 |  | 9.02 / 10.67 |  |  |
 |  | C->Co positive | 0.294 / 0.296 |  | 1.84 / 12.83 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 37.35 fJ per transition, worst delay 709 ps; rank 8 of 11 by energy, 6 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 37.27 fJ per transition, worst delay 707 ps; rank 8 of 11 by energy, 6 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.

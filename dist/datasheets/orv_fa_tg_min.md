@@ -55,4 +55,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | C->S non | 0.333 / 0.265 |  | 6.49 / 8.57 |  |  |
 |  | C->Co positive | 0.385 / 0.354 |  | 1.59 / 9.86 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 28.48 fJ per transition, worst delay 773 ps; rank 6 of 11 by energy, 5 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 28.39 fJ per transition, worst delay 772 ps; rank 6 of 11 by energy, 5 of 11 by EDP among the FA cells (kit included), see reports/logic-styles.md.

@@ -45,4 +45,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | A1->Y positive | 0.211 / 0.196 |  | 3.00 / 10.49 |  |  |
 |  | A0->Y positive | 0.213 / 0.194 |  | 4.96 / 8.57 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 7.79 fJ per transition, worst delay 238 ps; rank 2 of 7 by energy, 2 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 7.75 fJ per transition, worst delay 237 ps; rank 2 of 7 by energy, 2 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

@@ -45,4 +45,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | A1->Y positive | 0.309 / 0.245 |  | 2.40 / 5.77 |  |  |
 |  | A0->Y positive | 0.310 / 0.243 |  | 3.29 / 4.87 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 4.90 fJ per transition, worst delay 271 ps; rank 1 of 7 by energy, 1 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 4.86 fJ per transition, worst delay 269 ps; rank 1 of 7 by energy, 1 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

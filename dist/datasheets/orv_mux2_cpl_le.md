@@ -45,4 +45,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | A1->Y positive | 0.206 / 0.220 |  | 4.94 / 4.34 |  |  |
 |  | A0->Y positive | 0.206 / 0.220 |  | 4.90 / 4.37 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 12.59 fJ per transition, worst delay 299 ps; rank 5 of 7 by energy, 4 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 12.51 fJ per transition, worst delay 297 ps; rank 5 of 7 by energy, 4 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

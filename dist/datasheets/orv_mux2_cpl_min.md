@@ -45,4 +45,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | A1->Y positive | 0.325 / 0.247 |  | 4.41 / 3.80 |  |  |
 |  | A0->Y positive | 0.325 / 0.246 |  | 4.36 / 3.84 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 10.68 fJ per transition, worst delay 341 ps; rank 3 of 7 by energy, 5 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 10.59 fJ per transition, worst delay 339 ps; rank 3 of 7 by energy, 5 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

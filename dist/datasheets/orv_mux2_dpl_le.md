@@ -45,4 +45,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | A1->Y positive | 0.196 / 0.173 |  | 2.13 / 1.50 |  |  |
 |  | A0->Y positive | 0.194 / 0.171 |  | 1.90 / 1.54 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 17.70 fJ per transition, worst delay 292 ps; rank 7 of 7 by energy, 7 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 17.62 fJ per transition, worst delay 291 ps; rank 7 of 7 by energy, 7 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

@@ -45,4 +45,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 |  | A1->Y positive | 0.305 / 0.202 |  | 1.87 / 1.32 |  |  |
 |  | A0->Y positive | 0.302 / 0.200 |  | 1.65 / 1.36 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 13.05 fJ per transition, worst delay 308 ps; rank 6 of 7 by energy, 6 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 12.97 fJ per transition, worst delay 306 ps; rank 6 of 7 by energy, 6 of 7 by EDP among the MUX2 cells (kit included), see reports/logic-styles.md.

@@ -47,4 +47,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 Negative internal energy: some table entries of A1->Y, S->Y are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
 
-Extracted bench (chain arrangement, tt 1.20 V): 5.82 fJ per transition, worst delay 168 ps; rank 2 of 4 by energy, 2 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 5.78 fJ per transition, worst delay 167 ps; rank 3 of 4 by energy, 2 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.

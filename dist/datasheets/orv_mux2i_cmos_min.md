@@ -47,4 +47,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 Negative internal energy: some table entries of S->Y are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
 
-Extracted bench (chain arrangement, tt 1.20 V): 3.34 fJ per transition, worst delay 229 ps; rank 1 of 4 by energy, 1 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 3.30 fJ per transition, worst delay 225 ps; rank 1 of 4 by energy, 1 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.

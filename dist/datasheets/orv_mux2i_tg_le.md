@@ -8,7 +8,7 @@ Topology: MUX2 in CMOS with pass gates (CMOS+), 8 transistors (Zimmermann & Fich
 | function | `Y = (!((S&A1)|((!S)&A0)))` |
 | transistors | 8 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 4.32 x 3.78 um = 16.33 um^2 (9 CoreSites) |
-| pins | A0, A1, S, Y on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
+| pins | A0, A1, S, Y on Metal1 (a drawn row cell, gen/row.tcl; no Metal2); power VDD, VSS (Metal1 rails) |
 
 | S | A1 | A0 | Y |
 |---|---|---|---|
@@ -35,16 +35,16 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 | corner | arc | rise / fall delay | worst condition | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y non | 0.317 / 0.268 |  | 7.52 / 0.70 | 0.071 | 7.23 |
-|  | A1->Y negative | 0.281 / 0.241 |  | 4.62 / -1.65 |  |  |
-|  | A0->Y negative | 0.289 / 0.241 |  | 7.28 / -4.06 |  |  |
-| slow_1p08V_125C | S->Y non | 0.490 / 0.431 |  | 6.16 / 0.58 | 0.472 | 7.29 |
-|  | A1->Y negative | 0.428 / 0.385 |  | 3.88 / -1.40 |  |  |
-|  | A0->Y negative | 0.444 / 0.383 |  | 6.00 / -3.30 |  |  |
-| fast_1p32V_m40C | S->Y non | 0.209 / 0.183 |  | 9.16 / 0.91 | 0.115 | 7.22 |
-|  | A1->Y negative | 0.189 / 0.167 |  | 5.47 / -1.92 |  |  |
-|  | A0->Y negative | 0.193 / 0.167 |  | 8.75 / -4.93 |  |  |
+| typ_1p20V_25C | S->Y non | 0.305 / 0.256 |  | 5.88 / 1.24 | 0.071 | 6.03 |
+|  | A1->Y negative | 0.271 / 0.230 |  | 3.11 / -1.14 |  |  |
+|  | A0->Y negative | 0.276 / 0.229 |  | 5.78 / -3.87 |  |  |
+| slow_1p08V_125C | S->Y non | 0.470 / 0.411 |  | 4.81 / 1.02 | 0.472 | 6.07 |
+|  | A1->Y negative | 0.411 / 0.366 |  | 2.63 / -0.97 |  |  |
+|  | A0->Y negative | 0.423 / 0.362 |  | 4.76 / -3.15 |  |  |
+| fast_1p32V_m40C | S->Y non | 0.201 / 0.174 |  | 7.19 / 1.56 | 0.115 | 6.04 |
+|  | A1->Y negative | 0.182 / 0.160 |  | 3.67 / -1.32 |  |  |
+|  | A0->Y negative | 0.185 / 0.160 |  | 6.97 / -4.69 |  |  |
 
 Negative internal energy: some table entries of A0->Y, A1->Y, S->Y are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
 
-Extracted bench (chain arrangement, tt 1.20 V): 10.21 fJ per transition, worst delay 296 ps; rank 4 of 4 by energy, 4 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 8.59 fJ per transition, worst delay 260 ps; rank 4 of 4 by energy, 4 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.

@@ -8,7 +8,7 @@ Topology: MUX2 in CMOS with pass gates (CMOS+), 8 transistors (Zimmermann & Fich
 | function | `Y = (!((S&A1)|((!S)&A0)))` |
 | transistors | 8 (sg13_lv_nmos/pmos, L 0.13 um) |
 | size | 4.32 x 3.78 um = 16.33 um^2 (9 CoreSites) |
-| pins | A0, A1, S, Y on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
+| pins | A0, A1, S, Y on Metal1 (a drawn row cell, gen/row.tcl; no Metal2); power VDD, VSS (Metal1 rails) |
 
 | S | A1 | A0 | Y |
 |---|---|---|---|
@@ -35,16 +35,16 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 | corner | arc | rise / fall delay | worst condition | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | S->Y non | 0.449 / 0.313 |  | 5.54 / 0.70 | 0.012 | 4.91 |
-|  | A1->Y negative | 0.410 / 0.282 |  | 3.50 / -0.94 |  |  |
-|  | A0->Y negative | 0.420 / 0.282 |  | 5.30 / -2.50 |  |  |
-| slow_1p08V_125C | S->Y non | 0.789 / 0.510 |  | 4.55 / 0.62 | 0.104 | 4.94 |
-|  | A1->Y negative | 0.717 / 0.460 |  | 2.90 / -0.77 |  |  |
-|  | A0->Y negative | 0.739 / 0.458 |  | 4.36 / -2.01 |  |  |
-| fast_1p32V_m40C | S->Y non | 0.317 / 0.216 |  | 6.81 / 0.94 | 0.015 | 4.9 |
-|  | A1->Y negative | 0.293 / 0.193 |  | 4.19 / -1.10 |  |  |
-|  | A0->Y negative | 0.298 / 0.193 |  | 6.39 / -3.03 |  |  |
+| typ_1p20V_25C | S->Y non | 0.427 / 0.293 |  | 3.89 / 1.20 | 0.012 | 3.67 |
+|  | A1->Y negative | 0.392 / 0.261 |  | 2.12 / -0.53 |  |  |
+|  | A0->Y negative | 0.398 / 0.262 |  | 3.65 / -2.13 |  |  |
+| slow_1p08V_125C | S->Y non | 0.751 / 0.473 |  | 3.21 / 1.01 | 0.104 | 3.71 |
+|  | A1->Y negative | 0.683 / 0.422 |  | 1.78 / -0.44 |  |  |
+|  | A0->Y negative | 0.699 / 0.422 |  | 3.01 / -1.72 |  |  |
+| fast_1p32V_m40C | S->Y non | 0.301 / 0.202 |  | 4.81 / 1.54 | 0.015 | 3.65 |
+|  | A1->Y negative | 0.280 / 0.180 |  | 2.51 / -0.60 |  |  |
+|  | A0->Y negative | 0.283 / 0.181 |  | 4.40 / -2.56 |  |  |
 
 Negative internal energy: some table entries of A0->Y, A1->Y, S->Y are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
 
-Extracted bench (chain arrangement, tt 1.20 V): 7.35 fJ per transition, worst delay 310 ps; rank 3 of 4 by energy, 3 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 5.68 fJ per transition, worst delay 255 ps; rank 2 of 4 by energy, 3 of 4 by EDP among the MUX2I cells (kit included), see reports/logic-styles.md.

@@ -7,8 +7,8 @@ Topology: XOR2 in complementary CMOS, 12 transistors (Zimmermann & Fichtner, JSS
 |---|---|
 | function | `Y = (A^B)` |
 | transistors | 12 (sg13_lv_nmos/pmos, L 0.13 um) |
-| size | 5.76 x 3.78 um = 21.77 um^2 (12 CoreSites) |
-| pins | A, B, Y on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
+| size | 3.84 x 3.78 um = 14.52 um^2 (8 CoreSites) |
+| pins | A, B, Y on Metal1 (a drawn row cell, gen/row.tcl; no Metal2); power VDD, VSS (Metal1 rails) |
 
 | A | B | Y |
 |---|---|---|
@@ -31,11 +31,11 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 | corner | arc | rise / fall delay | worst condition | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y non | 0.306 / 0.253 |  | 6.76 / 4.80 | 0.115 | 4.98 |
-|  | B->Y non | 0.326 / 0.268 |  | 8.05 / 6.03 |  |  |
-| slow_1p08V_125C | A->Y non | 0.468 / 0.398 |  | 5.56 / 4.04 | 0.593 | 4.87 |
-|  | B->Y non | 0.502 / 0.425 |  | 6.58 / 5.04 |  |  |
-| fast_1p32V_m40C | A->Y non | 0.202 / 0.179 |  | 8.23 / 5.78 | 0.225 | 5.11 |
-|  | B->Y non | 0.213 / 0.187 |  | 9.83 / 7.26 |  |  |
+| typ_1p20V_25C | A->Y non | 0.298 / 0.247 |  | 5.94 / 4.25 | 0.115 | 3.89 |
+|  | B->Y non | 0.306 / 0.250 |  | 5.96 / 4.41 |  |  |
+| slow_1p08V_125C | A->Y non | 0.454 / 0.388 |  | 4.85 / 3.54 | 0.592 | 3.78 |
+|  | B->Y non | 0.468 / 0.394 |  | 4.80 / 3.62 |  |  |
+| fast_1p32V_m40C | A->Y non | 0.197 / 0.175 |  | 7.28 / 5.16 | 0.225 | 4.01 |
+|  | B->Y non | 0.200 / 0.175 |  | 7.43 / 5.44 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 10.89 fJ per transition, worst delay 243 ps; rank 3 of 5 by energy, 2 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 8.54 fJ per transition, worst delay 199 ps; rank 2 of 5 by energy, 2 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.

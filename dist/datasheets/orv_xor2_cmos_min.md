@@ -7,8 +7,8 @@ Topology: XOR2 in complementary CMOS, 12 transistors (Zimmermann & Fichtner, JSS
 |---|---|
 | function | `Y = (A^B)` |
 | transistors | 12 (sg13_lv_nmos/pmos, L 0.13 um) |
-| size | 5.76 x 3.78 um = 21.77 um^2 (12 CoreSites) |
-| pins | A, B, Y on Metal2 (a generated slice, gen/orv.tcl); power VDD, VSS (Metal1 rails) |
+| size | 3.84 x 3.78 um = 14.52 um^2 (8 CoreSites) |
+| pins | A, B, Y on Metal1 (a drawn row cell, gen/row.tcl; no Metal2); power VDD, VSS (Metal1 rails) |
 
 | A | B | Y |
 |---|---|---|
@@ -31,11 +31,13 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 
 | corner | arc | rise / fall delay | worst condition | rise / fall energy | leakage (nW) | input cap (fF) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A->Y non | 0.738 / 0.409 |  | 4.48 / 3.10 | 0.017 | 3.32 |
-|  | B->Y non | 0.755 / 0.418 |  | 4.85 / 3.57 |  |  |
-| slow_1p08V_125C | A->Y non | 1.358 / 0.686 |  | 3.72 / 2.60 | 0.12 | 3.28 |
-|  | B->Y non | 1.392 / 0.704 |  | 4.02 / 2.98 |  |  |
-| fast_1p32V_m40C | A->Y non | 0.472 / 0.283 |  | 5.48 / 3.83 | 0.022 | 3.37 |
-|  | B->Y non | 0.480 / 0.287 |  | 5.93 / 4.37 |  |  |
+| typ_1p20V_25C | A->Y non | 0.717 / 0.398 |  | 3.66 / 2.59 | 0.017 | 2.28 |
+|  | B->Y non | 0.719 / 0.390 |  | 2.96 / 2.17 |  |  |
+| slow_1p08V_125C | A->Y non | 1.317 / 0.665 |  | 3.02 / 2.15 | 0.12 | 2.23 |
+|  | B->Y non | 1.329 / 0.653 |  | 2.42 / 1.78 |  |  |
+| fast_1p32V_m40C | A->Y non | 0.458 / 0.275 |  | 4.52 / 3.24 | 0.022 | 2.32 |
+|  | B->Y non | 0.457 / 0.267 |  | 3.75 / 2.79 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 7.56 fJ per transition, worst delay 374 ps; rank 1 of 5 by energy, 3 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.
+Negative internal energy: some table entries of B->Y are below zero (simulated: the input driver, not VDD, charges part of the load through the pass transistors; the Liberty keeps the value).
+
+Extracted bench (chain arrangement, tt 1.20 V): 5.35 fJ per transition, worst delay 288 ps; rank 1 of 5 by energy, 1 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.

@@ -38,4 +38,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 | fast_1p32V_m40C | A->Y non | 0.208 / 0.225 |  | 5.06 / 4.46 | 0.127 | 11.74 |
 |  | B->Y non | 0.207 / 0.235 |  | 6.78 / 6.21 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 17.94 fJ per transition, worst delay 321 ps; rank 5 of 5 by energy, 4 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 17.84 fJ per transition, worst delay 319 ps; rank 5 of 5 by energy, 4 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.

@@ -38,4 +38,4 @@ Delay (ns) and internal energy (fJ) at input slew 0.0966 ns, load 23.4 fF, the m
 | fast_1p32V_m40C | A->Y non | 0.329 / 0.253 |  | 4.54 / 3.94 | 0.021 | 10.26 |
 |  | B->Y non | 0.336 / 0.267 |  | 5.95 / 5.39 |  |  |
 
-Extracted bench (chain arrangement, tt 1.20 V): 15.22 fJ per transition, worst delay 381 ps; rank 4 of 5 by energy, 5 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.
+Extracted bench (chain arrangement, tt 1.20 V): 15.11 fJ per transition, worst delay 378 ps; rank 4 of 5 by energy, 5 of 5 by EDP among the XOR2 cells (kit included), see reports/logic-styles.md.
