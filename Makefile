@@ -478,10 +478,14 @@ $(R)/block/gcd-drc.res: $(call gcd_res,ours)/6_final.gds signoff/kit.py
 $(R)/block/gcd-lvs.res: $(call gcd_res,ours)/6_final.gds $(GCD)/gcd_lvs.cdl signoff/kit.py
 	@tclsh tests/run.tcl $(R) block gcd-lvs -- $(PYTHON) signoff/kit.py lvs $< gcd $(GCD)/lvs $(GCD)/gcd_lvs.cdl
 
-# each run's figures for the targets (wire, area, power, router iterations
-# of `ours` against `kit`): the gate runs both
-$(GCD)/%.res: $$(call gcd_logs,$$*)/5_2_route.json $$(call gcd_logs,$$*)/6_report.json block/gcdfig.tcl
-	@tclsh block/gcdfig.tcl $(B) $* $@
+# the figures for the targets (wire, area, power, router iterations of
+# `ours` against `kit`): this run's `ours`; `kit` as `make` committed it in
+# reports/gcd.md (read as committed, not a prerequisite: the gate does not
+# route the kit alone)
+$(GCD)/ours.res: $(call gcd_logs,ours)/5_2_route.json $(call gcd_logs,ours)/6_report.json block/gcdfig.tcl
+	@tclsh block/gcdfig.tcl run $(call gcd_logs,ours) $@
+$(GCD)/kit.res: block/gcdfig.tcl FORCE
+	@tclsh block/gcdfig.tcl report reports/gcd.md $@
 
 # the gate checks `ours`; `make` compares it with `kit` (reports/gcd.md)
 GCDCHECKS  := block/gcd-route block/gcd-drc block/gcd-lvs
@@ -492,7 +496,7 @@ $(B)/reports/gcd.md: $(GCDCHECKS:%=$(R)/%.res) block/gcdreport.tcl \
 BLOCKCHECKS := block/route block/drc block/lvs block/sim block/sta
 $(B)/reports/block.md: $(BLOCKCHECKS:%=$(R)/%.res) block/report.tcl $(KITFOUND) $(BLOCKDIR)/acc_lvs.cdl
 	@mkdir -p $(@D) && tclsh block/report.tcl $(B) > $@.tmp && mv $@.tmp $@
-block: reports/block.md reports/gcd.md $(GCD)/ours.res $(GCD)/kit.res
+block: reports/block.md reports/gcd.md
 
 # --- findings on the kit's own cells, measured with our flow (the specification,
 # Acceptance: findings on the kit's cells) ---------------------------------------

@@ -17,12 +17,13 @@ set copysrc {
     techmap  {tests/cases/fa_map.v tests/cases/fa_map.v}
     routed   {$(ORFS_RES)/6_final.v $(ORFS_RES)/6_final.v}
     lib      {bench/lib.tcl bench/lib.tcl}
+    gcd-report {reports/gcd.md FORCE}
 }
 puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built ledger rowgen klvs}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built ledger rowgen klvs gcdfig}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
     # a kit cell copied under a project name; a bad-input case that is not bad
@@ -142,10 +143,12 @@ foreach line $lines {
     # a line (append, no REGEX).  Caught only when that row and no other
     # fails (--planted); RULE `pass` marks a control, the same value spelled
     # otherwise, which must pass.  The same kinds for the built check
-    # (tests/built.tcl: CELL the row of tests/cases/built.txt) and for the
-    # ledger check (tests/ledger.tcl on a damaged copy of bench/lib.tcl).
+    # (tests/built.tcl: CELL the row of tests/cases/built.txt), for the
+    # ledger check (tests/ledger.tcl on a damaged copy of bench/lib.tcl) and
+    # for the gcd figures the targets read (block/gcdfig.tcl on a damaged
+    # copy of reports/gcd.md).
     if {$kind in {bump respell append}} {
-        if {$check ni {spec built ledger}} { puts stderr "orvane: $kind is a fault of the spec, built or ledger check, not $check"; exit 1 }
+        if {$check ni {spec built ledger gcdfig}} { puts stderr "orvane: $kind is a fault of the spec, built, ledger or gcdfig check, not $check"; exit 1 }
         set key [lindex $args 0]
         if {![dict exists $copysrc $key]} { puts stderr "orvane: fault source '$key' is none of [dict keys $copysrc]"; exit 1 }
         lassign [dict get $copysrc $key] src made
@@ -157,6 +160,13 @@ foreach line $lines {
         if {$check eq "ledger"} {
             puts "$res: $dmg tests/ledger.tcl"
             puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail -- tclsh tests/ledger.tcl $dmg \$(B)/faults/$name.run --planted"
+            lappend lvs $res
+            continue
+        }
+        if {$check eq "gcdfig"} {
+            puts "$res: $dmg block/gcdfig.tcl"
+            set chk "tclsh block/gcdfig.tcl report $dmg \$(B)/faults/$name.res"
+            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name [expr {$rule eq "pass" ? "" : "--expect-fail "}]-- $chk"
             lappend lvs $res
             continue
         }

@@ -531,12 +531,18 @@ same functions alone, and both runs' area, utilisation, wire length, typ
 power, slack and the detailed router's iterations, beside the `ours` figures
 of `reports/slices/gcd.md` (the same flow when every cell of ours was a
 generated slice, kept frozen); the router's CPU time varies with the machine
-and goes to the build log. The gate runs `kit` too: `block/gcdfig.tcl`
-writes each run's routed wire, standard-cell area, typical power and
-detailed-route iterations (`build/gcd/ours.res`, `kit.res`), and the
-targets `gcd-wire`, `gcd-area`, `gcd-power` and `gcd-route-iters` hold
-`ours` to at most the kit's. The router's work enters as its iterations, a
-count: its CPU time is a run time, printed in the build log, never a limit. Both blocks route with the access
+and goes to the build log. `block/gcdfig.tcl` writes the routed wire,
+standard-cell area, typical power and detailed-route iterations of this
+run's `ours` (`build/gcd/ours.res`, from the flow's metrics) and of the
+kit alone as `make` committed them (`build/gcd/kit.res`, from the `kit
+alone` column of `reports/gcd.md`: the gate does not route the kit alone,
+whose run depends on the kit, the flow, `block/gcd.mk` and the fixture,
+none of them this library), and the targets `gcd-wire`, `gcd-area`,
+`gcd-power` and `gcd-route-iters` hold `ours` to at most the kit's. Copies
+of the report with the wire row's name garbled and the kit's power without
+its unit are refused; the wire respelled with a decimal is read. The
+router's work enters as its iterations, a count: its CPU time is a run
+time, printed in the build log, never a limit. Both blocks route with the access
 points the global-route step's pin access stored: the detailed router does
 not compute them again (`DETAILED_ROUTE_ARGS` with `-no_pin_access` in
 `block/config.mk` and `block/gcd.mk`; on the accumulator the same routes,
