@@ -58,6 +58,7 @@ switch -- $mode {
     }
     default { fail "gcd: mode '$mode' is not run or report" }
 }
+file mkdir [file dirname $out]
 set fh [open $out.tmp w]; puts $fh $d; close $fh
 file rename -force $out.tmp $out
 puts "PASS gcd figures $d"
