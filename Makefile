@@ -482,10 +482,13 @@ $(R)/block/gcd-lvs.res: $(call gcd_res,ours)/6_final.gds $(GCD)/gcd_lvs.cdl sign
 # `ours` against `kit`): this run's `ours`; `kit` as `make` committed it in
 # reports/gcd.md (read as committed, not a prerequisite: the gate does not
 # route the kit alone)
+# (each a check of the gate, block/gcdfig-*: the figures are written only
+# when they could be read)
 $(GCD)/ours.res: $(call gcd_logs,ours)/5_2_route.json $(call gcd_logs,ours)/6_report.json block/gcdfig.tcl
-	@tclsh block/gcdfig.tcl run $(call gcd_logs,ours) $@
+	@tclsh tests/run.tcl $(R) block gcdfig-ours -- tclsh block/gcdfig.tcl run $(call gcd_logs,ours) $@
 $(GCD)/kit.res: block/gcdfig.tcl FORCE
-	@tclsh block/gcdfig.tcl report reports/gcd.md $@
+	@tclsh tests/run.tcl $(R) block gcdfig-kit -- tclsh block/gcdfig.tcl report reports/gcd.md $@
+$(R)/block/gcdfig-%.res: $(GCD)/%.res ;
 
 # the gate checks `ours`; `make` compares it with `kit` (reports/gcd.md)
 GCDCHECKS  := block/gcd-route block/gcd-drc block/gcd-lvs
@@ -589,7 +592,10 @@ $(R)/signoff/kitxor.res: $(CELLS:%=$(B)/layout/%.gds) signoff/kitxor.py
 	@tclsh tests/run.tcl $(R) signoff kitxor -- $(PYTHON) signoff/kitxor.py $(KIT_GDS) $(CELLS:%=$(B)/layout/%.gds)
 
 BADCASES := $(shell sed -n 's/^\([a-z][a-z-]*\) .*/\1/p' tests/cases/badinput.txt | grep -v '^control-')
-$(R)/badinput/%.res: tests/badinput.tcl tests/cases/badinput.txt $(B)/netlist/orv_xor2_cmos_min.spice $(B)/netlist/orv_mux2i_cmos_min.spice $(B)/netlist/orv_mux2i_tg_min.spice
+$(R)/badinput/%.res: tests/badinput.tcl tests/cases/badinput.txt $(wildcard tests/cases/bad/*) $(B)/netlist/orv_xor2_cmos_min.spice $(B)/netlist/orv_mux2i_cmos_min.spice \
+		$(B)/netlist/orv_mux2i_tg_min.spice $(B)/netlist/orv_xor2_cpl_min.spice $(B)/pex/orv_xor2_cmos_min.spice $(B)/bench/wire.tcl \
+		$(B)/layout/orv_xor2_cmos_min.geo dist/lib/orvane_$(LIBNAME_tt).lib dist/verilog/orvane.v $(BENCHSRC) bench/truth.tcl views/lef.tcl views/noload.tcl \
+		block/acc.tcl macros/choose.tcl tests/gatesim.tcl gen/orv.tcl
 	@tclsh tests/run.tcl $(R) badinput $* -- tclsh tests/badinput.tcl tests/cases/badinput.txt $* $(B)
 
 # --- the specification's values where the flow uses them ---------------------------
@@ -647,15 +653,23 @@ include $(B)/faults.mk
 
 # --- the gate: everything `make` builds, every check, every planted fault ---------
 CHECKS := $(CELLS:%=lvs/%) $(DRAWN:%=klvs/%) $(CELLS:%=drc/%) drc/abutment signoff/kitxor $(GATEREPORTS:%=reports/same-%) $(CELLS:%=truth/%) views/slice-template $(ROWCELLS:%=pinaccess/%) \
-          $(VIEWCHECKS) $(BLOCKCHECKS) $(GCDCHECKS) $(KITCHECKS) $(BADCASES:%=badinput/%) tracked/files $(LEAKCELLS:%=leak/%) $(LEAKOURS:%=leaklib/%) \
+          $(VIEWCHECKS) $(BLOCKCHECKS) $(GCDCHECKS) block/gcdfig-ours block/gcdfig-kit $(KITCHECKS) $(BADCASES:%=badinput/%) tracked/files $(LEAKCELLS:%=leak/%) $(LEAKOURS:%=leaklib/%) \
           $(RCACHECKS) spec/values built/counts ledger/count $(FAULT_ITEMS)
+# the result files of this run that tests/targets.tcl may read (it reads no
+# other: a file an earlier `make` left, of a cell the gate did not build or
+# sweep, is never a figure of this run)
+GATEFILES := $(CELLS:%=$(B)/layout/%.geo) $(BENCHCELLS:%=$(B)/bench/%/tt_1.20.res) $(CELLS:%=$(B)/signoff/rowcell/%.dict) \
+             $(foreach c,$(ROWCELLS),$(PA)/$(c)/$(c).tracks) $(R)/gate.work $(GCD)/ours.res $(GCD)/kit.res
 # -k: one broken step must not hide the others; the summary counts a check
-# without a result as failed and sets the exit status.  `times` in the shell
+# without a result as undecided and sets the exit status (every check
+# passed, none failed or undecided).  `times` in the shell
 # that ran the gate: the CPU time of every process it started.
 test:
 	@$(MAKE) --no-print-directory tools
 	@rm -f $(R)/gate.work $(R)/gate.ledger $(R)/gate.verdict $(R)/targets.txt && mkdir -p $(R)
-	@start=$$(date +%s); ORV_LEDGER=$(abspath $(R))/gate.ledger $(MAKE) --no-print-directory -k gate || true; \
+	@printf '%s\n' $(GATEFILES) > $(R)/gate.files
+	@start=$$(date +%s); export ORV_LEDGER=$(abspath $(R))/gate.ledger; tclsh tests/ledgerprobe.tcl $(B)/tests/probe; \
+	  $(MAKE) --no-print-directory -k gate || true; \
 	  times > $(R)/gate.times && tclsh tests/cpu.tcl $(R)/gate.times $$start $(R)/gate.ledger > $(R)/gate.work.tmp \
 	  && mv $(R)/gate.work.tmp $(R)/gate.work
 	@$(MAKE) --no-print-directory -k aftergate || true

@@ -151,40 +151,75 @@ proc orv::ngspice {dir deck} {
     cd $dir
     set ::env(PDK) ihp-sg13g2
     set t0 [clock milliseconds]
-    set rc [catch {exec ngspice -b $deck > ngspice.log 2>@1} msg]
+    set rc [catch {exec ngspice -b $deck > ngspice.log 2>@1} msg opts]
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     cd $here
-    set fh [open [file join $dir ngspice.log]]; set log [read $fh]; close $fh
-    orv::ledger $log [file join $dir $deck] $dt
+    set path [file join $dir $deck]
+    set log ""
+    if {[file readable [file join $dir ngspice.log]]} { set fh [open [file join $dir ngspice.log]]; set log [read $fh]; close $fh }
+    orv::ledger $log $path $dt
     foreach l [split $log \n] {
         if {[regexp -nocase {^\s*(error|fatal)} $l] || [string match "*simulation(s) aborted*" $l] || [string match "*Timestep too small*" $l]} {
-            return -code error "orvane: ngspice failed in $dir: [string trim $l]"
+            return -code error "orvane: ngspice failed on $path: [string trim $l]"
+        }
+    }
+    # a run that ended otherwise than with status 0 (killed, crashed,
+    # stopped on an error it did not log) wrote nothing to trust, however
+    # complete its files look
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        switch -- [lindex $ec 0] {
+            CHILDSTATUS { return -code error "orvane: ngspice exited with status [lindex $ec 2] on $path" }
+            CHILDKILLED { return -code error "orvane: ngspice was killed by [lindex $ec 2] on $path" }
+            default     { return -code error "orvane: ngspice did not run on $path: [string trim $msg]" }
         }
     }
     return $log
 }
 
 # wrdata with wr_singlescale and wr_vecnames: a header of names, then rows.
-# Returns a dict: names -> column lists; "time" the shared scale.
+# Returns a dict: names -> column lists (the first, the scale: "time" of a
+# transient); "wave file" (no vector's name: names hold no space) the file,
+# for the errors that name it.  A row of another width than the header's
+# (a file cut off while written) is refused, not skipped.
 proc orv::readwave {file} {
     if {![file exists $file]} { return -code error "orvane: ngspice wrote no $file" }
     set fh [open $file]; set txt [read $fh]; close $fh
     set lines [split [string trim $txt] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {![llength $names]} { return -code error "orvane: waveform $file has no header of names" }
+    if {[llength $lines] < 2} { return -code error "orvane: waveform $file has no data rows" }
     set cols [dict create]
     foreach nm $names { dict set cols [string tolower $nm] {} }
     set keys [dict keys $cols]
+    set n 1
     foreach l [lrange $lines 1 end] {
+        incr n
         set vals [regexp -all -inline {\S+} $l]
-        if {[llength $vals] != [llength $keys]} continue
+        if {[llength $vals] != [llength $keys]} { return -code error "orvane: waveform $file line $n has [llength $vals] values where its header names [llength $keys] (cut off or garbled)" }
         foreach k $keys x $vals { dict lappend cols $k $x }
     }
+    dict set cols "wave file" $file
     return $cols
 }
 proc orv::col {W name} {
     set name [string tolower $name]
-    if {![dict exists $W $name]} { return -code error "orvane: no waveform '$name' (have [join [lrange [dict keys $W] 0 8] {, }] ...)" }
+    if {$name eq "wave file" || ![dict exists $W $name]} { return -code error "orvane: no waveform '$name' (have [join [lrange [lsearch -all -inline -not -exact [dict keys $W] {wave file}] 0 8] {, }] ...)" }
     dict get $W $name
+}
+# A time past the last sample was not simulated: reading the last sample
+# there would take a cut-off run for settled levels.  The decks write
+# their stop time to 6 significant digits (orv::sf): a time within half a
+# unit of the sixth digit of the last sample is at it.
+proc orv::inwave {W t} {
+    set tl [orv::col $W time]
+    set te [lindex $tl end]
+    set half [expr {$te > 0 ? 0.5 * 10.0 ** (floor(log10($te)) - 5) : 0.0}]
+    if {$t > $te + $half} {
+        set f [expr {[dict exists $W "wave file"] ? [dict get $W "wave file"] : "(not read from a file)"}]
+        return -code error "orvane: waveform $f ends at [orv::sf $te] s, before the time [orv::sf $t] s read from it (a cut-off run)"
+    }
+    return $tl
 }
 proc orv::idx {tl t} {
     set i [lsearch -sorted -real -bisect $tl $t]
@@ -192,7 +227,7 @@ proc orv::idx {tl t} {
     return $i
 }
 proc orv::at {W name t} {
-    set tl [dict get $W time]; set y [orv::col $W $name]
+    set tl [orv::inwave $W $t]; set y [orv::col $W $name]
     set i [orv::idx $tl $t]
     if {$i >= [llength $tl] - 1} { return [lindex $y end] }
     set ta [lindex $tl $i]; set tb [lindex $tl $i+1]
@@ -201,7 +236,7 @@ proc orv::at {W name t} {
 }
 # first crossing of level in [t0, t1] (either direction), or ""
 proc orv::cross {W name level t0 t1} {
-    set tl [dict get $W time]; set y [orv::col $W $name]
+    set tl [orv::inwave $W $t1]; set y [orv::col $W $name]
     set i [orv::idx $tl $t0]
     set n [llength $tl]
     set prev [expr {[lindex $y $i] - $level}]
@@ -218,7 +253,7 @@ proc orv::cross {W name level t0 t1} {
     return ""
 }
 proc orv::integ {W name t0 t1} {
-    set tl [dict get $W time]; set y [orv::col $W $name]
+    set tl [orv::inwave $W $t1]; set y [orv::col $W $name]
     set i [orv::idx $tl $t0]; set s 0.0
     set n [llength $tl]
     for {} {$i < $n - 1} {incr i} {
@@ -229,7 +264,7 @@ proc orv::integ {W name t0 t1} {
     return $s
 }
 proc orv::integprod {W a b t0 t1} {
-    set tl [dict get $W time]; set ya [orv::col $W $a]; set yb [orv::col $W $b]
+    set tl [orv::inwave $W $t1]; set ya [orv::col $W $a]; set yb [orv::col $W $b]
     set i [orv::idx $tl $t0]; set s 0.0
     set n [llength $tl]
     for {} {$i < $n - 1} {incr i} {
@@ -254,7 +289,9 @@ proc orv::summary {res} {
         }
         if {$worst ne ""} { lappend edps [expr {$e * $worst}] }
     }
-    set mean {x {expr {[llength $x] ? [tcl::mathop::+ {*}$x] / double([llength $x]) : 0}}}
+    # the mean of no value is not 0 (a cell whose edges all failed would
+    # rank as the best): a figure with no value is left out of the result
+    set mean {x {expr {[llength $x] ? [tcl::mathop::+ {*}$x] / double([llength $x]) : ""}}}
     set swing {}
     foreach s [dict get $res static] {
         foreach {p x} [dict get $s outputs] {
@@ -265,13 +302,13 @@ proc orv::summary {res} {
         }
     }
     set idd [lmap s [dict get $res static] {dict get $s idd}]
-    dict create \
-        worst_delay [expr {$fail || ![llength $ds] ? "fail" : [tcl::mathfunc::max {*}$ds]}] \
-        avg_delay [apply $mean $ds] \
-        avg_energy [apply $mean $es] \
-        max_energy [tcl::mathfunc::max {*}$es] \
-        avg_edp [apply $mean $edps] \
-        worst_edp [expr {[llength $edps] ? [tcl::mathfunc::max {*}$edps] : 0}] \
+    set sum [dict create worst_delay [expr {$fail || ![llength $ds] ? "fail" : [tcl::mathfunc::max {*}$ds]}]]
+    foreach {k v} [list avg_delay [apply $mean $ds] avg_energy [apply $mean $es] \
+                        max_energy [expr {[llength $es] ? [tcl::mathfunc::max {*}$es] : ""}] \
+                        avg_edp [apply $mean $edps] worst_edp [expr {[llength $edps] ? [tcl::mathfunc::max {*}$edps] : ""}]] {
+        if {$v ne ""} { dict set sum $k $v }
+    }
+    dict create {*}$sum \
         max_idd [tcl::mathfunc::max {*}$idd] \
         swing_fails $swing \
         functional [expr {![llength [dict get $res fails]]}]

@@ -15,9 +15,12 @@ proc res {build cell corner vdd} {
     if {![file exists $f]} { return "" }
     return [slurp $f]
 }
-proc ps {x} { expr {$x eq "fail" ? "fail" : [format %.0f [expr {$x * 1e12}]]} }
-proc fj {x} { format %.2f [expr {$x * 1e15}] }
-proc edp {x} { format %.2f [expr {$x * 1e24}] }
+# a figure of a bench result, "-" where it has none (a mean over no
+# delay: every edge of the cell failed)
+proc fig {r k} { expr {[dict exists $r $k] ? [dict get $r $k] : "-"} }
+proc ps {x} { if {$x in {fail -}} { return $x }; format %.0f [expr {$x * 1e12}] }
+proc fj {x} { if {$x eq "-"} { return $x }; format %.2f [expr {$x * 1e15}] }
+proc edp {x} { if {$x eq "-"} { return $x }; format %.2f [expr {$x * 1e24}] }
 
 # area and transistors: our slices from their plan, kit cells from the kit
 set kitsize [dict create]
@@ -139,8 +142,10 @@ foreach f [dict keys $orv::F] {
         lassign [info_of $build $c] area nt
         lassign [style_of $c] st sz
         if {[string match orv_* $c] && [orv::notworking $c] ne ""} { append st " (does not work)" }
-        lappend rows [list $c $st $sz $nt $area [dict get $r worst_delay] [dict get $r avg_delay] [dict get $r avg_energy] [dict get $r avg_edp] [dict get $r worst_edp]]
-        lappend points [list $f $c $st $sz [dict get $r avg_delay] [dict get $r avg_energy]]
+        if {[dict get $r functional] && ![dict exists $r avg_edp]} { error "orvane: the bench result of $c at tt 1.20 V has no avg_edp, yet no edge failed" }
+        lappend rows [list $c $st $sz $nt $area [dict get $r worst_delay] [fig $r avg_delay] [dict get $r avg_energy] [fig $r avg_edp] [fig $r worst_edp]]
+        # the plot has no point for a cell with no delay
+        if {[dict exists $r avg_delay]} { lappend points [list $f $c $st $sz [dict get $r avg_delay] [dict get $r avg_energy]] }
     }
     if {$rows eq ""} continue
     # a cell that does not work (its bench fails at tt 1.20 V) is listed
@@ -358,8 +363,9 @@ foreach cv {{tt 1.20} {ss 1.08}} {
         set srt [lsort -real -decreasing $all]
         set n [llength $srt]
         set asc [lsort -real $srt]
-        set med [lindex $asc [expr {$n / 2}]]
-        set p90 [lindex $asc [expr {int(ceil(0.9 * $n)) - 1}]]
+        # no delay (every edge failed): no median, percentile or largest
+        set med -; set p90 -; set big -
+        if {$n} { set med [lindex $asc [expr {$n / 2}]]; set p90 [lindex $asc [expr {int(ceil(0.9 * $n)) - 1}]]; set big [lindex $srt 0] }
         set cols {}
         dict for {name uv} $tailtr {
             lassign $uv u v
@@ -378,7 +384,7 @@ foreach cv {{tt 1.20} {ss 1.08}} {
             set rank [expr {$worst eq "fail" ? "fail" : [lsearch -real -exact $srt $worst] + 1}]
             lappend cols "[join $parts { / }] ([expr {$rank eq "fail" ? "-" : $rank}])"
         }
-        puts "| $c | [layout_of $build $c] | $n[expr {$nfail ? " + $nfail fail" : ""}] | [ps $med] | [ps $p90] | [ps [lindex $srt 0]] | [join $cols { | }] |"
+        puts "| $c | [layout_of $build $c] | $n[expr {$nfail ? " + $nfail fail" : ""}] | [ps $med] | [ps $p90] | [ps $big] | [join $cols { | }] |"
     }
     puts ""
 }

@@ -15,7 +15,7 @@ set out [lindex $argv 0]
 # so is one whose Liberty (ORV_LIB, typ) leaves it no load range: an output
 # whose max_capacitance is not above its min_capacitance meets max_transition
 # at no load (the platform's resizer stops on it, RSZ-0169)
-set skip [orv::noload [expr {[info exists ::env(ORV_LIB)] ? $::env(ORV_LIB) : ""}]]
+if {[catch {orv::noload [expr {[info exists ::env(ORV_LIB)] ? $::env(ORV_LIB) : ""}]} skip]} { puts stderr $skip; exit 1 }
 set cells [lmap c [lrange $argv 1 end] {expr {[orv::notworking $c] eq "" && $c ni $skip ? $c : [continue]}}]
 if {[llength $skip]} { puts "orvane: acc: left out (no load range in the Liberty): [join $skip {, }]" }
 set fas [lsearch -all -inline $cells orv_fa_*]
@@ -75,5 +75,6 @@ for {set i 0} {$i < $N} {incr i} {
 }
 lappend V "endmodule"
 file mkdir [file dirname $out]
-set fh [open $out w]; puts $fh [join $V \n]; close $fh
+set fh [open $out.tmp w]; puts $fh [join $V \n]; close $fh
+file rename -force $out.tmp $out
 puts "orvane: wrote $out ($N bits, [llength $cells] Orvane cells)"

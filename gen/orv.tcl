@@ -100,6 +100,21 @@ proc orv::load_recipe {path sizing} {
     set fh [open $path]; set r [read $fh]; close $fh
     regsub -all -line {^\s*#.*$} $r {} r
     if {[catch {dict size $r}]} { orv::die "recipe $path is not a Tcl dict" }
+    # a slice recipe's keys (a row cell's are checked by orv::rowcell): a
+    # misspelt one would be dropped unread, and its default drawn instead
+    if {![dict exists $r face]} {
+        set known {p n edge order swing levels min le}
+        foreach k [dict keys $r] {
+            if {$k ni $known} { orv::die "recipe $path: key '$k' is not part of a slice recipe (known: [join $known {, }])" }
+        }
+        foreach z {min le} {
+            if {![dict exists $r $z]} continue
+            if {[catch {dict size [dict get $r $z]}]} { orv::die "recipe $path: '$z' is not a Tcl dict" }
+            foreach k [dict keys [dict get $r $z]] {
+                if {$k ni $known || $k in {min le}} { orv::die "recipe $path: key '$k' of '$z' is not part of a slice recipe (known: [join [lrange $known 0 end-2] {, }])" }
+            }
+        }
+    }
     if {[dict exists $r $sizing]} { set r [dict merge $r [dict get $r $sizing]] }
     foreach k {p n} { if {![dict exists $r $k]} { orv::die "recipe $path has no '$k' row" } }
     return $r

@@ -35,6 +35,8 @@ set TITLE {cmos "complementary CMOS" pass "pass-transistor"}
 proc fail {msg} { puts stderr "orvane: $msg"; exit 1 }
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 if {![dict exists $CLASS $class]} { fail "unknown adder class '$class' (known: [join [dict keys $CLASS] {, }])" }
+# ORV_LIB (typ Liberty): cells that can drive no load are not candidates
+if {[catch {orv::noload [expr {[info exists ::env(ORV_LIB)] ? $::env(ORV_LIB) : ""}]} noload]} { fail [regsub {^orvane: } $noload {}] }
 set rows {}
 foreach c $cells {
     set f [file join $build bench $c tt_1.20.res]
@@ -50,12 +52,13 @@ foreach c $cells {
     } elseif {![string match kit_* $c]} {
         fail "'$c' is not a full adder of ours (orv_fa_<style>_<min|le>) nor a kit composition"
     }
-    lappend rows [list $c [dict get $r avg_edp] $cl $rail $style $sizing [dict get $r avg_energy] [dict get $r worst_delay] [dict get $r functional]]
+    # a cell whose edges all failed has no average EDP: it is not functional,
+    # listed unranked
+    if {![dict exists $r avg_edp] && [dict get $r functional]} { fail "bench result $f has no avg_edp" }
+    lappend rows [list $c [expr {[dict exists $r avg_edp] ? [dict get $r avg_edp] : "-"}] $cl $rail $style $sizing [dict get $r avg_energy] [dict get $r worst_delay] [dict get $r functional]]
 }
 # a cell that does not work is listed after the ranked ones, unranked (as
 # in reports/logic-styles.md)
-# ORV_LIB (typ Liberty): cells that can drive no load are not candidates
-set noload [orv::noload [expr {[info exists ::env(ORV_LIB)] ? $::env(ORV_LIB) : ""}]]
 set rows [concat [lsort -real -index 1 [lsearch -all -inline -index 8 $rows 1]] [lsearch -all -inline -index 8 -not $rows 1]]
 set pick ""; set skipped {}; set rank 0
 foreach row $rows {
@@ -75,7 +78,7 @@ if {[llength $sch] != 1} { fail "no single schematic cells/*/$c.sch" }
 set res [dict create class $class title [dict get $TITLE $class] slice $c style $style sizing $sizing \
     macro orv_rca8_${style}_$sizing sch [file normalize [lindex $sch 0]] rank $rank of [llength [lsearch -all -index 8 $rows 1]] \
     edp_fJns [format %.3f [expr {$edp * 1e24}]] energy_fJ [format %.2f [expr {$e * 1e15}]] delay_ps [format %.0f [expr {$d * 1e12}]] \
-    ranking [lmap r $rows {list [lindex $r 0] [format %.3f [expr {[lindex $r 1] * 1e24}]] [lindex $r 2] [lindex $r 3]}] \
+    ranking [lmap r $rows {list [lindex $r 0] [if {[lindex $r 1] eq "-"} { string cat - } else { format %.3f [expr {[lindex $r 1] * 1e24}] }] [lindex $r 2] [lindex $r 3]}] \
     skipped $skipped]
 file mkdir [file dirname $out]
 set fh [open $out.tmp w]; puts $fh $res; close $fh

@@ -7,56 +7,57 @@ ports; a label that names an internal net for the benches is taken away,
 since the kit's LVS makes every top-level label a port), and its netlist
 the schematic (the kit's MOS as devices, as a CDL names them).
 run_lvs.py --run_mode=deep compares the two; its verdict is read from the
-LVS database (the exit code is not trusted).  The deck pairs nets by
+LVS database and its deck's log (a match in both), its exit code read
+too (not 0: the run failed).  The deck pairs nets by
 topology, names only a hint (two inputs' labels swapped still match), so a
 match also needs every port's net to carry the port's name in the layout.  SUBCKT: the netlist's name for the cell when the layout's
 differs (a damaged copy).  OUT: cell, verdict, detail (tab-separated).
-Prints one PASS/FAIL line (for tests/run.tcl).
+A missing or unreadable GDS or netlist (a line the reader would skip, a
+.subckt without .ends: signoff/kitcells.py check_netlist), and a run of
+run_lvs.py that exits non-zero, leaves no readable LVS database or no
+verdict in its deck's log (run_kit_lvs), are UNDECIDED: no OUT is written.
+Prints one verdict line last (tests/run.tcl): PASS exit 0, FAIL exit 1,
+UNDECIDED exit 2.
 """
 import os
 import re
 import subprocess
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kitcells import DECK, TEXT, bad_nets, lvs_status, write_tsv  # noqa: E402
+from drc import Undecided, guard, read_gds, verdict  # noqa: E402
+from kitcells import TEXT, bad_nets, check_netlist, read_text, run_kit_lvs, write_tsv  # noqa: E402
 
 
 def fail(msg):
-    print("FAIL " + msg)
-    sys.exit(1)
+    verdict("FAIL", msg)
 
 
 def main():
     if len(sys.argv) != 3 or "=" not in sys.argv[2]:
-        fail("usage: celllvs.py OUT CELL.gds=CELL.spice[=SUBCKT]")
+        raise Undecided("usage: celllvs.py OUT CELL.gds=CELL.spice[=SUBCKT]")
     out = sys.argv[1]
     gds, _, spice = sys.argv[2].partition("=")
     spice, _, sub = spice.partition("=")
-    for f in (gds, spice):
-        if not os.path.exists(f):
-            fail("no file %s" % f)
     n = os.path.splitext(os.path.basename(gds))[0]
     d = out + ".d"
-    subprocess.run(["rm", "-rf", d])
+    # nothing of an earlier run stands as this one's
+    subprocess.run(["rm", "-rf", d, out])
+    lay = read_gds(gds, n)
+    text = read_text(spice)
     os.makedirs(d)
-    text = open(spice).read()
     if sub:
         text = re.sub(r"^(\.(?:subckt|ends)\s+)%s\b" % re.escape(sub), lambda k: k.group(1) + n, text, flags=re.M | re.I)
     m = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(n), text, re.M | re.I)
     if not m:
-        fail("%s has no .subckt %s" % (spice, sub or n))
+        raise Undecided("netlist %s has no .subckt %s with ports" % (spice, sub or n))
     ports = m.group(1).split()
     # xschem writes the kit's MOS as subcircuit calls (X...); a CDL names
     # them as devices (M...)
     text = re.sub(r"^X(\S+)(\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_[np]mos\b)", r"M\1\2", text, flags=re.M | re.I)
-    lay = db.Layout()
-    lay.read(gds)
+    # read whole as the deck will read it (line for line the input's)
+    check_netlist(spice, n, text)
     cell = lay.cell(n)
-    if cell is None:
-        fail("%s holds no cell %s" % (gds, n))
     dropped = []
     for t in TEXT:
         li = lay.find_layer(*t)
@@ -71,16 +72,7 @@ def main():
     lay.write(lgds)
     with open(net, "w") as f:
         f.write(text)
-    run = os.path.join(d, "run")
-    os.makedirs(run)
-    with open(os.path.join(d, "lvs.log"), "w") as log:
-        subprocess.run([sys.executable, os.path.join(DECK, "lvs/run_lvs.py"), "--layout=" + lgds, "--netlist=" + net,
-                        "--topcell=" + n, "--run_dir=" + run, "--run_mode=deep"],
-                       stdout=log, stderr=subprocess.STDOUT)
-    dbs = [os.path.join(run, f) for f in os.listdir(run) if f.endswith(".lvsdb")]
-    if not dbs:
-        fail("run_lvs.py wrote no LVS database (see %s)" % os.path.join(d, "lvs.log"))
-    l2n, status = lvs_status(dbs[0])
+    l2n, status, said = run_kit_lvs(lgds, net, n, os.path.join(d, "run"), os.path.join(d, "lvs.log"))
     lc = l2n.netlist().circuit_by_name(n)
     ldev = sum(1 for _ in lc.each_device()) if lc else 0
     st = status.get(n.lower())
@@ -96,6 +88,8 @@ def main():
                 named.append("%s is %s in the layout" % (sc.name, la.name if la is not None else "missing"))
         if named:
             row = [n, "no match", "ports by name: " + ", ".join(sorted(named))]
+        elif not said:
+            row = [n, "no match", "the deck reports the netlists do not match (the top's ports; see %s)" % os.path.join(d, "lvs.log")]
         else:
             row = [n, "match", "%d devices, ports %s" % (ldev, " ".join(ports))]
     else:
@@ -103,9 +97,9 @@ def main():
     write_tsv(out, [row])
     if row[1] != "match":
         fail("kit LVS (deep) of %s: %s" % (n, row[2]))
-    print("PASS kit LVS (deep) of %s: match, %s%s" % (n, row[2],
-          "; internal labels left out: " + " ".join(sorted(set(dropped))) if dropped else ""))
+    verdict("PASS", "kit LVS (deep) of %s: match, %s%s" % (n, row[2],
+            "; internal labels left out: " + " ".join(sorted(set(dropped))) if dropped else ""))
 
 
 if __name__ == "__main__":
-    main()
+    guard(main)

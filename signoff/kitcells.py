@@ -24,6 +24,13 @@ schematic top instantiates every CDL cell on those nets.  Deep LVS then
 compares every cell as a circuit of its own: a cell's verdict is its
 circuit pair's status.  A cell with no device on either side has no
 circuit to compare ("empty").  OUT = cell, verdict, detail.
+
+Either mode writes OUT only from a run that finished as it must: both
+KLayout runs of run_drc.py (main, extra rules) ended and their merged
+report read (signoff/drc.py run_kit_drc); run_lvs.py exited 0 with a
+verdict in its deck's log and a readable LVS database (run_kit_lvs), on a
+CDL read whole (check_netlist).  Otherwise it prints an UNDECIDED line
+naming the input or the run, writes no OUT and exits 2.
 """
 import argparse
 import os
@@ -33,10 +40,9 @@ import sys
 import time
 
 import klayout.db as db
-import klayout.rdb as rdb
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drc import frame, marker_box, KIT_GDS, PDK  # noqa: E402
+from drc import KIT_GDS, PDK, Undecided, frame, guard, marker_box, read_gds, run_kit_drc  # noqa: E402
 
 KIT_CDL = os.path.join(PDK, "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
 DECK = os.path.join(PDK, "libs.tech/klayout/tech")
@@ -54,13 +60,10 @@ def write_tsv(path, rows):
 
 
 def kit_layout(gds):
-    if not os.path.exists(gds):
-        sys.exit("orvane: no kit GDS %s" % gds)
-    lay = db.Layout()
-    lay.read(gds)
+    lay = read_gds(gds)
     cells = sorted(c.name for c in lay.top_cells() if c.name.startswith("sg13g2_"))
     if not cells:
-        sys.exit("orvane: %s holds no sg13g2_ cell" % gds)
+        raise Undecided("%s holds no sg13g2_ cell" % gds)
     return lay, cells
 
 
@@ -84,38 +87,27 @@ def run_drc(gds, topname, run, logname):
     # flat: the deck's latch-up rules grow the ties in hundreds of small
     # steps, which deep mode repeats per cell; flat checks the same shapes
     # in a quarter of the time (and reports every marker at the top)
-    subprocess.run(["rm", "-rf", run])
-    with open(logname, "w") as log:
-        subprocess.run([sys.executable, os.path.join(DECK, "drc/run_drc.py"), "--path=" + gds,
-                        "--topcell=" + topname, "--run_dir=" + run, "--no_density", "--run_mode=flat"],
-                       stdout=log, stderr=subprocess.STDOUT)
-    dbs = [os.path.join(run, f) for f in os.listdir(run) if f.endswith(".lyrdb")] if os.path.isdir(run) else []
-    if not dbs:
-        sys.exit("orvane: run_drc.py wrote no report in %s (see %s)" % (run, logname))
-    return dbs
+    return run_kit_drc(gds, topname, run, logname, args=["--run_mode=flat"])
 
 
-def markers(dbs, topname):
-    """Every marker as (rule, cell name or None, box in top coordinates or
-    None): a marker in a cell (its own error) keeps that cell's name; one
-    in a context variant of a cell is brought to the top through the
-    variant's references and counted as the top's."""
+def markers(r, topname):
+    """Every marker of report r as (rule, cell name or None, box in top
+    coordinates or None): a marker in a cell (its own error) keeps that
+    cell's name; one in a context variant of a cell is brought to the top
+    through the variant's references and counted as the top's."""
     out = []
-    for f in dbs:
-        r = rdb.ReportDatabase()
-        r.load(f)
-        for it in r.each_item():
-            rule = r.category_by_id(it.category_id()).name()
-            cell = r.cell_by_id(it.cell_id())
-            box = marker_box(it)
-            if cell.name() == topname:
-                out.append((rule, None, box))
-            elif not cell.variant():
-                out.append((rule, cell.name(), box))
-            else:
-                refs = list(cell.each_reference())
-                for ref in refs or [None]:
-                    out.append((rule, None, ref.trans * box if ref is not None and box is not None else None))
+    for it in r.each_item():
+        rule = r.category_by_id(it.category_id()).name()
+        cell = r.cell_by_id(it.cell_id())
+        box = marker_box(it)
+        if cell.name() == topname:
+            out.append((rule, None, box))
+        elif not cell.variant():
+            out.append((rule, cell.name(), box))
+        else:
+            refs = list(cell.each_reference())
+            for ref in refs or [None]:
+                out.append((rule, None, ref.trans * box if ref is not None and box is not None else None))
     return out
 
 
@@ -157,14 +149,11 @@ def catalogue(a, lay, cells):
 def array(a, lay, cells):
     slices = []
     for g in a.abut:
-        if not os.path.exists(g):
-            sys.exit("orvane: no layout %s" % g)
         n = os.path.splitext(os.path.basename(g))[0]
         if lay.cell(n) is not None:
-            sys.exit("orvane: cell %s read twice" % n)
+            raise Undecided("cell %s read twice (%s)" % (n, g))
+        read_gds(g, n)  # alone first: a broken file never reaches the array
         lay.read(g)
-        if lay.cell(n) is None:
-            sys.exit("orvane: %s holds no cell %s" % (g, n))
         slices.append(n)
     top = lay.create_cell("orv_kit_abutment")
     # edges: (kind, position, lo, hi, pair name); kind 'v' a shared vertical
@@ -225,16 +214,149 @@ def array(a, lay, cells):
         sum(sum(v.values()) for v in counts.values()), len(counts), len(edges)))
 
 
-def lvs_status(path):
-    """The LVS database at path and its circuits' status by lower-case name:
-    (status, circuit pair)."""
+# the dot commands a netlist for the kit's LVS may hold
+DOTS = {".subckt", ".ends", ".end", ".global", ".param", ".include", ".inc", ".lib", ".option", ".options", ".model"}
+# the elements KLayout's SPICE reader makes devices or subcircuits of, and
+# the fewest words each takes (name, terminals, model)
+ELEMENTS = {"M": 6, "X": 2, "R": 3, "C": 3, "D": 4, "Q": 5, "L": 3}
+
+
+def read_text(path):
+    """A netlist's text; Undecided when it is missing or no UTF-8 text."""
+    if not os.path.isfile(path):
+        raise Undecided("no netlist %s" % path)
+    try:
+        return open(path, "rb").read().decode("utf-8")
+    except UnicodeDecodeError as e:
+        raise Undecided("netlist %s is not text (byte %d)" % (path, e.start))
+
+
+def check_netlist(path, top=None, text=None):
+    """Undecided unless the netlist at path (or its text, when given) is one
+    the kit's LVS reads whole: KLayout's SPICE reader skips a line it cannot
+    parse with a warning, closes a .subckt the file never ends and makes an
+    empty circuit of a subcircuit it never defines, each of which would
+    turn a damaged netlist into a mismatch.  So: every line a comment, a
+    known dot command or an element with its words; every .subckt ended;
+    every called subcircuit defined (unless the file includes others);
+    .subckt TOP present when TOP is given; a final newline (a file cut
+    short mostly ends mid-line)."""
+    if text is None:
+        text = read_text(path)
+    if "\0" in text:
+        raise Undecided("netlist %s holds a NUL byte at line %d" % (path, text[:text.index("\0")].count("\n") + 1))
+    if not text.strip():
+        raise Undecided("netlist %s is empty" % path)
+    if not text.endswith("\n"):
+        raise Undecided("netlist %s ends mid-line (no final newline: cut short?)" % path)
+
+    def bad(n, why, line):
+        raise Undecided("netlist %s line %d: %s: '%s'" % (path, n, why, line[:80]))
+    logical = []
+    for n, ln in enumerate(text.split("\n"), 1):
+        s = ln.strip()
+        if s.startswith("+"):
+            if not logical or logical[-1][1].startswith("*"):
+                bad(n, "a continuation of no line", s)
+            logical[-1] = (logical[-1][0], logical[-1][1] + " " + s[1:])
+        elif s:
+            logical.append((n, s))
+    defined, calls, cur, includes = {}, [], None, False
+    for n, s in logical:
+        if s.startswith("*"):
+            continue
+        w = s.split()
+        k = w[0].lower()
+        if k.startswith("."):
+            if k not in DOTS:
+                bad(n, "a dot command the LVS reader does not take", s)
+            if k == ".subckt":
+                if len(w) < 2:
+                    bad(n, ".subckt without a name", s)
+                if cur is not None:
+                    bad(n, ".subckt inside .subckt %s (no .ends)" % cur, s)
+                if w[1].lower() in defined:
+                    bad(n, "a second .subckt %s (the first at line %d)" % (w[1], defined[w[1].lower()]), s)
+                cur = w[1]
+                defined[cur.lower()] = n
+            elif k == ".ends":
+                if cur is None:
+                    bad(n, ".ends outside any .subckt", s)
+                if len(w) > 1 and w[1].lower() != cur.lower():
+                    bad(n, ".ends %s closes .subckt %s" % (w[1], cur), s)
+                cur = None
+            elif k == ".end":
+                break
+            elif k in (".include", ".inc", ".lib"):
+                includes = True
+            continue
+        e = s[0].upper()
+        if e not in ELEMENTS:
+            bad(n, "no element, comment or dot command", s)
+        for t in w[1:]:
+            if not re.match(r"^[^\s=]+(=[^\s=]+)?$", t):
+                bad(n, "a word the reader cannot take ('%s')" % t, s)
+        words = [t for t in w if "=" not in t and t != "/"]
+        if len(words) < ELEMENTS[e]:
+            bad(n, "%s element with %d words, fewer than %d" % (e, len(words), ELEMENTS[e]), s)
+        if e == "X":
+            calls.append((n, words[-1]))
+    if cur is not None:
+        raise Undecided("netlist %s ends inside .subckt %s (no .ends: cut short?)" % (path, cur))
+    if not defined:
+        raise Undecided("netlist %s defines no .subckt" % path)
+    if not includes:
+        for n, c in calls:
+            if c.lower() not in defined:
+                raise Undecided("netlist %s line %d calls subcircuit %s, which it does not define" % (path, n, c))
+    if top is not None and top.lower() not in defined:
+        raise Undecided("netlist %s has no .subckt %s" % (path, top))
+    return text
+
+
+def run_kit_lvs(layout, netlist, top, run, logname):
+    """One run of the kit's run_lvs.py --run_mode=deep.  Returns the LVS
+    database, its circuits' status by lower-case name (status, circuit
+    pair), and whether the deck's log says the netlists match.  Undecided
+    when run_lvs.py exits non-zero (a KLayout run that failed), leaves no
+    LVS database or an unreadable one, or its deck's log holds neither
+    verdict."""
+    script = os.path.join(DECK, "lvs/run_lvs.py")
+    subprocess.run(["rm", "-rf", run])
+    os.makedirs(run)
+    with open(logname, "w") as log:
+        p = subprocess.run([sys.executable, script, "--layout=" + layout, "--netlist=" + netlist, "--topcell=" + top,
+                            "--run_dir=" + run, "--run_mode=deep"], stdout=log, stderr=subprocess.STDOUT)
+    see = "(see %s)" % logname
+    if p.returncode < 0:
+        raise Undecided("run_lvs.py was killed by signal %d %s" % (-p.returncode, see))
+    if p.returncode != 0:
+        raise Undecided("run_lvs.py exited %d %s" % (p.returncode, see))
+    # run_lvs.py names its outputs by the layout's name up to its first dot
+    stem = os.path.basename(layout).split(".")[0]
+    path = os.path.join(run, stem + ".lvsdb")
+    dlog = os.path.join(run, stem + ".log")
+    if not os.path.isfile(path):
+        raise Undecided("run_lvs.py wrote no LVS database %s %s" % (path, see))
+    body = open(dlog, errors="replace").read() if os.path.isfile(dlog) else ""
+    if "Congratulations! Netlists match." in body:
+        said = True
+    elif "ERROR : Netlists don't match" in body:
+        said = False
+    else:
+        raise Undecided("the LVS deck's log %s holds no verdict (match or not) %s" % (dlog, see))
     l2n = db.LayoutVsSchematic()
-    l2n.read(path)
+    try:
+        l2n.read(path)
+    except Exception as e:
+        raise Undecided("cannot read the LVS database %s: %s" % (path, str(e).strip().replace("\n", " ")))
+    if l2n.xref() is None or l2n.netlist() is None:
+        raise Undecided("the LVS database %s holds no comparison %s" % (path, see))
     status = {}
     for cp in l2n.xref().each_circuit_pair():
         c = cp.first() or cp.second()
         status[c.name.lower()] = (str(cp.status()), cp)
-    return l2n, status
+    return l2n, status, said
 
 
 def bad_nets(l2n, cp):
@@ -248,7 +370,7 @@ def bad_nets(l2n, cp):
 
 
 def lvs(a, lay, cells):
-    cdl = open(a.cdl).read() if os.path.exists(a.cdl) else sys.exit("orvane: no CDL %s" % a.cdl)
+    cdl = check_netlist(a.cdl)
     ports = {m.group(1): m.group(2).split() for m in re.finditer(r"^\.SUBCKT\s+(\S+)[ \t]*(.*)$", cdl, re.M | re.I)}
     bodies = {m.group(1): m.group(2) for m in re.finditer(r"^\.SUBCKT\s+(\S+)[^\n]*\n(.*?)^\.ENDS", cdl, re.M | re.I | re.S)}
     top = lay.create_cell("orv_kit_lvs")
@@ -278,18 +400,10 @@ def lvs(a, lay, cells):
     lay.write(gds)
     with open(net, "w") as f:
         f.write(cdl + "\n" + "\n".join(sch) + "\n")
-    run = os.path.join(a.dir, "lvs.run")
-    subprocess.run(["rm", "-rf", run])
-    os.makedirs(run)
+    check_netlist(net, top.name)
     print("orvane: kit LVS (run_lvs.py --run_mode=deep) of %d kit cells against %s" % (len(listed), os.path.basename(a.cdl)))
-    with open(os.path.join(a.dir, "lvs.log"), "w") as log:
-        subprocess.run([sys.executable, os.path.join(DECK, "lvs/run_lvs.py"), "--layout=" + gds, "--netlist=" + net,
-                        "--topcell=" + top.name, "--run_dir=" + run, "--run_mode=deep"],
-                       stdout=log, stderr=subprocess.STDOUT)
-    dbs = [os.path.join(run, f) for f in os.listdir(run) if f.endswith(".lvsdb")]
-    if not dbs:
-        sys.exit("orvane: run_lvs.py wrote no LVS database (see %s)" % os.path.join(a.dir, "lvs.log"))
-    l2n, status = lvs_status(dbs[0])
+    # the top's verdict is not asked: the kit's cells need not all match
+    l2n, status, _ = run_kit_lvs(gds, net, top.name, os.path.join(a.dir, "lvs.run"), os.path.join(a.dir, "lvs.log"))
     rows = []
     for n in cells:
         if n not in ports:
@@ -323,7 +437,8 @@ def main():
     ap.add_argument("--abut", nargs="*", default=None)
     a = ap.parse_args()
     a.dir = a.out + ".d"
-    subprocess.run(["rm", "-rf", a.dir])
+    # nothing of an earlier run stands as this one's
+    subprocess.run(["rm", "-rf", a.dir, a.out])
     os.makedirs(a.dir)
     t0 = time.time()
     lay, cells = kit_layout(a.gds)
@@ -337,4 +452,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    guard(main)

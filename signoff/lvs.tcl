@@ -1,29 +1,69 @@
 # tclsh signoff/lvs.tcl CELL LAYOUT_SPICE SCHEMATIC_SPICE REPORT [LAYOUT_CELL]
 # netgen LVS of the extracted layout against the xschem netlist.  The
-# verdict is read from netgen's report, never from its exit code: it must
-# say the circuits match uniquely and report no property (W/L) error.
-# Prints "PASS ..." or "FAIL ..." and exits 0/1.
+# verdict is read from netgen's report, never from its exit code: PASS when
+# every "Final result" says the circuits match uniquely and it reports no
+# property (W/L) error; FAIL when it says they do not match (the result
+# named) or reports property errors; UNDECIDED when a netlist is missing,
+# empty or holds a line that is not SPICE, when CELL's subcircuit is not
+# in it (or is not closed by .ends: a cut file), when netgen is missing or
+# writes no report, or a report without a final result.  The verdict is
+# the last line; exit 0/1/2.
 lassign $argv cell lay sch report laycell
 if {$laycell eq ""} { set laycell $cell }
 proc verdict {ok msg} { puts "[expr {$ok ? {PASS} : {FAIL}}] $msg"; exit [expr {!$ok}] }
-foreach f [list $lay $sch] {
-    if {![file readable $f]} { puts stderr "orvane: $cell: no netlist $f"; exit 2 }
+proc undecided {msg} { puts "UNDECIDED $msg"; exit 2 }
+if {[llength $argv] < 4 || [llength $argv] > 5} { undecided "usage: lvs.tcl CELL LAYOUT_SPICE SCHEMATIC_SPICE REPORT \[LAYOUT_CELL\]" }
+# a SPICE netlist read strictly: every line a comment, a continuation, a
+# dot card or an element (a letter, then nodes); SUBCKT defined and closed
+proc netlist {f subckt what} {
+    global cell
+    if {![file exists $f]} { undecided "$cell: no $what netlist $f" }
+    if {![file isfile $f] || ![file readable $f]} { undecided "$cell: $what netlist $f is not a readable file" }
+    set fh [open $f]; set t [read $fh]; close $fh
+    if {[string trim $t] eq ""} { undecided "$cell: $what netlist $f is empty" }
+    set open ""; set found 0; set n 0
+    foreach l [split $t \n] {
+        incr n
+        if {[string first \x00 $l] >= 0} { undecided "$cell: $what netlist $f line $n holds NUL bytes" }
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] in {* +}} continue
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} {
+            if {$open ne ""} { undecided "$cell: $what netlist $f line $n: .subckt $name inside .subckt $open (no .ends)" }
+            set open $name
+            if {[string equal -nocase $name $subckt]} { set found 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.ends\M} $l]} {
+            if {$open eq ""} { undecided "$cell: $what netlist $f line $n: .ends without .subckt" }
+            set open ""; continue
+        }
+        if {[regexp {^\.[A-Za-z]+\M} $l]} continue
+        if {[regexp {^[A-Za-z][^\s]*\s+\S} $l]} continue
+        undecided "$cell: $what netlist $f line $n is not SPICE: '[string range $l 0 60]'"
+    }
+    if {$open ne ""} { undecided "$cell: $what netlist $f ends inside .subckt $open (no .ends: cut short)" }
+    if {!$found} { undecided "$cell: $what netlist $f has no subcircuit $subckt" }
 }
-if {[auto_execok netgen] eq ""} { puts stderr "orvane: netgen is not on PATH"; exit 2 }
+netlist $lay $laycell layout
+netlist $sch $cell schematic
+if {[auto_execok netgen] eq ""} { undecided "$cell: netgen is not on PATH" }
+if {![info exists ::env(PDK_ROOT)]} { undecided "$cell: PDK_ROOT is not set" }
 set setup [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
+if {![file readable $setup]} { undecided "$cell: no netgen setup $setup" }
 file delete -force $report
 catch {exec netgen -batch lvs [list $lay $laycell] [list $sch $cell] $setup $report >& $report.log}
-if {![file exists $report]} { verdict 0 "netgen wrote no report (see $report.log)" }
+if {![file exists $report]} { undecided "$cell: netgen wrote no report $report (see $report.log)" }
 set fh [open $report]; set txt [read $fh]; close $fh
-set uniq [regexp {Final result: Circuits match uniquely\.} $txt]
-set prop [regexp -nocase {property errors|There were property|mismatched propert} $txt]
+if {[string trim $txt] eq ""} { undecided "$cell: netgen's report $report is empty (see $report.log)" }
 set devs ""
 regexp {Number of devices: (\d+)\s+\|Number of devices: (\d+)} $txt -> dl ds
 if {[info exists dl]} { set devs "$dl/$ds devices" }
-if {!$uniq} {
-    set why "circuits do not match"
-    if {[regexp {Final result:\s*(.*?)\n} $txt -> fr]} { set why $fr }
-    verdict 0 "$why ($devs)"
+# every final result netgen gives (one per top-level comparison)
+set finals [regexp -all -inline -line {^Final result:\s*(.*?)\s*$} $txt]
+if {![llength $finals]} { undecided "$cell: netgen's report $report has no final result (netgen stopped? see $report.log)" }
+foreach {- fr} $finals {
+    if {$fr eq ""} { undecided "$cell: netgen's report $report has an empty final result" }
+    if {$fr ne "Circuits match uniquely."} { verdict 0 "$fr ($devs)" }
 }
-if {$prop} { verdict 0 "property errors ($devs)" }
+if {[regexp -nocase {property errors|There were property|mismatched propert} $txt]} { verdict 0 "property errors ($devs)" }
 verdict 1 "unique match, no property errors ($devs)"

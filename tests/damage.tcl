@@ -53,6 +53,14 @@
 #   respell   ARG {REGEX TEXT}: what REGEX captures at its first match
 #             replaced by TEXT
 #   append    ARG {TEXT}: TEXT added as the last line
+#   staletracks  a pin-access result (a Tcl dict) with tracks and tracks0 0,
+#             to be read as the result of another cell's sweep
+#   noedp     a bench result (a Tcl dict) without avg_edp, as the bench
+#             writes it when no delay was valid
+# Beside each copy, OUT.bug.txt says that it is a deliberate test bug and
+# what was changed (the copy itself keeps its format: a report compared
+# byte for byte, a Tcl dict, a GDS have no place for a header); a copy of a
+# Tcl dict also starts with a key deliberate_test_bug.
 lassign $argv kind cell src out arg
 set fh [open $src]; set t [read $fh]; close $fh
 switch -- $kind {
@@ -219,6 +227,7 @@ switch -- $kind {
     }
     verdictfail {
         dict set t failed 1
+        set t "$t\n"
         set what "the gate verdict says one check failed"
     }
     stray {
@@ -250,7 +259,10 @@ switch -- $kind {
         set what "first kit-cell row's DRC '$old' -> '$new'"
     }
     glueadd {
-        append t "Xorv_fault_glue n_fault VDD VSS $cell\n"
+        # inside the last subcircuit, before its .ENDS
+        set at [string last "\n.ENDS" [string toupper $t]]
+        if {$at < 0} { puts stderr "orvane: no .ENDS in $src"; exit 1 }
+        set t "[string range $t 0 $at]Xorv_fault_glue n_fault VDD VSS $cell\n[string range $t [expr {$at + 1}] end]"
         set what "an instance of $cell added"
     }
     lefobs {
@@ -305,8 +317,22 @@ switch -- $kind {
         set t "[string trimright $t \n]\n[lindex $arg 0]\n"
         set what "appended: [lindex $arg 0]"
     }
+    staletracks - noedp {
+        if {[catch {dict size $t}]} { puts stderr "orvane: $src is not a Tcl dict"; exit 1 }
+        if {$kind eq "staletracks"} {
+            if {![dict exists $t tracks] || ![dict exists $t tracks0]} { puts stderr "orvane: $src has no tracks or tracks0"; exit 1 }
+            dict set t tracks 0; dict set t tracks0 0
+            set what "tracks and tracks0 set to 0, for $cell"
+        } else {
+            if {![dict exists $t avg_edp]} { puts stderr "orvane: $src has no avg_edp"; exit 1 }
+            dict unset t avg_edp
+            set what "avg_edp removed (no valid delay)"
+        }
+        set t "[list deliberate_test_bug $what]\n$t\n"
+    }
     default { puts stderr "orvane: unknown damage '$kind'"; exit 1 }
 }
 file mkdir [file dirname $out]
 set fh [open $out w]; puts -nonewline $fh $t; close $fh
+set fh [open $out.bug.txt w]; puts $fh "deliberate test bug (tests/damage.tcl $kind): a damaged copy of $src: $what"; close $fh
 puts "orvane: planted [file tail $out]: $what"

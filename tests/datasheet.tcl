@@ -3,12 +3,21 @@
 # table (2^inputs rows), a delay row at each of the three Liberty corners
 # with numbers in it (a cell that does not work: a row saying so), its
 # output levels at each corner and its stated swing, the cell's place in the style ranking, and no more
-# than a printed page (60 lines).
+# than a printed page (60 lines); FAIL naming what is not.  UNDECIDED when
+# the page is missing, empty or not text (a NUL, or a byte that UTF-8 never
+# holds): its rows cannot be read.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lib.tcl]
 lassign $argv cell page
-if {![file exists $page]} { puts "FAIL no datasheet $page"; exit 1 }
-set fh [open $page]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+# (one printable line: bytes of a garbled file stay out of the verdict)
+proc undecided {msg} { puts "UNDECIDED [regsub -all {[^\x20-\x7e]} [regsub {^orvane: } $msg {}] ?]"; exit 2 }
+if {![file isfile $page]} { undecided "no datasheet $page" }
+set fh [open $page rb]; set raw [read $fh]; close $fh
+if {[string trim $raw] eq ""} { undecided "$page is empty" }
+if {[regexp -indices {[\x00\xc0\xc1\xf5-\xff]} $raw at]} {
+    undecided "$page is not text: byte [format 0x%02x [scan [string index $raw [lindex $at 0]] %c]] at line [expr {[regexp -all \n [string range $raw 0 [lindex $at 0]]] + 1}]"
+}
+set lines [split [string trimright [encoding convertfrom utf-8 $raw] \n] \n]
 proc fail {msg} { puts "FAIL $::page: $msg"; exit 1 }
 if {[lindex $lines 0] ne "# $cell"} { fail "first line is not '# $cell'" }
 if {[llength $lines] > 60} { fail "[llength $lines] lines, more than one page (60)" }

@@ -19,11 +19,25 @@ set copysrc {
     lib      {bench/lib.tcl bench/lib.tcl}
     gcd-report {reports/gcd.md FORCE}
 }
+# the reason a planted fault must fail for (the row's last field), as
+# tests/run.tcl takes it: a regular expression on the checker's FAIL line
+# (or, as `undecided REGEX`, on its UNDECIDED line), quoted for the shell of
+# a make recipe
+proc why {re} {
+    if {[string first ' $re] >= 0} { puts stderr "orvane: reason '$re' holds a single quote"; exit 1 }
+    # `undecided REGEX`: a garbled input the check must answer UNDECIDED
+    if {[regexp {^undecided (.+)$} $re -> u]} { return "--expect-undecided '[string map {$ $$} $u]'" }
+    if {$re in {"" - pass}} { puts stderr "orvane: a planted fault names the reason it must fail for (its last field), not '$re'"; exit 1 }
+    if {[catch {regexp -- $re ""}]} { puts stderr "orvane: reason '$re' is no regular expression"; exit 1 }
+    return "--expect-fail '[string map {$ $$} $re]'"
+}
+# a literal text as a regular expression
+proc lit {t} { regsub -all {[][\\.*+?(){}^$|]} $t {\\&} }
 puts "# generated from [lindex $argv 0] by tests/faults.tcl"
 foreach line $lines {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {lassign $line cell kind args check rule}] || $check ni {drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built ledger rowgen klvs gcdfig}} {
+    if {[catch {lassign $line cell kind args check rule}] || $check ni {input summary kitdrc run drc lvs truth resim same lefcheck datasheet sta yosys blockdrc blocklvs blocksim blockroute blocksta kitxor badinput tracked release leak leaklib kitcurrent kitglue pinaccess rca8drc rca8lvs rca8klvs rca8rand spec built ledger rowgen klvs gcdfig}} {
         puts stderr "orvane: bad fault line: $line"; exit 1
     }
     # a kit cell copied under a project name; a bad-input case that is not bad
@@ -32,8 +46,75 @@ foreach line $lines {
         puts "\$(B)/faults/$name.gds: tests/kitcopy.py"
         puts "\t@mkdir -p \$(@D) && \$(PYTHON) tests/kitcopy.py \$(KIT_GDS) [lindex $args 0] $cell \$@"
         puts "\$(R)/fault-kitxor/$name.res: \$(B)/faults/$name.gds signoff/kitxor.py"
-        puts "\t@tclsh tests/run.tcl \$(R) fault-kitxor $name --expect-fail -- \$(PYTHON) signoff/kitxor.py \$(KIT_GDS) \$<"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-kitxor $name [why $rule] -- \$(PYTHON) signoff/kitxor.py \$(KIT_GDS) \$<"
         lappend lvs "\$(R)/fault-kitxor/$name.res"
+        continue
+    }
+    # a check's input removed or garbled (tests/inputfault.tcl): CELL is the
+    # gate's CHECK/ITEM, run again with args {INPUT [OUTPUT...]} as its
+    # recorded command has them; it must answer UNDECIDED (RULE `undecided`)
+    if {$kind in {remove truncate junk nul}} {
+        if {$check ne "input" || $rule ne "undecided"} { puts stderr "orvane: $kind is a case of the input check that must be undecided, not $check/$rule"; exit 1 }
+        if {[llength [split $cell /]] != 2 || ![llength $args]} { puts stderr "orvane: $kind needs CHECK/ITEM and {INPUT ...}: $line"; exit 1 }
+        set name [string map {/ -} $cell]__$kind
+        set res "\$(R)/fault-input/$name.res"
+        puts "$res: \$(R)/[expr {[string match drc/* $cell] ? "drc/abutment" : $cell}].res tests/inputfault.tcl tests/run.tcl"
+        # the library's DRC (signoff/drc.py) records its results itself: the
+        # command of a cell's DRC alone (or of the array of two cells, the
+        # args' second GDS beside the first) is written as the item's
+        if {[regexp {^drc/(.+)$} $cell -> item]} {
+            set g [lsearch -all -inline -glob $args *.gds]
+            if {$item eq "abutment"} { set dc "tclsh tests/drcitem.tcl \$(B)/drc/item/$item --abut [join $g]" } \
+            else { set dc "tclsh tests/drcitem.tcl \$(B)/drc/item/$item [lindex $g 0]"; set g [lrange $g 0 0] }
+            puts "$res: [join $g] tests/drcitem.tcl signoff/drc.py"
+            puts "\t@echo '[list env {} cmd [split $dc]]' > \$(R)/$cell.cmd"
+            # (its run folder goes to the case's folder too)
+            set args [list [lindex $g 0] build/drc/item/$item]
+        }
+        puts "\t@tclsh tests/inputfault.tcl $kind \$(R) $cell $name \$(B)/faults/input/$name $args"
+        # (a check that runs after the gate: its cases too)
+        if {[string match release/* $cell]} { lappend after $res } else { lappend lvs $res }
+        continue
+    }
+    # the kit's DRC of cell C (args {C}, signoff/kit.py) run with a copy of
+    # the kit's DRC folder whose extra rules deck stops with an error after
+    # its first rules (tests/gdsdamage.py --extra-rules): the main deck's
+    # report is written, the extra rules' run fails; it must be undecided
+    if {$kind eq "extrarules"} {
+        if {$check ne "kitdrc"} { puts stderr "orvane: $kind is a case of the kitdrc check, not $check"; exit 1 }
+        set c [lindex $args 0]
+        set kd "\$(B)/faults/$cell"
+        puts "$kd/tech/drc/run_drc.py: tests/gdsdamage.py"
+        puts "\t@rm -rf $kd && mkdir -p $kd && \$(PYTHON) tests/gdsdamage.py --extra-rules \$(PDK_ROOT)/\$(PDK)/libs.tech/klayout/tech/drc $kd"
+        set res "\$(R)/fault-kitdrc/$cell.res"
+        puts "$res: $kd/tech/drc/run_drc.py \$(B)/layout/$c.gds signoff/kit.py signoff/drc.py"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-kitdrc $cell [why $rule] -- \$(PYTHON) signoff/kit.py drc \$(B)/layout/$c.gds $c $kd.run --drc-dir $kd/tech/drc"
+        lappend lvs $res
+        continue
+    }
+    # tests/run.tcl itself, given a checker (args {SCRIPT}, a deliberate
+    # test bug in tests/cases/bad/) whose verdict line and exit disagree or
+    # that prints after its verdict or is killed: it must record it
+    # undecided (RULE `undecided REGEX`, the reason it names)
+    if {$kind eq "runner"} {
+        if {$check ne "run"} { puts stderr "orvane: $kind is a case of the run check, not $check"; exit 1 }
+        set sc tests/cases/bad/[lindex $args 0]
+        set res "\$(R)/fault-run/$cell.res"
+        puts "$res: tests/run.tcl $sc"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-run $cell [why $rule] -- sh $sc"
+        lappend lvs $res
+        continue
+    }
+    # the gate's summary (tests/sumcheck.tcl) on a copy of two results of
+    # this run, args {MODE}: a result removed or garbled, the work file
+    # removed; it must count it undecided and fail, naming it (RULE)
+    if {$kind eq "summary"} {
+        if {$check ne "summary"} { puts stderr "orvane: $kind is a case of the summary check, not $check"; exit 1 }
+        set name summary__$args
+        set res "\$(R)/fault-summary/$name.res"
+        puts "$res: \$(R)/gate.work \$(R)/lvs/orv_xor2_cmos_min.res \$(R)/klvs/orv_xor2_cmos_min.res tests/sumcheck.tcl tests/summary.tcl tests/targets.tcl"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-summary $name --expect-undecided '[string map {$ $$} $rule]' -- tclsh tests/sumcheck.tcl $args \$(R) \$(B)/faults/$name"
+        lappend after $res
         continue
     }
     # an RCA8 macro (the specification, Option) tiled again with slices K..7
@@ -52,13 +133,12 @@ foreach line $lines {
             puts "\t@mkdir -p \$(@D) && echo \"set argv {\$(RCA)/$cls/choice \$(B)/layout \$@ $args}; source macros/tile.tcl\" | \$(MAGIC) > \$@.log 2>&1 || { grep '^orvane' \$@.log; exit 1; }"
         }
         set res "\$(R)/fault-$check/$name.res"
-        set run "tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail --"
+        # rca8drc: caught only with a marker of RULE among the checker's
+        set run "tclsh tests/run.tcl \$(R) fault-$check $name [why [expr {$check eq "rca8drc" ? "DRC markers: (.*, )?[lit $rule] x\[0-9\]" : $rule}]] --"
         switch -- $check {
             rca8drc {
-                # caught only with a marker of RULE: a PASS line follows the
-                # checker's FAIL when that rule is not among its markers
                 puts "$res: $dmg signoff/kit.py"
-                puts "\t@$run sh -c '\$(PYTHON) signoff/kit.py drc $dmg $mac \$(B)/faults/$name.drc | tee \$(B)/faults/$name.drc.txt; grep -q \" $rule x\" \$(B)/faults/$name.drc.txt || echo \"PASS no $rule marker\"'"
+                puts "\t@$run \$(PYTHON) signoff/kit.py drc $dmg $mac \$(B)/faults/$name.drc"
             }
             rca8lvs {
                 puts "$res: $dmg \$(RCA)/$cls/macro.spice signoff/extract.tcl signoff/lvs.tcl"
@@ -98,23 +178,22 @@ foreach line $lines {
         if {$rule eq "pass"} {
             puts "\t@tclsh tests/run.tcl \$(R) fault-rowgen $name -- tclsh tests/rowgen.tcl $cell \$(B)/netlist/$cell.spice $dmg -"
         } else {
-            puts "\t@tclsh tests/run.tcl \$(R) fault-rowgen $name --expect-fail -- tclsh tests/rowgen.tcl $cell \$(B)/netlist/$cell.spice $dmg $rule"
+            puts "\t@tclsh tests/run.tcl \$(R) fault-rowgen $name [why [lit $rule]] -- tclsh tests/rowgen.tcl $cell \$(B)/netlist/$cell.spice $dmg $rule"
         }
         lappend lvs $res
         continue
     }
     if {$kind eq "control"} {
         puts "\$(R)/fault-badinput/$cell.res: tests/badinput.tcl tests/cases/badinput.txt"
-        puts "\t@tclsh tests/run.tcl \$(R) fault-badinput $cell --expect-fail -- tclsh tests/badinput.tcl tests/cases/badinput.txt $cell \$(B)"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-badinput $cell [why $rule] -- tclsh tests/badinput.tcl tests/cases/badinput.txt $cell \$(B)"
         lappend lvs "\$(R)/fault-badinput/$cell.res"
         continue
     }
     # a tracked file's text (tests/tracked.tcl): a line appended to a copy of
     # docs/pipeline.md in build/faults/NAME/ (the folder the check reads, with
     # a file list naming that one file), caught only for its own pattern
-    # (RULE: a PASS line follows the checker's FAIL when the FAIL does not
-    # name RULE alone); nearmiss is a control, words just outside the
-    # patterns, which the check must pass
+    # (RULE, named on the checker's FAIL line); nearmiss is a control, words
+    # just outside the patterns, which the check must pass
     if {$kind in {issuenum issuesays hexname nearmiss}} {
         if {$check ne "tracked"} { puts stderr "orvane: $kind is a fault of the tracked check, not $check"; exit 1 }
         if {($kind eq "nearmiss") != ($rule eq "-")} { puts stderr "orvane: $kind needs [expr {$kind eq "nearmiss" ? "no pattern" : "the pattern it plants"}] as its rule"; exit 1 }
@@ -131,7 +210,7 @@ foreach line $lines {
         if {$kind eq "nearmiss"} {
             puts "\t@tclsh tests/run.tcl \$(R) fault-tracked $name -- $chk"
         } else {
-            puts "\t@tclsh tests/run.tcl \$(R) fault-tracked $name --expect-fail -- sh -c '$chk > $dir.out; cat $dir.out; tail -n 1 $dir.out | grep -qF \"($rule):\" || echo \"PASS no $rule finding alone\"'"
+            puts "\t@tclsh tests/run.tcl \$(R) fault-tracked $name [why [lit ($rule):]] -- $chk"
         }
         lappend lvs $res
         continue
@@ -159,17 +238,20 @@ foreach line $lines {
         set res "\$(R)/fault-$check/$name.res"
         if {$check eq "ledger"} {
             puts "$res: $dmg tests/ledger.tcl"
-            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail -- tclsh tests/ledger.tcl $dmg \$(B)/faults/$name.run --planted"
+            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name [why $rule] -- tclsh tests/ledger.tcl $dmg \$(B)/faults/$name.run --planted"
             lappend lvs $res
             continue
         }
         if {$check eq "gcdfig"} {
             puts "$res: $dmg block/gcdfig.tcl"
             set chk "tclsh block/gcdfig.tcl report $dmg \$(B)/faults/$name.res"
-            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name [expr {$rule eq "pass" ? "" : "--expect-fail "}]-- $chk"
+            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name [expr {$rule eq "pass" ? "" : "[why $rule] "}]-- $chk"
             lappend lvs $res
             continue
         }
+        # (spec, built: the checker fails only when the planted row alone
+        # fails, naming it; RULE `-`: that row is the reason)
+        if {$rule eq "-"} { set rule [expr {$check eq "spec" ? "^[lit $cell]: .* the table says" : "^[lit $cell] alone open, counting 1$"}] }
         if {$check eq "spec"} {
             puts "$res: $dmg \$(SPEC_SRC) \$(SPEC_READS)"
             set chk "tclsh tests/spec.tcl tests/cases/spec.txt \$(B)"
@@ -180,9 +262,62 @@ foreach line $lines {
         if {$rule eq "pass"} {
             puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name -- $chk $src=$dmg"
         } else {
-            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail -- $chk --planted $cell $src=$dmg"
+            puts "\t@tclsh tests/run.tcl \$(R) fault-$check $name [why $rule] -- $chk --planted $cell $src=$dmg"
         }
         lappend lvs $res
+        continue
+    }
+    # the targets' inputs (tests/targets.tcl), read through a release of
+    # this run (views/release.tcl) whose other rows are trivially met, CELL
+    # the targets row: noledger {absent|junk}, the gate's work counted by
+    # tests/cpu.tcl from an absent ledger or one with an unparsable line (it
+    # must refuse: no work file, the budget row not computed); noedp {C}, C's bench result without avg_edp, as the
+    # bench writes it when no delay was valid (its EDP row not computed);
+    # staletracks {C}, a pin-access result with no track standing as C's,
+    # read when the gate swept C (RULE the row), ignored when C is a cell
+    # the gate did not sweep, a file an earlier `make` left (RULE pass: the
+    # row, its bound set at this run's value, stays met)
+    if {$kind in {noledger noedp staletracks}} {
+        if {$check ne "release"} { puts stderr "orvane: $kind is a fault of the release check, not $check"; exit 1 }
+        set c [lindex $args 0]
+        set name ${cell}__$kind[expr {$c ne "" ? "_$c" : ""}]
+        set tg "\$(B)/tests/targets-met.txt"
+        switch -- $kind {
+            noledger {
+                # {absent}: no ledger; {junk}: a copy with an unparsable line
+                set dmg "\$(B)/faults/$name.work"; set orig build/results/gate.work
+                set led "\$(B)/faults/$name.ledger"
+                puts "$dmg: \$(R)/gate.work tests/cpu.tcl FORCE"
+                if {$c eq "junk"} {
+                    puts "\t@mkdir -p \$(@D) && rm -f \$@ && echo 'deliberate test bug: the gate work counted from a ledger with an unparsable line' > \$@.bug.txt && { head -n 3 \$(R)/gate.ledger; echo '@@ deliberate test bug: an unparsable line @@'; tail -n +4 \$(R)/gate.ledger; } > $led"
+                } else {
+                    puts "\t@mkdir -p \$(@D) && rm -f \$@ $led && echo 'deliberate test bug: the gate work counted from an absent ledger' > \$@.bug.txt"
+                }
+                puts "\t@tclsh tests/cpu.tcl \$(R)/gate.times 0 $led > \$@.tmp && mv \$@.tmp \$@ || rm -f \$@.tmp"
+            }
+            noedp {
+                set dmg "\$(B)/faults/$name.res"; set orig build/bench/$c/tt_1.20.res
+                puts "$dmg: \$(B)/bench/$c/tt_1.20.res tests/damage.tcl"
+                puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl noedp $c \$< \$@"
+            }
+            staletracks {
+                set dmg "\$(B)/faults/$name.tracks"; set orig build/pinaccess/$c/$c.tracks
+                set tg "\$(B)/faults/$name.targets"
+                puts "$dmg: \$(PA)/orv_xor2_cmos_min/orv_xor2_cmos_min.tracks tests/damage.tcl"
+                puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl staletracks $c \$< \$@"
+                puts "$tg: tests/cases/targets.txt tests/damage.tcl tests/targets.tcl \$(R)/gate.work"
+                puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl tgtedge $cell tests/cases/targets.txt \$@ '$cell inside'"
+            }
+        }
+        set res "\$(R)/fault-release/$name.res"
+        set rel "tclsh views/release.tcl 0.0.0 $tg tests/cases/verdict-passed.txt \$(B)/faults/$name.rel $orig=$dmg"
+        puts "$res: $dmg $tg \$(B)/tests/targets-met.txt \$(R)/gate.work views/release.tcl tests/refusal.tcl tests/targets.tcl"
+        if {$rule eq "pass"} {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-release $name -- $rel"
+        } else {
+            puts "\t@tclsh tests/run.tcl \$(R) fault-release $name [why ^refused] -- tclsh tests/refusal.tcl --rows $rule -- $rel"
+        }
+        lappend after $res
         continue
     }
     # the leakage model's input (the specification, Option): a device's
@@ -195,7 +330,7 @@ foreach line $lines {
         puts "$dmg: \$(B)/pex/$cell.spice tests/damage.tcl"
         puts "\t@mkdir -p \$(@D) && tclsh tests/damage.tcl leakwide $cell \$< \$@ $dev"
         puts "\$(R)/fault-leak/$name.res: $dmg \$(B)/leak/$cell/tt_100.sim \$(B)/leak/fit/tt_100.fit bench/leakmodel.tcl tests/leakcheck.tcl"
-        puts "\t@tclsh tests/run.tcl \$(R) fault-leak $name --expect-fail -- tclsh tests/leakcheck.tcl $cell $dmg \$(B)/leak/fit/tt_100.fit \$(B)/leak/$cell/tt_100.sim"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-leak $name [why $rule] -- tclsh tests/leakcheck.tcl $cell $dmg \$(B)/leak/fit/tt_100.fit \$(B)/leak/$cell/tt_100.sim"
         lappend lvs "\$(R)/fault-leak/$name.res"
         continue
     }
@@ -248,7 +383,8 @@ foreach line $lines {
         }
         set res "\$(R)/fault-$check/$name.res"
         puts "$res: $dmg"
-        set run "tclsh tests/run.tcl \$(R) fault-$check $name --expect-fail --"
+        # release: tests/refusal.tcl judges the refusal's reason (RULE, below)
+        set run "tclsh tests/run.tcl \$(R) fault-$check $name [why [expr {$check eq "release" ? "^refused" : ($check eq "pinaccess" && [string first / $rule] < 0 ? ": [lit $cell/$rule]\$" : $rule)}]] --"
         switch -- $check {
             resim    { puts "\t@$run tclsh tests/resim.tcl $cell \$(B) tt=$dmg" }
             same     {
@@ -257,23 +393,12 @@ foreach line $lines {
                     puts "\t@$run tclsh tests/same.tcl $dmg $regen"
                 } else { puts "\t@$run tclsh tests/same.tcl $dmg $src" }
             }
-            lefcheck {
-                # caught only for the moved shape: one pin shape off, of CELL
-                # (a PASS line follows the checker's FAIL otherwise)
-                puts "\t@$run sh -c '\$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS) > \$(B)/faults/$name.out; cat \$(B)/faults/$name.out; grep -q \"^FAIL 1 of \[0-9\]* pin shapes: $cell\\.\" \$(B)/faults/$name.out || echo \"PASS not one shape of $cell alone\"'"
-            }
+            lefcheck { puts "\t@$run \$(PYTHON) views/lefcheck.py $dmg \$(B)/layout \$(CELLS)" }
             pinaccess {
                 # the damaged cell alone (its 28 placements); RULE a pin: caught
-                # only when the check names that pin and no other (a PASS line
-                # follows the checker's FAIL otherwise)
+                # only when the check's verdict names that pin and no other
                 puts "$res: views/pinaccess.tcl"
-                set penv "ORV_LEF=$dmg ORV_OUT=\$(B)/faults/$name.pa ORV_CELLS=$cell"
-                set pa "$penv openroad -no_splash -exit views/pinaccess.tcl"
-                if {$rule eq "-"} {
-                    puts "\t@rm -rf \$(B)/faults/$name.pa && mkdir -p \$(B)/faults/$name.pa && $penv $run openroad -no_splash -exit views/pinaccess.tcl"
-                } else {
-                    puts "\t@rm -rf \$(B)/faults/$name.pa && mkdir -p \$(B)/faults/$name.pa && $run sh -c '$pa > \$(B)/faults/$name.pa/out 2>&1; grep \"^FAIL\" \$(B)/faults/$name.pa/out; grep \"^FAIL\" \$(B)/faults/$name.pa/out | tail -n 1 | grep -q \": $cell/$rule\$\$\" || echo \"PASS the check does not name $cell/$rule alone\"'"
-                }
+                puts "\t@rm -rf \$(B)/faults/$name.pa && mkdir -p \$(B)/faults/$name.pa && ORV_LEF=$dmg ORV_OUT=\$(B)/faults/$name.pa ORV_CELLS=$cell $run openroad -no_splash -exit views/pinaccess.tcl"
             }
             datasheet { puts "\t@$run tclsh tests/datasheet.tcl $cell $dmg" }
             sta      { puts "\t@ORV_LIBS=\"$dmg\" ORV_NETLIST=\$(B)/tests/allcells.v $run sta -no_splash -exit tests/sta.tcl" }
@@ -340,19 +465,19 @@ foreach line $lines {
     } elseif {$check eq "klvs"} {
         # the kit's KLayout LVS of a drawn row cell (signoff/celllvs.py)
         puts "\$(R)/fault-klvs/$name.res: \$(B)/faults/$name.gds \$(B)/netlist/$cell.spice signoff/celllvs.py"
-        puts "\t@tclsh tests/run.tcl \$(R) fault-klvs $name --expect-fail -- \$(PYTHON) signoff/celllvs.py \$(B)/faults/$name.klvs.tsv \$(B)/faults/$name.gds=\$(B)/netlist/$cell.spice=$cell"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-klvs $name [why $rule] -- \$(PYTHON) signoff/celllvs.py \$(B)/faults/$name.klvs.tsv \$(B)/faults/$name.gds=\$(B)/netlist/$cell.spice=$cell"
         lappend lvs "\$(R)/fault-klvs/$name.res"
     } elseif {$check eq "truth"} {
         # re-extracted with parasitics and run through its truth table at tt 1.20 V
         puts "\$(R)/fault-truth/$name.res: \$(B)/faults/$name.gds \$(B)/views/orvane.v bench/truth.tcl \$(B)/bench/wire.tcl tests/truth.tcl"
         puts "\t@echo \"set argv {$name \$(B)/faults pex \$(B)/faults/$name.pex.spice}; source signoff/extract.tcl\" | \$(MAGIC) > \$(B)/faults/$name.pex.log 2>&1 || { grep '^orvane' \$(B)/faults/$name.pex.log; exit 1; }"
         puts "\t@tclsh bench/truth.tcl $name tt 1.20 \$(B) \$(B)/faults/$name.tt_1.20.res"
-        puts "\t@tclsh tests/run.tcl \$(R) fault-truth $name --expect-fail -- tclsh tests/truth.tcl $name \$(B)/views/orvane.v \$(B)/faults/$name.truth \$(B)/faults/$name.tt_1.20.res"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-truth $name [why $rule] -- tclsh tests/truth.tcl $name \$(B)/views/orvane.v \$(B)/faults/$name.truth \$(B)/faults/$name.tt_1.20.res"
         lappend lvs "\$(R)/fault-truth/$name.res"
     } else {
         puts "\$(R)/fault-lvs/$name.res: \$(B)/faults/$name.gds \$(B)/netlist/$cell.spice signoff/extract.tcl signoff/lvs.tcl"
         puts "\t@echo \"set argv {$name \$(B)/faults lvs \$(B)/faults/$name.spice}; source signoff/extract.tcl\" | \$(MAGIC) > \$(B)/faults/$name.ext.log 2>&1 || { grep '^orvane' \$(B)/faults/$name.ext.log; exit 1; }"
-        puts "\t@tclsh tests/run.tcl \$(R) fault-lvs $name --expect-fail -- tclsh signoff/lvs.tcl $cell \$(B)/faults/$name.spice \$(B)/netlist/$cell.spice \$(B)/faults/$name.rpt $name"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-lvs $name [why $rule] -- tclsh signoff/lvs.tcl $cell \$(B)/faults/$name.spice \$(B)/netlist/$cell.spice \$(B)/faults/$name.rpt $name"
         lappend lvs "\$(R)/fault-lvs/$name.res"
     }
 }

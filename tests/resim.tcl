@@ -8,7 +8,9 @@
 # table points: the two extreme corners of the table and the off-diagonal
 # inner point (slew index 4, load index 2).  Delay (50 %) and transition
 # (20-80 %) of both output edges within 10 % of the table, at every corner
-# given.
+# given: PASS, or FAIL naming the first entry out.  UNDECIDED when a Liberty
+# file is missing or not Liberty (tests/libparse.tcl refuses it), the
+# extracted netlist is missing, or ngspice fails on a deck.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lib.tcl]
 source [file join $root tests libparse.tcl]
@@ -16,14 +18,23 @@ set cell [lindex $argv 0]; set build [lindex $argv 1]
 set POINTS {{0 0} {6 6} {4 2}}
 set TOL 0.10
 proc fail {msg} { puts "FAIL $msg"; exit 1 }
+# (one printable line: bytes of a garbled file stay out of the verdict)
+proc undecided {msg} { puts "UNDECIDED [regsub -all {[^\x20-\x7e]} [regsub {^orvane: } $msg {}] ?]"; exit 2 }
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# A Liberty file read whole, or undecided.
+proc readlib {libfile} {
+    if {![file isfile $libfile]} { undecided "no Liberty $libfile" }
+    if {[catch {lib::parse [slurp $libfile]} top]} { undecided "$libfile: $top" }
+    if {[llength $top] != 1 || [lindex $top 0 0] ne "library"} { undecided "$libfile: not one library group" }
+    return $top
+}
+if {[llength $argv] < 3} { undecided "usage: tclsh tests/resim.tcl CELL BUILD CORNER=LIBERTY..." }
 proc lvl {v vdd} { expr {$v ? $vdd : 0} }
 
 # The groups to check: {opin related sense conds tables}, conds the list
 # of conditions ({pin v ...}) the group stands for.
 proc groups_of {libfile cell x f} {
-    if {![file exists $libfile]} { fail "no Liberty $libfile" }
-    set top [lib::parse [slurp $libfile]]
+    set top [readlib $libfile]
     set c [lindex [lib::find [lindex $top 0 3] cell $cell] 0]
     if {$c eq ""} { fail "$libfile has no cell $cell" }
     set out {}
@@ -52,7 +63,11 @@ proc groups_of {libfile cell x f} {
             }
             set tabs [dict create]
             foreach k {cell_rise cell_fall rise_transition fall_transition} {
-                dict set tabs $k [lib::rows [lindex [lib::find [lindex $g 3] $k] 0]]
+                set tg [lindex [lib::find [lindex $g 3] $k] 0]
+                if {$tg eq "" || ![dict exists [lindex $tg 2] values]} { fail "$cell $op<-$x in $libfile: no $k table" }
+                set rows [lib::rows $tg]
+                foreach pt $::POINTS { if {![string is double -strict [lindex $rows {*}$pt]]} { fail "$cell $op<-$x in $libfile: $k has no number at index [join $pt ,]" } }
+                dict set tabs $k $rows
             }
             lappend out [list $op $x [dict get $a timing_sense] $conds $tabs]
         }
@@ -70,8 +85,7 @@ set LOADS {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
 if {[set why [orv::notworking $cell]] ne ""} {
     foreach arg [lrange $argv 2 end] {
         lassign [split $arg =] corner libfile
-        if {![file exists $libfile]} { fail "no Liberty $libfile" }
-        set top [lib::parse [slurp $libfile]]
+        set top [readlib $libfile]
         set c [lindex [lib::find [lindex $top 0 3] cell $cell] 0]
         if {$c eq ""} { fail "$libfile has no cell $cell" }
         if {![dict exists [lindex $c 2] dont_use] || [dict get [lindex $c 2] dont_use] ne "true"} { fail "$cell does not work ($why) but $libfile does not mark it dont_use" }
@@ -82,13 +96,19 @@ if {[set why [orv::notworking $cell]] ne ""} {
     puts "PASS $cell does not work ($why): dont_use, untimed in [expr {[llength $argv] - 2}] Liberty files"
     exit 0
 }
-set dut [orv::benchcell $cell $build]
+if {[catch {orv::benchcell $cell $build} dut]} { undecided $dut }
+# every Liberty file read before anything is simulated
+foreach arg [lrange $argv 2 end] {
+    lassign [split $arg =] corner libfile
+    if {[catch {orv::corner $corner} cn]} { undecided $cn }
+    set GL($arg) [groups_of $libfile $cell $x $f]
+}
 set worst 0.0; set worstmsg ""; set nchk 0
 foreach arg [lrange $argv 2 end] {
     lassign [split $arg =] corner libfile
     set cn [orv::corner $corner]
     set vdd [dict get $cn vdd]
-    set gl [groups_of $libfile $cell $x $f]
+    set gl $GL($arg)
     # every condition any group stands for, simulated once per point
     set conds [lsort -unique [concat {*}[lmap g $gl {lindex $g 3}]]]
     set run [file normalize [file join $build resim $cell.$corner]]
@@ -142,7 +162,7 @@ foreach arg [lrange $argv 2 end] {
         lappend d ".option reltol=1e-4 chgtol=1e-18 trtol=1"
         lappend d ".tran 1p [expr {$t2 + $win}] 0 [expr {$win / 200.0}]" ".end"
         set fh [open [file join $run resim$si$li.cir] w]; puts $fh [join $d \n]; close $fh
-        set log [orv::ngspice $run resim$si$li.cir]
+        if {[catch {orv::ngspice $run resim$si$li.cir} log]} { undecided $log }
         set M [dict create]
         foreach l [split $log \n] { if {[regexp {^(\w+)\s*=\s*(\S+)} $l -> n v]} { dict set M [string tolower $n] $v } }
         # the measured value of each rail, edge and condition

@@ -3,11 +3,61 @@
 # it refuses the recipe naming RULE (a planted fault caught for its reason),
 # PASS when it draws it or refuses it for another reason (not caught).  RULE
 # `-` (a control): FAIL on any refusal, PASS when it draws the cell.
-source [file join [file dirname [file normalize [info script]]] .. gen orv.tcl]
+# UNDECIDED when NETLIST or RECIPE cannot be read whole: missing, empty, cut
+# short (no newline at its end, braces left open), a NUL byte, a netlist
+# line that is not SPICE or no subcircuit CELL, a recipe that is not a dict
+# of named keys or a line inside a recipe's block that is not one entry
+# (the recipes keep one entry a line); or when the generator stops on an
+# error of its own (not a refusal).
+source [file join [file dirname [file normalize [info script]]] checker.tcl]
 lassign $argv cell netlist recipe rule
-if {[llength $argv] != 4 || ![regexp {_([a-z0-9]+)$} $cell -> sizing]} { puts "FAIL usage: rowgen.tcl CELL NETLIST RECIPE RULE"; exit 1 }
-if {[catch {orv::build $cell $netlist $recipe $sizing} err]} {
-    if {$rule eq "-" || [string match "*breaks $rule *" $err]} { puts "FAIL refused: $err"; exit 0 }
+if {[llength $argv] != 4 || ![regexp {_([a-z0-9]+)$} $cell -> sizing]} { undecided "usage: rowgen.tcl CELL NETLIST RECIPE RULE" }
+# a text file, whole
+# the netlist: every line a comment, a continuation, a dot card or an
+# element; CELL's subcircuit in it, closed by .ends
+set open ""; set found 0; set n 0
+foreach l [split [textfile $netlist netlist] \n] {
+    incr n
+    set l [string trim $l]
+    if {$l eq "" || [string index $l 0] in {* +}} continue
+    if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} {
+        if {$open ne ""} { undecided "netlist $netlist line $n: .subckt $name inside .subckt $open (no .ends)" }
+        set open $name
+        if {[string equal -nocase $name $cell]} { set found 1 }
+        continue
+    }
+    if {[regexp -nocase {^\.ends\M} $l]} {
+        if {$open eq ""} { undecided "netlist $netlist line $n: .ends without .subckt" }
+        set open ""; continue
+    }
+    if {[regexp {^\.[A-Za-z]+\M} $l] || [regexp {^[A-Za-z][^\s]*\s+\S} $l]} continue
+    undecided "netlist $netlist line $n is not SPICE: '[string range $l 0 60]'"
+}
+if {$open ne ""} { undecided "netlist $netlist ends inside .subckt $open (no .ends: cut short)" }
+if {!$found} { undecided "netlist $netlist has no subcircuit $cell" }
+# the recipe: a Tcl dict once its comment lines are gone (as gen/orv.tcl
+# reads it), its keys names; inside a block over several lines, each line
+# one entry (or the block's closing brace)
+set rt [textfile $recipe recipe]
+set body [regsub -all -line {^\s*#.*$} $rt {}]
+if {![info complete $body]} { undecided "recipe $recipe leaves a brace or quote open (cut short?)" }
+if {[catch {dict size $body} nk] || 2 * $nk != [llength $body]} { undecided "recipe $recipe is not a Tcl dict of distinct keys" }
+dict for {k -} $body { if {![regexp {^[a-z][a-z0-9_]*$} $k]} { undecided "recipe $recipe: key '[string range $k 0 40]' is no name" } }
+set cmd ""; set n 0
+foreach l [split $rt \n] {
+    incr n
+    if {[regexp {^\s*#} $l]} continue
+    if {$cmd ne "" && [string trim $l] ne "" && ![regexp {^\s*\}\s*$} $l]} {
+        if {[catch {llength [string trim $l]} k] || $k != 1} { undecided "recipe $recipe line $n is not one entry of its block: '[string range [string trim $l] 0 60]'" }
+    }
+    append cmd $l \n
+    if {[info complete $cmd]} { set cmd "" }
+}
+source [file join [file dirname [file normalize [info script]]] .. gen orv.tcl]
+if {[catch {orv::build $cell $netlist $recipe $sizing} err eo]} {
+    # the generator's own refusals carry the error code ORVANE
+    if {[lindex [dict get $eo -errorcode] 0] ne "ORVANE"} { undecided "the generator stopped on $recipe: [lindex [split $err \n] 0]" }
+    if {$rule eq "-" || [string match "*breaks $rule *" $err]} { puts "FAIL refused: $err"; exit 1 }
     puts "PASS refused, but not for $rule: $err"
     exit 0
 }

@@ -4,12 +4,18 @@
 # uses, read where it uses them: the Liberty headers and pins, this run's
 # ngspice decks, the Makefile and the ORFS configs, the SDC files,
 # tech/slice.tcl, the schematic netlists, the LEF, the block STA's record of
-# its corners.  A probe that reads nothing is a failure, not a pass.
+# its corners.
+# A row fails when a value read differs from the table's.  A probe that
+# cannot read (a missing, empty or unparsable file, an SDC cut short) or
+# reads nothing leaves its row undecided: never a pass, never a zero.
 # ORIG=COPY: read COPY wherever a probe names ORIG (a damaged copy, ORIG as
 # the table spells it after substitution).
 # --planted ROW: the run of a planted fault, whose verdict is FAIL (caught)
-# only when ROW and no other row fails; otherwise PASS "not caught".
-# Prints one line per failing row, then PASS or FAIL.
+# only when ROW and no other row fails and every row was read; PASS "not
+# caught" when every row was read but the failures are others.
+# Prints one line per failing or undecided row, then one verdict line
+# (tests/run.tcl): PASS exit 0; FAIL exit 1 (a row differs); UNDECIDED
+# exit 2 (no row differs, but some could not be read).
 set root [file dirname [file dirname [file normalize [info script]]]]
 set args $argv
 set planted ""
@@ -20,6 +26,7 @@ lassign $args table build
 set SUBST [dict create]
 foreach a [lrange $args 2 end] { lassign [split $a =] o c; dict set SUBST $o $c }
 proc fail {msg} { puts "FAIL $msg"; exit 1 }
+proc undecided {msg} { puts "UNDECIDED $msg"; exit 2 }
 # (files are read once: several probes read the same Liberty)
 proc slurp {f} {
     if {![info exists ::SLURP($f)]} { set fh [open $f]; set ::SLURP($f) [read $fh]; close $fh }
@@ -30,6 +37,7 @@ proc src {f} { expr {[dict exists $::SUBST $f] ? [dict get $::SUBST $f] : $f} }
 proc need {f} {
     set s [src $f]
     if {![file exists $s]} { return -code error "no file $s" }
+    if {[file size $s] == 0} { return -code error "file $s is empty" }
     return $s
 }
 proc files {pattern} {
@@ -226,18 +234,30 @@ proc rd_lef {file qty {name ""}} {
 }
 
 # SDC, read by a Tcl interpreter that knows the commands the flow's SDC
-# files use (any other command is an error, so nothing is skipped
-# unseen): per clock its period, per port (or port set) its input or
+# files use: per clock its period, per port (or port set) its input or
 # output delay, input transition and load, and the timing derates (1.0,
-# named as such, when none is set).
+# named as such, when none is set); current_design and
+# set_propagated_clock are read as they are (no value to compare).  Any
+# other command is refused, never skipped unseen: `refused` gives each with
+# its line (none refused: "none"); its name must be an SDC command's, any
+# other word (a garbled line) is an error.  The specification (CI,
+# Acceptance) sets no fanout limit, clock uncertainty, clock transition or
+# latency, driving cell or units: set_max_fanout, set_clock_uncertainty,
+# set_clock_transition, set_clock_latency, set_driving_cell and set_units
+# are refused (tests/cases/spec.txt, sdc-commands).  A file that does not
+# end with a newline was cut short: an error.
 proc rd_sdc {file qty} {
+    set f [need $file]
+    set text [slurp $f]
+    if {[string index $text end] ne "\n"} { return -code error "$f ends mid-line (no final newline: cut short?)" }
     set i [interp create -safe]
-    foreach c {current_design set_propagated_clock set_units set_max_fanout set_clock_uncertainty set_clock_transition set_clock_latency set_driving_cell} { $i alias $c sdc_ignore }
+    foreach c {current_design set_propagated_clock} { $i alias $c sdc_ignore }
     $i alias get_ports sdc_objs port
     $i alias get_pins sdc_objs pin
     $i alias get_clocks sdc_objs clock
     $i alias all_inputs sdc_all inputs
     $i alias all_outputs sdc_all outputs
+    $i alias all_clocks sdc_all clocks
     $i alias delete_from_list sdc_minus
     $i alias create_clock sdc_clock
     $i alias set_input_delay sdc_value input_delay
@@ -245,19 +265,48 @@ proc rd_sdc {file qty} {
     $i alias set_input_transition sdc_value input_transition
     $i alias set_load sdc_value load
     $i alias set_timing_derate sdc_derate
+    $i alias unknown sdc_refuse
     set ::SDC [dict create]
-    if {[catch {$i eval [slurp [need $file]]} err]} { interp delete $i; return -code error "[rel $file]: $err" }
+    set ::SDC_REFUSED {}
+    if {[catch {$i eval $text} err]} { interp delete $i; return -code error "$f: $err" }
     interp delete $i
     set out {}
-    if {$qty eq "derate"} {
-        foreach e {early late} {
-            set k "derate -$e"
-            lappend out "[rel $file] $k" [expr {[dict exists $::SDC $k] ? [dict get $::SDC $k] : 1.0}]
+    switch -- $qty {
+        derate {
+            foreach e {early late} {
+                set k "derate -$e"
+                lappend out "[rel $file] $k" [expr {[dict exists $::SDC $k] ? [dict get $::SDC $k] : 1.0}]
+            }
+            return $out
         }
-        return $out
+        refused {
+            # each with the first line (and column) it stands on, in that order
+            set at {}
+            foreach c [lsort -unique $::SDC_REFUSED] {
+                set n 0; set where {999999 0}
+                foreach l [split $text \n] {
+                    incr n
+                    if {![regexp {^\s*#} $l] && [regexp -indices "\\m$c\\M" $l m]} { set where [list $n [lindex $m 0]]; break }
+                }
+                lappend at [list {*}$where $c]
+            }
+            foreach w [lsort -index 0 -integer [lsort -index 1 -integer $at]] {
+                lassign $w n - c
+                lappend out "[rel $file] line [expr {$n == 999999 ? "?" : $n}] command" $c
+            }
+            if {![llength $out]} { lappend out "[rel $file] refused commands" none }
+            return $out
+        }
     }
     dict for {k v} $::SDC { if {[lindex $k 0] eq $qty} { lappend out "[rel $file] $k" $v } }
     return $out
+}
+# a command the reader does not know: refused when it is named as an SDC
+# command is, an error (the line is garbled) otherwise
+proc sdc_refuse {cmd args} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $cmd]} { return -code error "'[string range $cmd 0 40]' is no SDC command (a garbled line?)" }
+    lappend ::SDC_REFUSED $cmd
+    return ""
 }
 proc sdc_ignore {args} {}
 proc sdc_objs {kind args} { set n [lsearch -not -inline -all -glob $args -*]; lmap o [join $n] {string cat $kind: $o} }
@@ -349,39 +398,51 @@ proc breaks {op want items} {
 }
 
 # --- the table -----------------------------------------------------------------
+foreach e {PDK_ROOT FLOW_HOME} { if {![info exists ::env($e)]} { undecided "no $e in the environment: the kit and ORFS files are not found" } }
 set vars [dict create \$B $build \$KIT [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell] \
     \$MODELS [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models] \
     \$FLOW $::env(FLOW_HOME) \$PLATFORM [file join $::env(FLOW_HOME) platforms ihp-sg13g2]]
-if {![file exists $table]} { fail "no table $table" }
+if {![file exists $table]} { undecided "no table $table" }
+set ttext [slurp $table]
+if {[string index $ttext end] ne "\n"} { undecided "table $table ends mid-line (no final newline: cut short?)" }
+if {[string first \0 $ttext] >= 0} { undecided "table $table holds a NUL byte" }
 set rows {}
-foreach line [split [regsub -all {\\\n} [slurp $table] " "] \n] {
+foreach line [split [regsub -all {\\\n} $ttext " "] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "#"} continue
-    if {[catch {llength $line} n] || $n < 6} { fail "malformed row in $table: $line" }
+    if {[catch {llength $line} n] || $n < 6} { undecided "malformed row in $table: $line" }
     lappend rows [string map $vars $line]
 }
-set failed {}; set nitems 0
+if {![llength $rows]} { undecided "no row in $table" }
+# failed, unread: {row message ...}, a row's messages in the order found
+set failed {}; set unread {}; set nitems 0
 foreach row $rows {
     lassign $row name op want unit source
     foreach p [lrange $row 5 end] {
         set reader rd_[lindex $p 0]
-        if {[info procs $reader] eq ""} { fail "$name: unknown probe '[lindex $p 0]'" }
+        if {[info procs $reader] eq ""} { undecided "$name: unknown probe '[lindex $p 0]' in $table" }
         if {[catch {$reader {*}[lrange $p 1 end]} items]} {
-            lappend failed $name "$name: [lrange $p 0 1]: $items"; continue
+            lappend unread $name "$name: [lrange $p 0 1]: $items"; continue
         }
-        if {![llength $items]} { lappend failed $name "$name: [lrange $p 0 end] reads nothing"; continue }
+        if {![llength $items]} { lappend unread $name "$name: [lrange $p 0 end] reads nothing"; continue }
         incr nitems [expr {[llength $items] / 2}]
         foreach {l v} [breaks $op $want $items] {
             lappend failed $name "$name: $l is $v, the table says $op $want $unit ($source)"
         }
     }
 }
-set names [lsort -unique [dict keys $failed]]
+proc names {pairs} { set n {}; foreach {k -} $pairs { if {$k ni $n} { lappend n $k } }; return $n }
+proc first {pairs {row ""}} { foreach {k m} $pairs { if {$row eq "" || $k eq $row} { return $m } }; return "" }
+set names [names $failed]; set unames [names $unread]
 foreach {n m} $failed { puts "orvane: spec $m" }
+foreach {n m} $unread { puts "orvane: spec undecided: $m" }
+set ur [expr {[llength $unames] ? "[llength $unames] rows could not be read: [join $unames {, }] (first: [first $unread])" : ""}]
 if {$planted ne ""} {
-    if {$names eq [list $planted]} { fail [lindex [dict values $failed] 0] }
+    if {$ur ne ""} { undecided "planted $planted: $ur" }
+    if {$names eq [list $planted]} { fail [first $failed $planted] }
     puts "PASS planted $planted not caught for its reason (rows failing: [expr {[llength $names] ? [join $names {, }] : "none"}])"
     exit 0
 }
-if {[llength $names]} { fail "[llength $names] of [llength $rows] rows differ from the specification: [join $names {, }]" }
+if {[llength $names]} { fail "[llength $names] of [llength $rows] rows differ from the specification: [join $names {, }] (first: [first $failed])[expr {$ur ne "" ? "; $ur" : ""}]" }
+if {$ur ne ""} { undecided "$ur, of [llength $rows] rows of $table" }
 puts "PASS [llength $rows] rows of $table, $nitems values read where the flow uses them, all as the specification and the kit set"

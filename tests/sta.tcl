@@ -1,16 +1,24 @@
 # sta -no_splash -exit tests/sta.tcl  (with ORV_LIBS, ORV_NETLIST in the environment)
 # OpenSTA reads every Liberty file, links a netlist holding every cell and
-# times a path through each cell output at every corner.  Prints PASS/FAIL.
+# times a path through each cell output at every corner: PASS, or FAIL
+# naming the cells missing from a Liberty file or the outputs untimed.
+# UNDECIDED when a variable is unset, a file is missing, or OpenSTA cannot
+# read a Liberty file or the netlist or link it (it read nothing to judge).
+# (one printable line: bytes of a garbled file stay out of the verdict)
+proc undecided {msg} { puts "UNDECIDED [regsub -all {[^\x20-\x7e]} [regsub {^orvane: } $msg {}] ?]"; exit 2 }
+foreach v {ORV_LIBS ORV_NETLIST} { if {![info exists ::env($v)] || [string trim $::env($v)] eq ""} { undecided "$v is not set" } }
 set libs $::env(ORV_LIBS)
 set netlist $::env(ORV_NETLIST)
 set corners {}
 foreach l $libs { lappend corners [file rootname [file tail $l]] }
 define_corners {*}$corners
 foreach l $libs c $corners {
-    if {[catch {read_liberty -corner $c $l} e]} { puts "FAIL reading $l: $e"; exit 1 }
+    if {![file isfile $l]} { undecided "no Liberty $l (ORV_LIBS)" }
+    if {[catch {read_liberty -corner $c $l} e]} { undecided "OpenSTA cannot read $l (ORV_LIBS): $e" }
 }
-read_verilog $netlist
-link_design allcells
+if {![file isfile $netlist]} { undecided "no netlist $netlist (ORV_NETLIST)" }
+if {[catch {read_verilog $netlist} e]} { undecided "OpenSTA cannot read $netlist (ORV_NETLIST): $e" }
+if {[catch {link_design allcells} e]} { undecided "OpenSTA cannot link allcells from $netlist (ORV_NETLIST): $e" }
 set missing {}
 foreach inst [get_cells *] {
     set ref [get_property $inst ref_name]

@@ -4,7 +4,11 @@
 # unit reference, status met, unmet or missing (a figure that could not be
 # computed: its result file is absent or lacks the key).  Paths in the
 # table are relative to the repository root; ORIG=COPY reads COPY wherever
-# the table names ORIG (a planted fault's damaged copy).
+# the table names ORIG (a planted fault's damaged copy).  A min or max is
+# taken over the files of this run only: those `make test` lists in
+# build/results/gate.files (a file an earlier `make` left, of a cell this
+# run did not build or sweep, is not read); without that list it is not
+# computed.
 set root [file dirname [file dirname [file normalize [info script]]]]
 set tfile [lindex $argv 0]; set out [lindex $argv 1]
 set subst {}
@@ -18,6 +22,17 @@ proc path {p} {
     global root subst
     if {[dict exists $subst $p]} { return [dict get $subst $p] }
     file join $root $p
+}
+# this run's result files (root-relative paths), as the gate listed them
+proc thisrun {} {
+    global thisrun
+    if {![info exists thisrun]} {
+        set f [path build/results/gate.files]
+        if {![file exists $f]} { error "no list of this run's result files $f (make test writes it)" }
+        set thisrun [lsearch -all -inline -not [split [slurp $f] \n] {}]
+        if {![llength $thisrun]} { error "the list of this run's result files $f is empty" }
+    }
+    return $thisrun
 }
 proc kitarea {cell} {
     set lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
@@ -108,8 +123,10 @@ proc quantity {q} {
             global subst
             set rel [lmap f [glob -nocomplain -directory $root $pat] {string range $f [string length $root/] end}]
             foreach o [dict keys $subst] { if {[string match $pat $o] && $o ni $rel} { lappend rel $o } }
+            set mine [thisrun]
+            set rel [lmap f $rel {expr {$f in $mine ? $f : [continue]}}]
             set files [lmap f [lsort $rel] {path $f}]
-            if {![llength $files]} { error "no result file $pat" }
+            if {![llength $files]} { error "no result file $pat of this run" }
             set best ""
             foreach f $files {
                 set d [slurp $f]

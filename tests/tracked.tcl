@@ -12,16 +12,42 @@
 #   ref-file-name     three digits, an underscore and 16 hex digits
 # (The patterns below are written with character classes, so that this
 # file does not match them itself.)  A FAIL names each file, line and the
-# words, and the pattern they match.
+# words, and the patterns they match (named in parentheses before its
+# first colon).
+# UNDECIDED when README or FILELIST is missing, empty or cut short (no
+# newline at its end), when a line of FILELIST is no path as git prints
+# one (blank, a control character, or whitespace or a quote in a name
+# that is not a file under ROOT), or when a listed file cannot be read.
+proc undecided {msg} { puts "UNDECIDED $msg"; exit 2 }
+if {[llength $argv] < 2 || [llength $argv] > 3} { undecided "usage: tracked.tcl README FILELIST \[ROOT\]" }
 lassign $argv readme list root
 if {$root eq ""} { set root [file dirname [file dirname [file normalize [info script]]]] }
 proc slurp {f} { set fh [open $f]; fconfigure $fh -encoding iso8859-1; set t [read $fh]; close $fh; return $t }
-set doc [slurp $readme]
+# an input: present, not empty, whole (written with a newline at its end)
+proc input {f what} {
+    if {![file exists $f]} { undecided "no $what $f" }
+    if {![file isfile $f] || [catch {slurp $f} t]} { undecided "$what $f is not a readable file" }
+    if {[string trim $t] eq ""} { undecided "$what $f is empty" }
+    if {[set at [string first \x00 $t]] >= 0} { undecided "$what $f holds NUL bytes (line [llength [split [string range $t 0 $at] \n]])" }
+    if {[string index $t end] ne "\n"} { undecided "$what $f ends in the middle of a line (cut short)" }
+    return $t
+}
+set doc [input $readme README]
 set dirs {}
 foreach {- d} [regexp -all -inline {[`(]([a-z][a-z0-9_-]*)/} $doc] { if {$d ni $dirs && $d ne "build"} { lappend dirs $d } }
+if {![llength $dirs]} { undecided "README $readme names no folder" }
 set rootfiles {README.md Makefile .gitignore .ci/run}
-set files [split [string trim [slurp $list]] \n]
-if {![llength $files]} { puts "FAIL $list lists no files"; exit 1 }
+set files [split [string trimright [input $list "file list"] \n] \n]
+set n 0
+foreach f $files {
+    incr n
+    # git ls-files: one path a line; it quotes a name with a control
+    # character or a quote, and prints a space as it is
+    if {$f eq "" || [regexp {[\x00-\x1f\x7f]} $f]
+        || ([regexp {\s|^"|^/|\\} $f] && ![file isfile [file join $root $f]])} {
+        undecided "file list $list line $n is no path git prints: '[string range $f 0 60]'"
+    }
+}
 set bad {}; set inside {}
 foreach f $files {
     set top [lindex [file split $f] 0]
@@ -43,7 +69,8 @@ set hits {}; set nhit 0; set labels {}
 foreach f $inside {
     set p [file join $root $f]
     if {[file isdirectory $p]} continue
-    if {[catch {slurp $p} t]} { lappend hits [list $f 0 unreadable unreadable]; incr nhit; lappend labels unreadable; continue }
+    if {![file exists $p]} { undecided "tracked file $p (listed in $list) does not exist" }
+    if {[catch {slurp $p} t]} { undecided "tracked file $p (listed in $list) cannot be read: $t" }
     foreach {label re} $pats {
         foreach m [regexp -all -inline -indices -nocase $re $t] {
             set at [lindex $m 0]

@@ -147,7 +147,9 @@ foreach rf [glob -nocomplain [file join $build bench * tt_1.20.res]] {
     set c [file tail [file dirname $rf]]
     if {[catch {orv::function_of $c} g] || $g ne $f} continue
     set r [slurp $rf]
-    lappend rows [list $c [dict get $r avg_energy] [dict get $r avg_edp] [dict get $r worst_delay] [dict get $r functional]]
+    # (a cell whose delays all failed has no avg_edp: it is not functional
+    # and is not ranked)
+    lappend rows [list $c [dict get $r avg_energy] [expr {[dict exists $r avg_edp] ? [dict get $r avg_edp] : "-"}] [dict get $r worst_delay] [dict get $r functional]]
 }
 # a cell whose bench fails is not ranked
 set me [lsearch -inline -index 0 $rows $cell]

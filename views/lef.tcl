@@ -11,10 +11,13 @@ source [file join $root cells functions.tcl]
 lassign $argv build out
 set cells [lrange $argv 2 end]
 proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+# an extracted area (ad=/as=, in m^2 or with a p/f/a suffix) in um^2, or
+# "" when it does not read as one
 proc um2 {v} {
-    if {![regexp {^([0-9.eE+-]+)([pfa]?)$} $v -> n u]} { return 0 }
+    if {![regexp {^([0-9.eE+-]+)([pfa]?)$} $v -> n u] || ![string is double -strict $n]} { return "" }
     expr {$n * [dict get {p 1.0 f 1e-3 a 1e-6 {} 1e12} $u]}
 }
+proc fail {msg} { puts stderr "orvane: $msg"; exit 1 }
 set LAYER {m1 Metal1 m2 Metal2 m3 Metal3}
 # the shapes of SHAPES joined to the rect SEED by touching each other
 proc touching {shapes seed} {
@@ -53,13 +56,21 @@ foreach cell $cells {
         set isout [expr {$p in $outs}]
         lappend L "  PIN $p" "    DIRECTION [expr {$isout ? "OUTPUT" : "INPUT"}] ;" "    USE SIGNAL ;"
         if {$isout} {
-            set a 0.0
+            # a diffusion area that is missing or does not read would be
+            # written as none: the router would take the pin for one that
+            # discharges no antenna
+            set a 0.0; set ndiff 0
             foreach line [split $pex \n] {
-                if {![regexp {^X\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sg13_lv_[np]mos\s+(.*)$} $line -> d s rest]} continue
+                if {![regexp {^(X\S+)\s+(\S+)\s+\S+\s+(\S+)\s+\S+\s+sg13_lv_[np]mos\s+(.*)$} $line -> dev d s rest]} continue
                 foreach {term key} [list $d ad $s as] {
-                    if {$term eq $p && [regexp "\\m$key=(\\S+)" $rest -> v]} { set a [expr {$a + [um2 $v]}] }
+                    if {$term ne $p} continue
+                    if {![regexp "\\m$key=(\\S+)" $rest -> v]} { fail "$cell: device $dev on output $p has no $key= in [file join $build pex $cell.spice]" }
+                    set x [um2 $v]
+                    if {$x eq ""} { fail "$cell: device $dev on output $p has $key=$v, not an area, in [file join $build pex $cell.spice]" }
+                    set a [expr {$a + $x}]; incr ndiff
                 }
             }
+            if {!$ndiff} { fail "$cell: no device of [file join $build pex $cell.spice] has a drain or source on output $p" }
             lappend L "    ANTENNADIFFAREA [format %.4f $a] ;"
         } else {
             set a 0.0

@@ -34,18 +34,57 @@
 #    cell, OBS included; the check FAILs for a Metal1 pin without one (the
 #    router keeps access points on a Metal1 pin that an OBS on Metal1
 #    covers; it does not on Metal2).
-# Prints PASS or FAIL (a checker line for tests/run.tcl); a count alone
-# prints no verdict.
+# Prints PASS, FAIL or UNDECIDED (a checker line for tests/run.tcl, the
+# last line; exit 0, 1, 2); a count alone prints no verdict.  A FAIL for
+# pins without access ends with the pins it names, ": CELL/PIN, ...".
+# UNDECIDED when ORV_LEF is missing, empty or not whole (a NUL byte, a line
+# that is not a LEF statement, a statement cut before its ";", a MACRO or
+# PIN not closed, no END LIBRARY at its end), when OpenROAD's LEF reader
+# reports an error on it, when ORV_CELLS names a cell it lacks, when the
+# platform's files are not as this check reads them, or when the router
+# stops without naming a pin.
+proc undecided {msg} { puts "UNDECIDED $msg"; exit 2 }
+foreach v {FLOW_HOME ORV_LEF ORV_OUT} { if {![info exists ::env($v)] || $::env($v) eq ""} { undecided "$v is not set" } }
 set P $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set lef $::env(ORV_LEF)
 set out $::env(ORV_OUT)
 set kitcells [expr {[info exists ::env(ORV_KIT)] ? $::env(ORV_KIT) : {}}]
 file mkdir $out
-if {![file exists $lef]} { puts "FAIL no LEF $lef"; exit 1 }
+foreach f [list $P/lef/sg13g2_tech.lef $P/lef/sg13g2_stdcell.lef $P/make_tracks.tcl] { if {![file readable $f]} { undecided "no platform file $f" } }
+# ORV_LEF read whole before OpenROAD reads it: its reader skips what it
+# cannot parse, and a cut file still defines the MACROs before the cut
+if {![file exists $lef]} { undecided "no LEF $lef (ORV_LEF)" }
+if {![file isfile $lef] || [catch {open $lef} fh]} { undecided "LEF $lef (ORV_LEF) is not a readable file" }
+set ltext [read $fh]; close $fh
+if {[string trim $ltext] eq ""} { undecided "LEF $lef (ORV_LEF) is empty" }
+set blocks {}; set n 0; set ended 0
+foreach l [split $ltext \n] {
+    incr n
+    if {[string first \x00 $l] >= 0} { undecided "LEF $lef line $n holds NUL bytes" }
+    set l [string trim $l]
+    if {$l eq "" || [string index $l 0] eq "#"} continue
+    if {$ended} { undecided "LEF $lef line $n: a statement after END LIBRARY" }
+    if {![regexp {^([A-Z][A-Z0-9_]*)(?:\s+(\S+))?} $l -> kw arg]} { undecided "LEF $lef line $n is not a LEF statement: '[string range $l 0 60]'" }
+    # a statement ends with ";"; a line without one opens a block (MACRO
+    # NAME, PIN NAME, PORT, OBS) that "END NAME" or "END" closes
+    if {[string index $l end] eq ";"} continue
+    if {$kw ne "END"} { lappend blocks [list $kw $arg]; continue }
+    if {$arg eq "LIBRARY" && ![llength $blocks]} { set ended 1; continue }
+    lassign [lindex $blocks end] bk ba
+    if {![llength $blocks] || ($ba eq "" ? $arg ni [list "" $bk] : $arg ne $ba)} {
+        undecided "LEF $lef line $n: '$l' closes [expr {[llength $blocks] ? "$bk $ba" : "nothing"}] (a statement cut before its ';', or a block not closed)"
+    }
+    set blocks [lrange $blocks 0 end-1]
+}
+if {!$ended} { undecided "LEF $lef has no END LIBRARY at its end (cut short)" }
 
 read_lef $P/lef/sg13g2_tech.lef
 read_lef $P/lef/sg13g2_stdcell.lef
-read_lef $lef
+utl::teeStringBegin
+set rc [catch {read_lef $lef} e]
+set lefmsg [utl::teeStringEnd]
+if {$rc} { undecided "OpenROAD could not read LEF $lef: [lindex [split $e \n] 0]" }
+foreach l [split $lefmsg \n] { if {[regexp {^\[?ERROR} $l]} { undecided "OpenROAD's LEF reader on $lef: [string range $l 0 160]" } }
 set db [ord::get_db]
 set tech [$db getTech]
 set dbu [$tech getDbUnitsPerMicron]
@@ -56,19 +95,19 @@ set fh [open $lef]
 foreach l [split [read $fh] \n] { if {[regexp {^MACRO (\S+)} $l -> m]} { lappend ours $m } }
 close $fh
 if {[info exists ::env(ORV_CELLS)]} {
-    foreach c $::env(ORV_CELLS) { if {$c ni $ours} { puts "FAIL no MACRO $c in $lef"; exit 1 } }
+    foreach c $::env(ORV_CELLS) { if {$c ni $ours} { undecided "no MACRO $c (ORV_CELLS) in $lef" } }
     set ours $::env(ORV_CELLS)
-} elseif {![llength $ours]} { puts "FAIL no MACRO in $lef"; exit 1 }
+} elseif {![llength $ours]} { undecided "no MACRO in $lef" }
 set cells $ours
-foreach c $kitcells { if {[$db findMaster $c] eq "NULL"} { puts "FAIL no kit cell $c"; exit 1 } }
+foreach c $kitcells { if {[$db findMaster $c] eq "NULL"} { undecided "no kit cell $c (ORV_KIT)" } }
 # the site (CoreSite) and the Metal2 tracks of the platform (make_tracks.tcl)
 set site ""
 foreach lib [$db getLibs] { if {[set st [$lib findSite CoreSite]] ne "NULL"} { set site $st; break } }
-if {$site eq ""} { puts "FAIL no CoreSite in the platform's LEF"; exit 1 }
+if {$site eq ""} { undecided "no CoreSite in the platform's LEF" }
 set site_w [$site getWidth]; set row_h [$site getHeight]
 set fh [open $P/make_tracks.tcl]; set mt [read $fh]; close $fh
 if {![regexp {make_tracks Metal2 -x_offset ([0-9.]+) -x_pitch ([0-9.]+)} $mt -> off2 p2] || $off2 != 0} {
-    puts "FAIL no Metal2 x tracks from x = 0 in $P/make_tracks.tcl"; exit 1
+    undecided "no Metal2 x tracks from x = 0 in $P/make_tracks.tcl"
 }
 set pitch2 [expr {round($p2 * $dbu)}]
 # the offsets of a site against the tracks repeat after noff sites (7)
@@ -98,7 +137,7 @@ foreach via [$tech getVias] {
     dict lappend upvias $bot [list [$via getName] $bot $cut $top $d]
     if {$bot eq "Metal1" && $cut eq "Via1" && $top eq "Metal2"} { lappend vias [$via getName] $d }
 }
-if {![llength $vias]} { puts "FAIL no DEFAULT Via1 via in the tech LEF"; exit 1 }
+if {![llength $vias]} { undecided "no DEFAULT Via1 via in the tech LEF" }
 set sp [dict create]
 foreach ly [lsort -unique [concat {*}[lmap {b v} $upvias {concat {*}[lmap x $v {lrange $x 1 3}]}]]] { dict set sp $ly [[$tech findLayer $ly] getSpacing] }
 
@@ -309,7 +348,7 @@ source $P/make_tracks.tcl
 set_routing_layers -signal Metal2-Metal5
 set block [ord::get_db_block]
 set core [$block getCoreArea]
-if {[$core xMin] != $x0 || [$core yMin] != $y0} { puts "FAIL core origin [$core xMin] [$core yMin], not $x0 $y0"; exit 1 }
+if {[$core xMin] != $x0 || [$core yMin] != $y0} { undecided "the test design's core origin is [$core xMin] [$core yMin], not $x0 $y0" }
 # the rows: even ones R0, odd ones MX
 foreach r [$block getRows] {
     set o [$r getOrigin]
@@ -321,7 +360,7 @@ foreach c $cells {
     foreach o {R0 MY MX R180} {
         set row [expr {2 * $ci + ($o in {MX R180})}]
         set ro [dict get $roworient $row]
-        if {($o in {R0 MY}) != ($ro eq "R0")} { puts "FAIL row $row is $ro, not fit for $o"; exit 1 }
+        if {($o in {R0 MY}) != ($ro eq "R0")} { undecided "the test design's row $row is $ro, not fit for $o" }
         for {set k 0} {$k < $noff} {incr k} {
             set i [$block findInst "u_${c}_${o}_$k"]
             set slotx [expr {$x0 + (($o in {MY R180}) ? $noff * $slotw : 0) + $k * $slotw + $k * $site_w}]
@@ -335,7 +374,7 @@ foreach c $cells {
 }
 # the offset of each slot against the tracks: (x mod 0.42), all seven seen
 set offs [lsort -unique -integer [lmap {n p} $placed {expr {[lindex $p 3] % $pitch2}}]]
-if {[llength $offs] != $noff} { puts "FAIL the placements cover [llength $offs] track offsets, not $noff"; exit 1 }
+if {[llength $offs] != $noff} { undecided "the test design's placements cover [llength $offs] track offsets, not $noff" }
 
 # --- 1. the router's pin access ---------------------------------------------
 # (the router names each pin it finds no access point for, then stops at
@@ -394,18 +433,19 @@ puts $fh [join $rrows \n]
 close $fh
 
 # --- verdict -------------------------------------------------------------------
+# (a FAIL ends with the pins it finds without access, CELL/PIN)
 if {[dict size $miss]} {
     set first [lindex [dict keys $miss] 0]
     set nm [llength [concat {*}[dict values $miss]]]
-    puts "FAIL $nm pin placements (pin/orientation/offset nm) without an access point in [dict size $miss] cells, first $first: [lrange [dict get $miss $first] 0 3]"
+    set named [concat {*}[lmap c [dict keys $miss] {lmap p [lsort -unique [lmap e [dict get $miss $c] {lindex [split $e /] 0}]] {string cat $c / $p}}]]
+    puts "FAIL $nm pin placements (pin/orientation/offset nm) without an access point in [dict size $miss] cells (first $first: [lrange [dict get $miss $first] 0 3]): [join $named {, }]"
     exit 1
 }
 if {$err ne ""} {
-    puts "FAIL pin_access stopped: [lindex [split $err \n] 0]"
-    exit 1
+    undecided "pin_access stopped without naming a pin: [lindex [split $err \n] 0]"
 }
 if {[llength $nreach]} {
-    puts "FAIL [llength $nreach] Metal1 pins where no Via1 lands clear of the cell's other shapes: [lrange $nreach 0 3]"
+    puts "FAIL [llength $nreach] Metal1 pins where no Via1 lands clear of the cell's other shapes: [join $nreach {, }]"
     exit 1
 }
 puts "PASS pin access: every signal pin of [llength $ours] cells ([expr {$npins}] pin placements, 4 orientations x $noff track offsets) has an access point[expr {[llength [lsearch -all $rrows *Via1_*]] ? {, every Metal1 pin a clean Via1 landing} : {}}]"

@@ -20,8 +20,10 @@ make test     # rebuild and re-verify everything, prove each check with planted 
 ```
 
 `make test` first checks every tool it runs (each with its version) and the
-kit, then ends with a table per check and the line `N passed, M failed`; its
-exit status is non-zero when anything failed. `.ci/run` runs it with an empty
+kit, then ends with a table per check and the line `N passed, M failed, K
+undecided` (a check that could not decide: a missing tool, file or section,
+an unparsed line, a crash); its exit status is non-zero when anything failed
+or could not decide. `.ci/run` runs it with an empty
 HOME, after installing from Debian what a fresh machine may lack (tcl8.6,
 make, git, time, tar, gzip) and setting `FLOW_HOME` to the image's
 `/opt/orfs/flow` when unset. Both commands set `PDK=ihp-sg13g2` themselves

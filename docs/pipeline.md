@@ -557,8 +557,9 @@ then `tests/summary.tcl` prints the table, the gate's work (the ngspice data
 rows it simulated, below) with its CPU and wall time beside it as
 information (bash `times` of the shell that ran it), the rows of
 `tests/cases/targets.txt` not yet met (evaluated by `tests/targets.tcl` on
-this run's results), and `N passed, M failed`. A check without a result
-counts as failed, and so does a figure whose quantity could not be computed.
+this run's results), and `N passed, M failed, K undecided`. A check without
+a result counts as undecided, and so does a figure whose quantity could not
+be computed; the gate passes only with M = K = 0.
 The gate writes only into `build/`: it regenerates the sign-off and block
 reports and every datasheet there and compares each with the committed copy
 (`reports/same-*`, `views/same-sheet-*`), which only `make` writes.
@@ -573,6 +574,61 @@ slew index 4, load index 2), at all three corners, and holds delay and
 transition within 10 %. It reads the Liberty with its own parser
 (`tests/libparse.tcl`), as a tool would. The release checks run after
 the gate, since one target is the gate's own work count.
+
+### Three outcomes, and a fault caught for its reason
+
+Every check ends in one of three outcomes, which `tests/run.tcl` records
+(`build/results/CHECK/ITEM.res`, with the checker's exit status and its
+verdict line; the command and its `ORV_*` environment beside it, `ITEM.cmd`):
+it passed (its last line `PASS ...`, exit 0), it failed, having run and
+found a fault (`FAIL ...`, exit 1), or it could not decide (`UNDECIDED ...`,
+exit 2: a missing tool, file or report section, an unparsed line, a
+sub-tool that crashed or exited non-zero). A checker that gives no verdict
+line, prints after its verdict (a crash after it), exits otherwise than its
+verdict says, is killed by a signal or is not found is undecided too.
+Undecided fails the gate, names the check and its input, and is never a
+pass, a zero or a caught fault.
+
+A planted fault names, in the last field of its row of
+`tests/cases/faults.txt`, the reason it must produce: a regular expression
+on the checker's FAIL line (for DRC the rule that must fire, for pin access
+the pin the verdict must name alone, for the specification's values and the
+counts of what is built the row itself). It is caught only when its check
+fails for that reason; a FAIL for another reason fails the gate, and so does
+a check that could not decide on the damaged copy.
+
+Every check of the gate also has two planted cases of its own input
+(`tests/inputfault.tcl`, rows of kind `remove`, `truncate`, `junk` or `nul`
+with the check `input`): its command as this run recorded it, run again with
+one input replaced by a copy in `build/faults/input/` that is missing,
+holds the first half of its bytes, or has an unparsable line (printable, or
+of NUL and 0xFF bytes) at its middle; the check must answer undecided. The
+copy's first line says it is a deliberate test bug where its format has
+comments, and `DELIBERATE-TEST-BUG.txt` beside it says so for every case;
+the damaged copies of `tests/damage.tcl` carry the same note beside them
+(`COPY.bug.txt`). The library's DRC records its own results
+(`signoff/drc.py`): its cases run one cell's DRC, and the array of two cells,
+alone (`tests/drcitem.tcl`). The summary has its cases too
+(`tests/sumcheck.tcl`: a result removed, one garbled, the work count
+removed), and so has the runner: four planted checkers in
+`tests/cases/bad/` (PASS then exit 1, PASS then an error, PASS then killed,
+FAIL with exit 0) must each be recorded undecided for that reason.
+
+Read by the kit's own scripts, a verdict needs more than their exit status:
+`run_drc.py` runs the extra rules in a second KLayout run whose failure it
+does not always report, so `signoff/drc.py` (used by `signoff/kit.py` and
+`signoff/kitcells.py` too) holds the exit, the printed verdict, each
+KLayout run's own log ("completed in") and the merged report together, and
+anything missing is undecided (planted: a copy of the kit's DRC folder whose
+extra rules deck stops with an error, `tests/gdsdamage.py --extra-rules`,
+given by `--drc-dir`). `run_lvs.py` likewise (its exit, its database and the
+deck's log). ngspice's exit status is read (`orv::ngspice`: a run that exits
+non-zero or is killed is refused, naming its deck), a waveform row of the
+wrong width or a time past the last sample is refused (a cut-off run is not
+settled levels), the mean of no delay is no figure (no `avg_edp`, never 0),
+the gate-level simulation compiles anew every time, and the cells left out
+for want of a load range are read from a Liberty that must be there
+(`ORV_LIB`); the bad-input cases of `tests/cases/badinput.txt` hold each.
 
 ### What is not built yet
 
@@ -599,6 +655,18 @@ run does build (`tests/cases/built.txt`, `tests/built.tcl`): each must count
 a block check failed, a result key renamed, the techmap's cell type changed,
 a cell of the routed netlist renamed) must make that row alone count 1.
 
+A figure that is the least or greatest over result files is taken over the
+files of this run only: `make test` lists them (`build/results/gate.files`:
+each cell's geometry, bench result and sign-off record, the pin-access
+results of the cells the gate sweeps, the gate's work, the gcd figures of
+both runs), and
+a file an earlier `make` left, of a cell this run did not build or sweep, is
+not read. Planted: a pin-access result with no track standing as a cell the
+gate swept (the row `xor2-tracks`, its bound set at this run's value, is
+refused) and as one this run does not build (ignored: released); a bench result
+without `avg_edp`, as a bench whose delays all failed writes it (the row
+`xor2-edp` not computed, never 0).
+
 ### The gate's budget
 
 The gate's budget is a count, not a time: CPU and wall time grow with the
@@ -608,7 +676,13 @@ names (`build/results/gate.ledger`) the run's data rows (ngspice's `No. of
 Data Rows`: the accepted time points of each transient, one per operating
 point) and its analyses; `tests/cpu.tcl` sums them into
 `build/results/gate.work`, and the row `gate-sims` holds the sum to its
-budget. The count is what this run simulated: a gate on a build that is up
+budget. The gate's first simulation is a probe (`tests/ledgerprobe.tcl`,
+one operating point), so that even a gate with nothing else to simulate
+writes a ledger line: an absent or empty ledger means `ORV_LEDGER` never
+reached ngspice and is refused, never counted 0, and so is a ledger line
+that does not parse (planted: the work counted from an absent ledger and
+from one with an unparsable line, each leaving the row not computed; the
+release is refused naming it). The count is what this run simulated: a gate on a build that is up
 to date simulates less than one from a clean clone, which CI runs.
 `tests/ledger.tcl` (`ledger/count`) holds the counter to what ngspice writes:
 an operating point and a transient of an RC through `orv::ngspice`, whose
@@ -642,7 +716,13 @@ really uses it (the Liberty headers and every input pin, this run's ngspice
 decks, the Makefile and ORFS configs, the SDC files as written and as the
 flow wrote them back, `tech/slice.tcl`, the netlists and LEF, and the record
 of corners and parasitics the block STA writes, `build/block/sta.used`) and
-compares; a place that yields nothing fails. The faults of `spec` in
+compares; a place that yields nothing, or a file it cannot read, is
+undecided. An SDC command the specification gives no value for
+(`set_max_fanout`, `set_clock_uncertainty`, `set_clock_transition`,
+`set_clock_latency`, `set_driving_cell`, `set_units`) is refused by the row
+`sdc-commands`, never dropped: the flow's SDC files hold none (planted:
+`set_max_fanout` and `set_clock_uncertainty` appended to the block's SDC,
+each refused naming the command). The faults of `spec` in
 `tests/cases/faults.txt` move one value of one file just past its table
 value, above and below, for a supply, a temperature, a clock period, an I/O
 delay, a derate, a limit and an RC pairing: each must fail naming that row
