@@ -1,7 +1,7 @@
 """Run the kit's KLayout DRC once over many slices and read it back per slice.
 
     python signoff/drc.py --out DIR --name NAME --results RESULTS [--check CHECK]
-        [--abut] [--expect-errors] [--drc-dir DIR] CELL.gds[=RULE]...
+        [--abut] [--drc-dir DIR] CELL.gds...
 
 Every slice is placed apart (10 um) in one top cell; with --abut the same
 GDS also holds the abutment array (every slice beside every other slice and
@@ -12,9 +12,9 @@ sign off the whole library.  Markers are given to the slice (or the array)
 whose area they fall in; markers outside every slice go to the array.
 Results: DIR/NAME.tsv (item, rule, count) and one build/results line per
 item, "PASS|FAIL|UNDECIDED seconds {detail}" as tests/result.tcl writes it:
-PASS when an item has zero markers, FAIL when it has some (with
---expect-errors, the planted-fault mode: PASS when it has a marker of its
-RULE, or any marker when no RULE is named; FAIL otherwise).  An item whose
+PASS when an item has zero markers, FAIL when it has some, its rules
+listed (a planted fault's rule is matched there by tests/run.tcl, through
+tests/drcitem.tcl).  An item whose
 GDS is missing or cannot be read is UNDECIDED (naming the file), and so is
 the array that lacks it; every item is UNDECIDED when the kit's run did not
 finish as it must (run_kit_drc).  --drc-dir: the folder holding run_drc.py
@@ -312,27 +312,23 @@ def main():
     ap.add_argument("--results", required=True)
     ap.add_argument("--check", default="drc")
     ap.add_argument("--abut", action="store_true")
-    ap.add_argument("--expect-errors", action="store_true")
     ap.add_argument("--mp", default="", help="run_drc.py --mp (per-table processes; slower for small layouts)")
     ap.add_argument("--drc-dir", default=KIT_DRC, help="the folder of run_drc.py and its rule decks (the kit's)")
-    ap.add_argument("gds", nargs="+", help="CELL.gds, or CELL.gds=RULE with --expect-errors: a marker of RULE must be among the slice's markers")
+    ap.add_argument("gds", nargs="+", help="CELL.gds, each holding its cell CELL")
     a = ap.parse_args()
     t0 = time.time()
     os.makedirs(a.out, exist_ok=True)
 
-    items, expect, why = [], {}, {}  # why: item -> the reason it is undecided
+    items, why = [], {}  # why: item -> the reason it is undecided
     lay = db.Layout()
     lay.dbu = 0.001
     names = []
     for g in a.gds:
-        g, _, rule = g.partition("=")
         name = os.path.splitext(os.path.basename(g))[0]
         if name in items:
             why[name] = "%s given twice" % name
             continue
         items.append(name)
-        if rule:
-            expect[name] = rule
         try:
             read_gds(g, name)  # read alone first: a broken file never reaches the run's layout
             lay.read(g)
@@ -386,11 +382,6 @@ def main():
             st, detail = "UNDECIDED", why.get(item) or run_why
             if item in why and run_why:
                 detail += "; the run: " + run_why
-        elif a.expect_errors:
-            want = expect.get(item)
-            st = "PASS" if n > 0 and (want is None or want in rules) else "FAIL"
-            if want and want not in rules:
-                detail += "; no %s marker" % want
         elif item in why:
             # the array without some slices: its markers are faults, no
             # marker decides nothing
@@ -400,7 +391,7 @@ def main():
             st = "PASS" if n == 0 else "FAIL"
         tally[st] += 1
         result(a.results, a.check, item, st, per, detail)
-    if stray and "abutment" not in counts and not a.expect_errors:
+    if stray and "abutment" not in counts:
         tally["FAIL"] += 1
         result(a.results, a.check, "outside", "FAIL", per, "markers outside every slice: " + listing(stray))
     print("orvane: %s DRC of %d items in %.0f s: %s" % (a.name, len(items), dt,

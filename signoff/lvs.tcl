@@ -11,38 +11,12 @@
 lassign $argv cell lay sch report laycell
 if {$laycell eq ""} { set laycell $cell }
 proc verdict {ok msg} { puts "[expr {$ok ? {PASS} : {FAIL}}] $msg"; exit [expr {!$ok}] }
-proc undecided {msg} { puts "UNDECIDED $msg"; exit 2 }
+source [file join [file dirname [file dirname [file normalize [info script]]]] tests checker.tcl]
 if {[llength $argv] < 4 || [llength $argv] > 5} { undecided "usage: lvs.tcl CELL LAYOUT_SPICE SCHEMATIC_SPICE REPORT \[LAYOUT_CELL\]" }
-# a SPICE netlist read strictly: every line a comment, a continuation, a
-# dot card or an element (a letter, then nodes); SUBCKT defined and closed
+# both netlists read whole and strictly (tests/checker.tcl)
 proc netlist {f subckt what} {
     global cell
-    if {![file exists $f]} { undecided "$cell: no $what netlist $f" }
-    if {![file isfile $f] || ![file readable $f]} { undecided "$cell: $what netlist $f is not a readable file" }
-    set fh [open $f]; set t [read $fh]; close $fh
-    if {[string trim $t] eq ""} { undecided "$cell: $what netlist $f is empty" }
-    set open ""; set found 0; set n 0
-    foreach l [split $t \n] {
-        incr n
-        if {[string first \x00 $l] >= 0} { undecided "$cell: $what netlist $f line $n holds NUL bytes" }
-        set l [string trim $l]
-        if {$l eq "" || [string index $l 0] in {* +}} continue
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} {
-            if {$open ne ""} { undecided "$cell: $what netlist $f line $n: .subckt $name inside .subckt $open (no .ends)" }
-            set open $name
-            if {[string equal -nocase $name $subckt]} { set found 1 }
-            continue
-        }
-        if {[regexp -nocase {^\.ends\M} $l]} {
-            if {$open eq ""} { undecided "$cell: $what netlist $f line $n: .ends without .subckt" }
-            set open ""; continue
-        }
-        if {[regexp {^\.[A-Za-z]+\M} $l]} continue
-        if {[regexp {^[A-Za-z][^\s]*\s+\S} $l]} continue
-        undecided "$cell: $what netlist $f line $n is not SPICE: '[string range $l 0 60]'"
-    }
-    if {$open ne ""} { undecided "$cell: $what netlist $f ends inside .subckt $open (no .ends: cut short)" }
-    if {!$found} { undecided "$cell: $what netlist $f has no subcircuit $subckt" }
+    spicecheck [textfile $f "$what netlist of $cell" -partial] $f $subckt "$what netlist of $cell"
 }
 netlist $lay $laycell layout
 netlist $sch $cell schematic

@@ -14,3 +14,29 @@ proc textfile {f what {partial ""}} {
     if {$partial ne "-partial" && [string index $t end] ne "\n"} { undecided "$what $f ends in the middle of a line (cut short)" }
     return $t
 }
+# `spicecheck T F SUBCKT WHAT`: the text T of a SPICE netlist (read from F)
+# read strictly, or undecided naming WHAT and F: every line a comment, a
+# continuation, a dot card or an element (a letter, then nodes); SUBCKT
+# defined, every .subckt closed by .ends (a cut file is not).
+proc spicecheck {t f subckt what} {
+    set open ""; set found 0; set n 0
+    foreach l [split $t \n] {
+        incr n
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] in {* +}} continue
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} {
+            if {$open ne ""} { undecided "$what $f line $n: .subckt $name inside .subckt $open (no .ends)" }
+            set open $name
+            if {[string equal -nocase $name $subckt]} { set found 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.ends\M} $l]} {
+            if {$open eq ""} { undecided "$what $f line $n: .ends without .subckt" }
+            set open ""; continue
+        }
+        if {[regexp {^\.[A-Za-z]+\M} $l] || [regexp {^[A-Za-z][^\s]*\s+\S} $l]} continue
+        undecided "$what $f line $n is not SPICE: '[string range $l 0 60]'"
+    }
+    if {$open ne ""} { undecided "$what $f ends inside .subckt $open (no .ends: cut short)" }
+    if {!$found} { undecided "$what $f has no subcircuit $subckt" }
+}

@@ -2,7 +2,7 @@
 # Turns the fault table into make rules: plant each fault on a copy in
 # build/faults/, then run the check meant for it, expecting it to fail.
 set fh [open [lindex $argv 0]]; set lines [split [read $fh] \n]; close $fh
-set drc {}; set lvs {}; set after {}
+set lvs {}; set after {}
 # the files the spec and built faults damage: a copy of each, {file made-by}
 set copysrc {
     lib-tt   {$(B)/views/orvane_$(LIBNAME_tt).lib $(B)/views/orvane_$(LIBNAME_tt).lib}
@@ -461,7 +461,12 @@ foreach line $lines {
         puts "\t@grep '^orvane' \$@.log"
     }
     if {$check eq "drc"} {
-        lappend drc "\$(B)/faults/$name.gds=$rule"
+        # the kit's DRC of the damaged cell alone (signoff/drc.py through
+        # tests/drcitem.tcl): caught only with a marker of RULE among those
+        # its FAIL lists
+        puts "\$(R)/fault-drc/$name.res: \$(B)/faults/$name.gds tests/drcitem.tcl signoff/drc.py"
+        puts "\t@tclsh tests/run.tcl \$(R) fault-drc $name [why "^[lit $name]: \[0-9\]+ markers \\((.*, )?[lit $rule] x\[0-9\]"] -- tclsh tests/drcitem.tcl \$(B)/faults/$name.drc \$(B)/faults/$name.gds"
+        lappend lvs "\$(R)/fault-drc/$name.res"
     } elseif {$check eq "klvs"} {
         # the kit's KLayout LVS of a drawn row cell (signoff/celllvs.py)
         puts "\$(R)/fault-klvs/$name.res: \$(B)/faults/$name.gds \$(B)/netlist/$cell.spice signoff/celllvs.py"
@@ -481,10 +486,7 @@ foreach line $lines {
         lappend lvs "\$(R)/fault-lvs/$name.res"
     }
 }
-set gds [lmap d $drc {lindex [split $d =] 0}]
-puts "\$(R)/fault-drc/stamp: [join $gds] signoff/drc.py"
-puts "\t@\$(PYTHON) signoff/drc.py --out \$(B)/faults --name faults --results \$(R) --check fault-drc --expect-errors [join $drc] && touch \$@"
-puts "FAULT_RESULTS := \$(R)/fault-drc/stamp [join $lvs]"
+puts "FAULT_RESULTS := [join $lvs]"
 puts "AFTER_RESULTS := [join $after]"
 puts "AFTER_ITEMS := [join [lmap l $after {string cat [file tail [file dirname $l]] / [file rootname [file tail $l]]}]]"
-puts "FAULT_ITEMS := [join [concat [lmap d $drc {string cat fault-drc/ [file rootname [file tail [lindex [split $d =] 0]]]}] [lmap l $lvs {string cat [file tail [file dirname $l]] / [file rootname [file tail $l]]}]]]"
+puts "FAULT_ITEMS := [join [lmap l $lvs {string cat [file tail [file dirname $l]] / [file rootname [file tail $l]]}]]"

@@ -12,29 +12,8 @@
 source [file join [file dirname [file normalize [info script]]] checker.tcl]
 lassign $argv cell netlist recipe rule
 if {[llength $argv] != 4 || ![regexp {_([a-z0-9]+)$} $cell -> sizing]} { undecided "usage: rowgen.tcl CELL NETLIST RECIPE RULE" }
-# a text file, whole
-# the netlist: every line a comment, a continuation, a dot card or an
-# element; CELL's subcircuit in it, closed by .ends
-set open ""; set found 0; set n 0
-foreach l [split [textfile $netlist netlist] \n] {
-    incr n
-    set l [string trim $l]
-    if {$l eq "" || [string index $l 0] in {* +}} continue
-    if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> name]} {
-        if {$open ne ""} { undecided "netlist $netlist line $n: .subckt $name inside .subckt $open (no .ends)" }
-        set open $name
-        if {[string equal -nocase $name $cell]} { set found 1 }
-        continue
-    }
-    if {[regexp -nocase {^\.ends\M} $l]} {
-        if {$open eq ""} { undecided "netlist $netlist line $n: .ends without .subckt" }
-        set open ""; continue
-    }
-    if {[regexp {^\.[A-Za-z]+\M} $l] || [regexp {^[A-Za-z][^\s]*\s+\S} $l]} continue
-    undecided "netlist $netlist line $n is not SPICE: '[string range $l 0 60]'"
-}
-if {$open ne ""} { undecided "netlist $netlist ends inside .subckt $open (no .ends: cut short)" }
-if {!$found} { undecided "netlist $netlist has no subcircuit $cell" }
+# the netlist: read whole and strictly, CELL's subcircuit in it
+spicecheck [textfile $netlist netlist] $netlist $cell netlist
 # the recipe: a Tcl dict once its comment lines are gone (as gen/orv.tcl
 # reads it), its keys names; inside a block over several lines, each line
 # one entry (or the block's closing brace)

@@ -43,15 +43,10 @@ if {$rc} {
     switch -- [lindex $ec 0] {
         CHILDSTATUS { set status [lindex $ec 2] }
         CHILDKILLED { set status "killed by [lindex $ec 2]" }
-    }
-    # (exec's own note of the exit, after the checker's output)
-    if {[lindex $ec 0] in {CHILDSTATUS CHILDKILLED}} {
-        regsub {\n?(child process exited abnormally|child killed: [^\n]*|child suspended: [^\n]*)$} $out {} out
-    }
-    switch -- [lindex $ec 0] {
-        CHILDSTATUS - CHILDKILLED {}
         default     { set status "not run: $out"; set out "" }
     }
+    # (exec's own note of the exit, after the checker's output)
+    regsub {\n?(child process exited abnormally|child killed: [^\n]*|child suspended: [^\n]*)$} $out {} out
 }
 # the verdict: the last line that is not empty, and nothing after it
 set lines [lsearch -all -inline -not -regexp [split $out \n] {^\s*$}]

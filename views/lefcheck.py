@@ -146,6 +146,19 @@ def parse_lef(path):
                 bad(n, "END %s where END %s belongs" % (got, name))
             i += 1
 
+    line = 0
+
+    def entries(endname):
+        """The first word of each statement of a block, up to its END
+        (consumed, its name checked; None: an END without a name)."""
+        nonlocal line
+        while True:
+            t, line = word()
+            if t == "END":
+                end(endname)
+                return
+            yield t
+
     macros, sizes = {}, {}
     done = False
     while i < len(toks) and not done:
@@ -154,20 +167,12 @@ def parse_lef(path):
             statement()
         elif w in ("UNITS", "PROPERTYDEFINITIONS"):
             i += 1
-            while True:
-                t, line = word()
-                if t == "END":
-                    end(w)
-                    break
+            for _ in entries(w):
                 statement()
         elif w == "SITE":
             name = toks[i + 1][0] if i + 1 < len(toks) else bad(line, "SITE without a name")
             i += 2
-            while True:
-                t, line = word()
-                if t == "END":
-                    end(name)
-                    break
+            for _ in entries(name):
                 statement()
         elif w == "MACRO":
             name = toks[i + 1][0] if i + 1 < len(toks) else bad(line, "MACRO without a name")
@@ -175,28 +180,16 @@ def parse_lef(path):
                 bad(line, "a second MACRO %s" % name)
             i += 2
             macros[name], sizes[name] = {}, [None, None, 0.0, 0.0]
-            while True:
-                t, line = word()
-                if t == "END":
-                    end(name)
-                    break
+            for t in entries(name):
                 if t == "PIN":
                     pin = toks[i + 1][0] if i + 1 < len(toks) else bad(line, "PIN without a name")
                     i += 2
                     shapes = macros[name].setdefault(pin, [])
-                    while True:
-                        t, line = word()
-                        if t == "END":
-                            end(pin)
-                            break
+                    for t in entries(pin):
                         if t == "PORT":
                             i += 1
                             layer = None
-                            while True:
-                                t, line = word()
-                                if t == "END":
-                                    end(None)
-                                    break
+                            for t in entries(None):
                                 if t not in PORT_STMTS:
                                     bad(line, "'%s' is no statement of a PORT" % t)
                                 st = statement()
@@ -211,11 +204,7 @@ def parse_lef(path):
                             bad(line, "'%s' is no statement of a PIN" % t)
                 elif t == "OBS":
                     i += 1
-                    while True:
-                        t, line = word()
-                        if t == "END":
-                            end(None)
-                            break
+                    for t in entries(None):
                         if t not in PORT_STMTS:
                             bad(line, "'%s' is no statement of an OBS" % t)
                         statement()
